@@ -1,0 +1,119 @@
+Kilquad detector, shifters and pump: net charge against phase offset
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../build/xschem/kq_pfd.spice
+.include ../build/xschem/kq_lshift.spice
+.include ../build/xschem/kq_cp.spice
+.param vdd=1.2 vcc=2.5
+.param tper=8n tref=2n offset=0 vtune=1.25
+.options method=trap
+
+* supplies
+vvdd vdd 0 {vdd}
+vvcc vcc 0 {vcc}
+vdrive vdrive 0 {vdd}
+
+* ref and fb as in the loop bench, fb later for a positive offset
+vref_source ref_source 0 pulse(0 {vdd} {tref} 50p 50p {tper/2-50p} {tper})
+rref_source ref_source ref_in 50
+xbuf_ref ref ref_in vdrive 0 sg13g2_buf_2
+cref_wire ref 0 10f
+vfb_source fb_source 0 pulse(0 {vdd} {tref+offset} 50p 50p {tper/2-50p} {tper})
+rfb_source fb_source fb_in 50
+xbuf_fb fb fb_in vdrive 0 sg13g2_buf_2
+cfb_wire fb 0 6f
+
+* pump code 24
+xbuf_code0 code0 0 vdrive 0 sg13g2_buf_1
+xbuf_code1 code1 0 vdrive 0 sg13g2_buf_1
+xbuf_code2 code2 0 vdrive 0 sg13g2_buf_1
+xbuf_code3 code3 vdrive vdrive 0 sg13g2_buf_1
+xbuf_code4 code4 vdrive vdrive 0 sg13g2_buf_1
+xbuf_code5 code5 0 vdrive 0 sg13g2_buf_1
+
+* iref_cp, stand-in for kq_bias
+iref vcc iref 25u
+rref vcc iref 10meg
+cr_iref iref 0 10f
+
+* detector, shifters and pump wired as in kq_charge
+xpfd ref fb up dn vdd 0 kq_pfd
+xshift_up up upl upbl vdd vcc 0 kq_lshift
+xshift_dn dn dnl dnbl vdd vcc 0 kq_lshift
+cr_up up 0 3f
+cr_dn dn 0 3f
+cr_upl upl 0 3f
+cr_upbl upbl 0 3f
+cr_dnl dnl 0 3f
+cr_dnbl dnbl 0 3f
+xcp upl upbl dnl dnbl code0 code1 code2 code3 code4 code5 iref out vdd vcc 0 kq_cp
+
+* vtune held, its current positive for UP charge
+* The 10 ohm stops trapezoidal ringing on the source branch.
+rhold out hold 10
+vhold hold 0 {vtune}
+
+.control
+set num_threads=1
+save i(vhold)
+let period = 8n
+let cycles = 4
+let t0 = 2n + 12*period - period/2
+let t1 = t0 + cycles*period
+let tmid = t0 + cycles*period/2
+let tstop = t1 + 1n
+compose offsets values (-80p) (-40p) 0 40p
+let count = length(offsets)
+let charge = vector(count)
+let drift = vector(count)
+let k = 0
+let bad = 0
+
+* net charge per cycle at each offset, drift from the first to the last two cycles
+while k < count
+  let off = offsets[k]
+  alterparam offset = $&off
+  reset
+  tran 5p $&tstop 0 5p
+  let qa = 1
+  let qb = 1
+  meas tran qa integ i(vhold) from=$&t0 to=$&tmid
+  meas tran qb integ i(vhold) from=$&tmid to=$&t1
+  if qa = 1 or qb = 1
+    let bad = bad + 1
+  end
+  let q = (qa + qb)/cycles
+  let change = (qb - qa)/2
+  let charge[k] = q
+  let drift[k] = change
+  echo offset $&off s: $&q C per cycle, drift $&change C
+  let k = k + 1
+end
+
+if bad > 0
+  echo "charge_block: $&bad charge measures failed"
+  quit 1
+end
+
+* zero crossing of a straight-line fit
+let mx = mean(offsets)
+let my = mean(charge)
+let slope = (mean(offsets*charge) - mx*my)/(mean(offsets*offsets) - mx*mx)
+let zero = mx - my/slope
+let residual = vecmax(abs(charge - slope*(offsets - zero)))
+let zero_offset_ps = zero*1e12
+let icp_ua = slope*1e6
+let charge0_fc = charge[2]*1e15
+let fit_residual_fc = residual*1e15
+let drift_fc = vecmax(abs(drift))*1e15
+echo "zero_offset_ps = $&zero_offset_ps"
+echo "icp_ua = $&icp_ua"
+echo "charge0_fc = $&charge0_fc"
+echo "fit_residual_fc = $&fit_residual_fc"
+echo "drift_fc = $&drift_fc"
+.endc
+.end

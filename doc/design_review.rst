@@ -1,0 +1,188 @@
+Design review
+=============
+
+The plan was broken against the specification before design work. Each finding below holds a concrete
+failing case, the fix now in the design, and the test or run that covers it. A second reading of the plan
+added cases R2-1 to R2-4, each tried with the shortest simulation that shows it where the part exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-1
+     - At ss_hot, N = 32 and 210 MHz/V a search keeping the highest band at or below the target left 4.0 GHz
+       at 1.91 V, outside 0.6 to 1.8 V.
+     - high
+     - Every probe's count is kept and the search ends on the nearer of the two bands around the target. The
+       Kvco floor rises to 260 MHz/V, so vtune stays within 0.77 to 1.63 V.
+     - Logic bench cases at 0.1, 0.5 and 0.9 of a step above a band's mid. Not built yet (the logic comes
+       later), listed in signoff/pending.
+   * - DR-2
+     - A 5.35 GHz reference above band 15 at tt raised no flag, the pump railed vtune and the ±1 rule
+       accepted a ring within 1/64 of the target as locked.
+     - high
+     - Band 0 is counted when every probe reads high, a reach test after the trim moves the band or sets
+       band_err, lock also needs the running sum within ±1, and lock is never claimed under an error flag.
+     - Logic bench references 1 % above band 15's reach, 1 % below band 0's and one inside band 15. Not
+       built yet, listed in signoff/pending.
+   * - DR-3
+     - A 1.5 µs transistor loop run ended before three 64-cycle lock windows could pass.
+     - high
+     - The loop run is sized from the measured settling and holds lock for 32 reference cycles at its end.
+       Its time at tt is recorded, and the two-run form takes over past 30 minutes a corner.
+     - The loop bench's recorded time and the lock_typical row.
+   * - DR-4
+     - A 0.3 mW ladder put 15 kΩ behind the hi tap, so C1 charged with τ = 0.81 µs against 0.3 µs of
+       settling and ΔV acted as 1.08 V, pushing the trimmed code to 65 to 68.
+     - high
+     - kq_vpreset drives vtune and vc1 together from a 1 mA temperature-flat ladder with taps under 2 kΩ,
+       on only during calibration.
+     - The vpreset bench row preset_step (ΔV within 2 % of 1.2 V after 0.3 µs) at every corner, and later
+       the model's bandwidth row.
+   * - DR-5
+     - At 210 MHz/V the fine range of 252 MHz over a 190 MHz step gave an overlap of 0.326, under 0.3333.
+     - medium
+     - A 160 MHz step and a fine range of at least 1.5 steps in every band at every corner.
+     - The ring bench's band_overlap row, and the kvco_floor row (at least 260 MHz/V).
+   * - DR-6
+     - With 1.0° (1 σ) of mismatch a sample passes 3° at 2.5 σ, 32 % over 60 samples.
+     - medium
+     - 0.7° (1 σ) for mismatch and 0.5° systematic. Duty gets 0.3 % systematic and 0.3 % (1 σ).
+     - The qdiv rows with their 20 samples, which come with the drawn divider. Not built yet, listed.
+   * - DR-7
+     - A converter rated at 1.3 GHz drops edges at 1.43 GHz (1.1 times a quarter of a 5.2 GHz top) and
+       the band search reads low.
+     - medium
+     - Each corner's highest ring frequency is printed, and kq_div2, kq_cml2cmos and kq_tspc_div are held
+       to 1.1 times it (divided by 2 and 4).
+     - The dividers bench rows div2_speed, cml2cmos_speed and tspc_speed.
+   * - DR-8
+     - A fault aimed at a loop row reran the longest bench at three corners, 44 to 90 minutes of CI.
+     - medium
+     - No fault aims at the loop bench.
+     - The recorded time of a whole CI run in the README.
+
+Second review
+-------------
+
+A second reading of the plan, by hand arithmetic and with nothing simulated, gave four cases. Each was then
+tried with the shortest simulation that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R2-1
+     - A band chosen at -40 C with Kvco at its floor leaves 45 MHz (1.1 %) of reach. A ring that drifts more
+       than 68 ppm/K at fixed codes loses lock when the chip warms to 125 C, and every row passes because
+       each corner finds its codes at its own temperature.
+     - high
+     - The ring's split of PTAT and constant current is chosen for the least drift at fixed codes, and the
+       ring bench swaps the temperature of a chosen band.
+     - Ring bench row retemp_reach at every corner (see R3-1 for its remaining gap).
+   * - R2-2
+     - The latches switch on opposite ring edges, so a 52 % ring duty moves Q by 5 ps (3.6 degrees at
+       2.0 GHz), and a divider bench fed by a balanced source can't see it.
+     - high
+     - The I/Q mismatch bench is driven by kq_ring with its own mismatch, and the ring bench prints its duty
+       error.
+     - Ring bench figure ring.duty_error_pct. The qdiv rows and their bench come with the drawn divider and
+       are listed as not built.
+   * - R2-3
+     - Two control voltages make the fitted ring a straight line, so a tuning curve that flattens at its
+       ends gives 467 MHz/V locally and a 5.1 MHz bandwidth while the model reports 3.8 MHz.
+     - high
+     - The ring bench measures every band at seven control voltages and prints the smallest and largest
+       local slope in the settling range. The model takes the whole curve.
+     - Ring bench figures kvco_min_mhz_v (row kvco_floor) and kvco_max_mhz_v. The model is not built yet.
+   * - R2-4
+     - The self-test's XOR and duty inputs load I and Q unequally. 10 fF on a 200 ohm output adds 1.4 ps,
+       or 1 degree, and the qdiv rows pass without the monitors.
+     - medium
+     - The tap points and a symmetric input stage are fixed in the plan now, and the qdiv bench and layout
+       include them.
+     - Not built yet (self-test and drawn divider), listed in signoff/pending.
+
+Review of the changes
+---------------------
+
+The changed plan was read again by a reviewer given only the specification and the plan with its changes.
+The findings come from reading and hand calculation. Nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R3-1
+     - The search can leave lock at 1.63 V in the far neighbour band. A 60 MHz drift when hot then needs
+       1.86 V, while retemp_reach, which starts from the 4.0 GHz band near 1.51 V, passes. The row also holds
+       the supply fixed.
+     - high
+     - The drift at fixed codes must stay under Kvco_min x 0.6 V minus half a step minus one search count
+       (45 MHz at N = 32), in every band, with the supplies moved to their ends together with temperature.
+       The logic reads vtune against 0.65 and 1.75 V and reports it.
+     - Ring bench figure drift_mhz against 45 MHz. The vtune monitor comes with the logic and self-test,
+       listed as not built.
+   * - R3-2
+     - The trim measures the secant from 0.6 to 1.8 V. A local slope of 0.79 of it at 0.6 V, or a cold
+       trim with 5 % less Kvco when hot, gives 2.8 to 2.9 MHz against the 3.0 MHz limit.
+     - high
+     - The local slope stays within 0.87 to 1.18 of the secant over 0.6 to 1.8 V in every band, and the
+       model holds bandwidth and peaking at those slopes, trimmed cold and run hot and the reverse.
+     - Ring bench figures kvco_min_mhz_v and kvco_max_mhz_v. The model rows are not built yet.
+   * - R3-3
+     - A divider kept at 0.7 degree (1 sigma) plus a ring at 0.3 % duty (1 sigma) gives 0.88 degree and a
+       13 % chance of a miss over 60 samples.
+     - medium
+     - The ring gets 0.1 % systematic and 0.2 % (1 sigma) of duty, the divider, buffers and taps 0.32 degree
+       and 0.6 degree.
+     - Ring duty rows with a mismatch run, with the qdiv bench. Not built yet, listed.
+   * - R3-4
+     - The XOR reads duty as phase. A part at -3.5 degrees with Q at 51.4 % reads -1.0 degree and passes,
+       and a good part can read 6.5 degrees.
+     - medium
+     - A duty sensor on both I and Q, the XOR reading corrected with both, and comparisons made twice with
+       swapped inputs.
+     - Self-test bench. Not built yet, listed.
+   * - R3-5
+     - The restart after loss of lock has no entry point, and a 19 to 28 us outage leaves no trace in
+       STATUS.
+     - medium
+     - Restart from step 1 through step 5, with a sticky loss-of-lock bit and a restart counter.
+     - Logic bench case with a ring that drifts out of reach in lock. Not built yet, listed.
+   * - R3-6
+     - Tap routes outside the extracted cells: 36 um of route imbalance on a 290 ohm latch output uses the
+       whole 0.5 degree systematic budget.
+     - medium
+     - The tap input stages sit inside the drawn kq_outbuf, and only averaged outputs are routed out.
+     - Extracted divider bench. Not built yet, listed.
+   * - R3-7
+     - The tap stages must run at CML levels from vcc with their own bias, about 7.5 mW, while the plan
+       books 1 mW on vdd.
+     - low
+     - Tap stages on vcc with ib outputs and a level shift; the power sum rises to about 67.5 mW.
+     - Loop power row once the self-test exists. Not built yet, listed.
+   * - R3-8
+     - Seven points a band and the temperature swap grow the ring bench from 2 to about 9 minutes, and the
+       loop bench repeats the ring's work.
+     - low
+     - The loop bench characterises only the band it needs. The ring bench time is recorded in the README.
+     - The recorded CI time.

@@ -1,0 +1,50 @@
+# Kilquad
+
+Kilquad is a PLL quadrature clock generator in IHP SG13G2, hard IP for the half-rate clock-and-data-recovery
+receiver of a 3.0 to 4.0 Gb/s serial port. From a 125 MHz reference it makes I and Q clocks at 1.5, 1.75
+or 2.0 GHz. A three-stage emitter-coupled ring of npn13G2 pairs runs at 3.0, 3.5 or 4.0 GHz, tuned
+coarsely by a 4-bit tail-current band DAC and finely by the loop voltage through its own tail source, and
+a CML master-slave divider gives I from its master and Q from its slave. HBT and CML blocks and the pump
+run from 2.5 V (vcc), CMOS blocks from 1.2 V (vdd).
+
+```
+ ref 125 MHz -> kq_pfd -> kq_lshift x2 -> kq_cp -> kq_filter --+-- vtune -> kq_ring (band DAC, en)
+                  ^                          ^ code[5:0]        +-- kq_vpreset     | 3.0 to 4.0 GHz
+                  |                                                                v
+                  |                                    kq_qdiv -> I -> kq_outbuf -> sampler input
+                  |                                       |    -> Q -> kq_outbuf -> sampler input
+                  |                                       |          +-> kq_div2_load
+ fb 125 MHz <- kq_tspc_div /6/7/8 <- kq_cml2cmos <- kq_div2 <- I
+ kq_bias (PTAT plus constant) feeds every tail and the pump reference
+```
+
+RESULTS
+
+## Getting started
+
+The project needs these tools on the machine: ngspice 45 (with OSDI), xschem, the IHP SG13G2 PDK under
+`$PDK_ROOT` (default `/opt/pdk`), GNU make, Python 3 with pip, and `signoff`, the project's sign-off
+command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`.
+
+Two commands do the whole set-up on a fresh machine. Both install the Python packages in
+`requirements.txt` and netlist every schematic first.
+
+| command | what it does |
+|---|---|
+| `make loop` | the main job: the loop bench at typical (ring sweeps, settling run, transistor run) |
+| `make test` | the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
+
+`make ring`, `make loop-whole` (the whole transistor loop at typical, hours) and `make plots` are there
+too. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics and symbols, one block a file |
+| spice/ | kq_pll.sp, the hand-written levels above the leaves |
+| benches/ | ngspice decks, bench scripts and the measurement code |
+| signoff/ | kilquad.toml, the locked limits copy and the pending list |
+| tests/ | unit tests of the measurement code, cases/ and faults/ |
+| doc/ | architecture, datasheet, design review, failures and plots |
