@@ -13,7 +13,7 @@ CONFIG := signoff/kilquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.stamp
 
-.PHONY: all netlists setup test unit signoff loop ring clean
+.PHONY: all netlists setup test unit signoff loop loop-whole ring plots clean
 
 all: netlists
 
@@ -48,6 +48,17 @@ loop: netlists $(SETUP)
 
 ring: netlists $(SETUP)
 	signoff sim $(CONFIG) ring --corner tt
+
+# the whole transistor loop from the phase step at typical, about two hours on one core
+loop-whole: netlists $(SETUP)
+	KQ_LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner tt
+
+# plots from the last typical runs (needs matplotlib)
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 benches/plot_ring.py build/signoff/kilquad.sim.ring/spec/ring/tt doc/plots/ring_tuning.png "signoff sim signoff/kilquad.toml ring --corner tt"
+	python3 benches/plot_loop.py build/signoff/kilquad.sim.loop/spec/loop/tt doc/plots/loop_lock.png \
+	    "Lock transient, settling run at tt (schematic transistors, fitted oscillator and dividers)"
 
 clean:
 	rm -rf build

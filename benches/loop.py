@@ -29,7 +29,7 @@ RING_RUN = 7e-9
 SETTLE_TIME = 1.2e-6
 SIGN_OFFSET = 50e-12
 CHECK_CYCLES = 17
-WHOLE_TIME = 1.4e-6
+WHOLE_TIME = 1.3e-6
 
 # A noiseless run stays at the balanced point of the symmetric ring, so 2 fC into one output
 # starts it as noise would. An .ic on the ring instead stops the operating point.
