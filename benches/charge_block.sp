@@ -11,6 +11,7 @@ Kilquad detector, shifters and pump: net charge against phase offset
 .param vdd=1.2 vcc=2.5
 .param tper=8n tref=2n offset=0 vtune=1.25
 .options method=trap
+.csparam vlogic={vdd}
 
 * supplies
 vvdd vdd 0 {vdd}
@@ -59,7 +60,8 @@ vhold hold 0 {vtune}
 
 .control
 set num_threads=1
-save i(vhold)
+save i(vhold) v(ref) v(fb)
+let half = vlogic/2
 let period = 8n
 let cycles = 4
 let t0 = 2n + 12*period - period/2
@@ -70,6 +72,7 @@ compose offsets values (-80p) (-40p) 0 40p
 let count = length(offsets)
 let charge = vector(count)
 let drift = vector(count)
+let skew = vector(count)
 let k = 0
 let bad = 0
 
@@ -81,16 +84,22 @@ while k < count
   tran 5p $&tstop 0 5p
   let qa = 1
   let qb = 1
+  let tr = -1
+  let tf = -1
   meas tran qa integ i(vhold) from=$&t0 to=$&tmid
   meas tran qb integ i(vhold) from=$&tmid to=$&t1
-  if qa = 1 or qb = 1
+  meas tran tr when v(ref)=$&half rise=1 td=$&t0
+  meas tran tf when v(fb)=$&half rise=1 td=$&t0
+  if qa = 1 or qb = 1 or tr < 0 or tf < 0
     let bad = bad + 1
   end
   let q = (qa + qb)/cycles
   let change = (qb - qa)/2
+  let lag = tf - tr
   let charge[k] = q
   let drift[k] = change
-  echo offset $&off s: $&q C per cycle, drift $&change C
+  let skew[k] = lag
+  echo offset $&off s at the sources, $&lag s at the detector: $&q C per cycle, drift $&change C
   let k = k + 1
 end
 
@@ -99,21 +108,27 @@ if bad > 0
   quit 1
 end
 
-* zero crossing of a straight-line fit
-let mx = mean(offsets)
-let my = mean(charge)
-let slope = (mean(offsets*charge) - mx*my)/(mean(offsets*offsets) - mx*mx)
-let zero = mx - my/slope
-let residual = vecmax(abs(charge - slope*(offsets - zero)))
+* zero crossing between the two offsets that bracket it, offsets taken at the detector inputs
+let zero = 1
+let j = 0
+while j < count - 1
+  if charge[j] <= 0 and charge[j + 1] > 0
+    let zero = skew[j] - charge[j]*(skew[j + 1] - skew[j])/(charge[j + 1] - charge[j])
+  end
+  let j = j + 1
+end
+if zero = 1
+  echo "charge_block: the net charge does not change sign over the sweep"
+  quit 1
+end
+let slope = (charge[count - 1] - charge[0])/(skew[count - 1] - skew[0])
 let zero_offset_ps = zero*1e12
 let icp_ua = slope*1e6
 let charge0_fc = charge[2]*1e15
-let fit_residual_fc = residual*1e15
 let drift_fc = vecmax(abs(drift))*1e15
 echo "zero_offset_ps = $&zero_offset_ps"
 echo "icp_ua = $&icp_ua"
 echo "charge0_fc = $&charge0_fc"
-echo "fit_residual_fc = $&fit_residual_fc"
 echo "drift_fc = $&drift_fc"
 .endc
 .end

@@ -14,9 +14,9 @@ Kilquad divider speed bench: ring top, then kq_div2, kq_cml2cmos and kq_tspc_div
 .param tedge=25p
 
 * Loose time steps lose the npn13G2 solution at a switching edge, so the bipolar parts run
-* with tight reltol and trtol. The TSPC dynamic nodes float at the operating point, and rshunt
-* lets it converge.
-.options method=trap reltol=1e-4 trtol=1 rshunt=1e9
+* with tight reltol and trtol and at most 4 ps a step. The TSPC dynamic nodes float at the
+* operating point, and rshunt on the divider runs lets it converge.
+.options method=trap reltol=1e-4 trtol=1
 
 * supplies
 Vvcc vcc 0 {vcc}
@@ -150,14 +150,18 @@ let f_top = 10/(t_ring2 - t_ring1)
 set ftop = "$&f_top"
 destroy all
 
-* kq_div2 and kq_cml2cmos, 20 input cycles a step
+* kq_div2 and kq_cml2cmos, 16 input cycles a step
 alterparam part = 1
 while k < nsteps
   let f_step = scale[k]*1.1*$ftop/2
   let t_max = 1/(40*f_step)
-  let t_stop = 20/f_step
+  if t_max > 4e-12
+    let t_max = 4e-12
+  end
+  let t_stop = 16/f_step
   alterparam fdiv = $&f_step
   reset
+  option rshunt=1e9
   tran 0.5p $&t_stop 0 $&t_max
   set data = "div2_step{$&k}.dat"
   wrdata $data v(dvp)-v(dvn) v(d2p)-v(d2n) v(c2c_out)
@@ -174,7 +178,7 @@ while k < nsteps
   let t_stop = 36/f_step
   alterparam ftspc = $&f_step
   reset
-  option reltol=1e-3 trtol=7
+  option reltol=1e-3 trtol=7 rshunt=1e9
   tran 0.5p $&t_stop 0 $&t_max
   set data = "tspc_step{$&k}.dat"
   wrdata $data v(tin8) v(tin6) v(t8_out) v(t6_out)

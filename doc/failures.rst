@@ -96,3 +96,30 @@ kq_ring: ring bench broke down at ff_cold band 0
 
 kq_ring: start-up check read a running ring as dead
    Symptom: ring_post.py failed startup_b0.txt with no oscillation, while the waveform showed 0.95 V peak to peak from 1 ns on. Cause: it asked for three rising crossings in the last 1 ns, and band 0 at 2.3 GHz gives two. Fix: the check looks at the last 2 ns.
+
+kq_qdiv: I/Q spread from single clock-path devices
+   Symptom: 11 mismatch samples of benches/qdiv_block.sp at tt (schematic, kit mismatch libraries, bench devices held nominal) spread the I/Q error by 0.55 degree (1 sigma). Cause: the kit draws a 10 % emitter-area spread for each instance whatever its Nx, and a follower offset moves the master and slave clock edges apart twice over. Fix: four Nx=1 followers and two Nx=1 clock devices in parallel on each side. 25 samples of the same run then gave 0.40 degree (1 sigma, mean 0.09 degree).
+
+kq_qdiv: swing below 300 mV at ff_cold
+   Symptom: the settled swing of I on benches/qdiv_block.sp (schematic) was 281 mV at ff_cold against 367 mV at ss_hot, and the tails ran 1.48 mA instead of 1.6 mA. Cause: the PTAT bias and the rppd corner move the swing by about 1.3 times over the corners, and the tail resistors had been sized without the base current of the mirrors. Fix: the tails run at four times the reference diode's current density, so their growing Vbe difference takes part of the PTAT slope out, the tail resistors were trimmed to 1.57 mA on the operating point, and the loads are 229 ohm. The swing is now 309, 358 and 390 mV at ff_cold, tt and ss_hot.
+
+kq_div2_load: replica tail above kq_div2's input tail
+   Symptom: the operating point at tt put 0.396 mA in kq_div2_load's tail and 0.386 mA in kq_div2's input tail with equal devices. Cause: kq_div2's reference diode also feeds the bases of its latch tails and follower sinks, so its bias line sits lower than the replica's. Fix: kq_div2_load's tail resistor is 445 ohm against 432 ohm, and the two tails agree within 0.5 % at tt.
+
+dividers bench: operating point failed with the TSPC and kq_pfd loads
+   Symptom: "Transient op failed" on every divider step once kq_tspc_div and kq_pfd loads were in, with gmin and source stepping both failing, and again on the bench's own npn stages with ideal tail sources. Cause: the TSPC dynamic nodes float at DC, kq_pfd with its reference held low has no settled state, and an ideal current source in a stand-in tail leaves the solver no slack. Fix: rshunt=1e9 on the TSPC runs, a kit inverter in place of the kq_pfd clock pin, and rppd tails in the bench's CML driver and kq_outbuf stand-in.
+
+loop bench: no operating point for the whole loop
+   Symptom: the first transient of the whole kq_pll deck at tt stopped with every node at NaN, after 6 minutes of gmin and source stepping. Cause: an npn13G2's self-heating node received NaN during the Newton iterations ("temperature limiting function received NaN"), and the loop holds several nodes with no DC path but through off switches. Fix: rshunt = 1e9 in every loop deck, which converges in seconds and moves nothing we measure by more than 1 nA at 1 V.
+
+loop bench: .ic on the ring stopped the operating point
+   Symptom: with .ic on the ring outputs to start it, the transient's operating point failed, while a plain op of the same deck converged. Cause: the forced ring nodes pushed an HBT into the same NaN. Fix: the ring is started by 2 fC into one output 20 ps after the start, as in the ring bench, and only vtune and vc1 carry an .ic.
+
+loop bench: stepped sweep read the ring before it settled
+   Symptom: a sweep that stepped vtune every 4 ns in one transient read 3.773, 3.790, 4.024, 4.022 GHz for 0.6 to 1.2 V, in pairs. Cause: the ring's fine V-to-I and its band DAC take about 4 ns to settle after a step, so each window caught the last step's frequency. Fix: every (band, vtune) point starts from its own operating point in one ngspice process (alterparam and reset), with 3.5 ns of run thrown away.
+
+dividers bench: npn13G2 solution lost at loose time steps
+   Symptom: kq_div2 steps stopped with "timestep too small" in a bench npn a few nanoseconds in, and a deck of kq_div2 alone behind its driver stopped the same way at 5.6 ns with an 8.7 ps maximum step. One step passed or failed with a 0.01 % change of its frequency. Cause: with the default trtol and a loose maximum step the trap integrator accepts a step of the self-heating npn13G2 model from which no smaller step converges. Fix: the bipolar parts run with reltol=1e-4, trtol=1 and at most 4 ps a step. The six kq_div2 steps then passed for f_top of 4.95, 5.2, 5.6 and 6.0 GHz at tt, 4.3, 4.5 and 4.7 GHz at ss_hot and 5.44 GHz at ff_cold.
+
+dividers bench: eight minutes a corner
+   Symptom: the divider steps alone took 8 min 12 s at tt, against about 3 min for the whole bench. Cause: every run carried the ring, kq_qdiv, both divider chains and three kq_tspc_div (about 180 PSP devices at about 1.4 ms an iteration), and the MOS part ran at reltol=1e-4. Fix: a part parameter with .if blocks gives each run only its own circuit after alterparam and reset, the TSPC runs return to the default tolerances, and the steps went from nine to six. Through signoff sim the bench now takes 2 min 29 s at tt, 2 min 12 s at ss_hot and 2 min 35 s at ff_cold.

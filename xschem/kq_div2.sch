@@ -154,7 +154,7 @@ C {devices/lab_pin.sym} 2700 830 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {RM1-RM2: 449 ohm, about 350 mV swing at 0.8 mA} 1940 -420 0 0 0.2 0.2 {}
 T {QM1-QM4: Nx=1, 0.8 mA switched near peak fT} 1940 -110 0 0 0.2 0.2 {}
 T {QM5-QM6: Nx=1, clock pair one Vbe below the data pairs} 1940 60 0 0 0.2 0.2 {}
-T {QM7, RM7: Nx=2, 185 ohm, 0.8 mA tail mirrored from the bias} 1940 220 0 0 0.2 0.2 {}
+T {QM7, RM7: Nx=2, 185 ohm, 0.8 mA tail at four times the reference's current density, which takes some PTAT out of the swing} 1940 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 -320 0 0 {name=RS1 w=1e-6 l=1.466e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3000 -350 0 0 {name=l105 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3000 -290 0 0 {name=l106 sig_type=std_logic lab=qp}
@@ -214,7 +214,8 @@ C {devices/lab_pin.sym} 3700 830 0 0 {name=l146 sig_type=std_logic lab=vss}
 T {RS1-RS2: 449 ohm, about 350 mV swing at 0.8 mA} 2940 -420 0 0 0.2 0.2 {}
 T {QS1-QS4: Nx=1, 0.8 mA switched near peak fT} 2940 -110 0 0 0.2 0.2 {}
 T {QS5-QS6: Nx=1, clock pair one Vbe below the data pairs} 2940 60 0 0 0.2 0.2 {}
-T {QS7, RS7: Nx=2, 185 ohm, 0.8 mA tail mirrored from the bias} 2940 220 0 0 0.2 0.2 {}
+T {QS7, RS7: Nx=2, 185 ohm, 0.8 mA tail at four times the reference's current density, which takes some PTAT out of the swing} 2940 220 0 0 0.2 0.2 {}
+T {Cw: 2 fF wire estimates on every inner net} -60 640 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -630 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -400 -660 0 0 {name=p3 lab=outp}

@@ -55,6 +55,9 @@ C {devices/lab_pin.sym} 900 350 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {RA1-RA2: 750 ohm at 0.4 mA} 340 -420 0 0 0.2 0.2 {}
 T {QA1-QA2: Nx=1, input pair, a light and fixed load on I} 340 -110 0 0 0.2 0.2 {}
 T {QA3, RA3: Nx=2, 445 ohm, 0.4 mA tail} 340 220 0 0 0.2 0.2 {}
+T {RA3 is 445 ohm against 432 ohm in kq_div2, whose bias line also carries its latch tails' base current, so that both input tails run 0.4 mA} 340 640 0 0 0.2 0.2 {}
+T {Outputs end on their loads, so Q sees the same input stage as kq_div2 puts on I} 340 -560 0 0 0.25 0.25 {}
+T {Cw: 2 fF wire estimates on every inner net} -60 640 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -630 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -400 -660 0 0 {name=p3 lab=ibias}

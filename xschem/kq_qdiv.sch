@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 3500 830 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {RM1-RM2: 229 ohm, about 350 mV swing at 1.6 mA} 2340 -420 0 0 0.2 0.2 {}
 T {QM1-QM4: Nx=2, 1.6 mA switched near peak fT} 2340 -110 0 0 0.2 0.2 {}
 T {QM5-QM8: Nx=1, 2 in parallel a side to average their offset, which moves the clock edge} 2340 60 0 0 0.2 0.2 {}
-T {QM9, RM9: Nx=4, 90 ohm, 1.6 mA tail mirrored from the bias} 2340 220 0 0 0.2 0.2 {}
+T {QM9, RM9: Nx=4, 90 ohm, 1.6 mA tail at four times the reference's current density, which takes some PTAT out of the swing} 2340 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 -320 0 0 {name=RS1 w=2e-6 l=1.497e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3600 -350 0 0 {name=l111 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3600 -290 0 0 {name=l112 sig_type=std_logic lab=qp}
@@ -225,7 +225,9 @@ C {devices/lab_pin.sym} 4700 830 0 0 {name=l160 sig_type=std_logic lab=vss}
 T {RS1-RS2: 229 ohm, about 350 mV swing at 1.6 mA} 3540 -420 0 0 0.2 0.2 {}
 T {QS1-QS4: Nx=2, 1.6 mA switched near peak fT} 3540 -110 0 0 0.2 0.2 {}
 T {QS5-QS8: Nx=1, 2 in parallel a side to average their offset, which moves the clock edge} 3540 60 0 0 0.2 0.2 {}
-T {QS9, RS9: Nx=4, 90 ohm, 1.6 mA tail mirrored from the bias} 3540 220 0 0 0.2 0.2 {}
+T {QS9, RS9: Nx=4, 90 ohm, 1.6 mA tail at four times the reference's current density, which takes some PTAT out of the swing} 3540 220 0 0 0.2 0.2 {}
+T {Master: I, tracks the inverted Q while ckp is high. Slave: Q, tracks I while ckn is high.} 2340 -560 0 0 0.3 0.3 {}
+T {Cw: 2 fF wire estimates on every inner net} -60 640 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=ckp}
 C {devices/ipin.sym} -400 -630 0 0 {name=p2 lab=ckn}
 C {devices/opin.sym} -400 -660 0 0 {name=p3 lab=ip}
