@@ -116,6 +116,38 @@ tried with the shortest simulation that shows it, where the part exists.
        include them.
      - Not built yet (self-test and drawn divider), listed in signoff/pending.
 
+The shortest runs that bear on these cases gave the following, all from the ring bench on the schematic
+(``signoff sim signoff/kilquad.toml ring`` at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - tt
+     - ss_hot
+     - ff_cold
+     - status
+   * - R2-1, retemp_margin_v (V)
+     - 0.47
+     - 0.25
+     - 0.10
+     - fixed for the 4.0 GHz band, the stricter form of R3-1 is open
+   * - R2-2, ring duty error without mismatch (%)
+     - 0.05
+     - 0.05
+     - 0.06
+     - ring share measured, the mismatch run comes with the qdiv bench
+   * - R2-3, smallest and largest local Kvco in 0.77 to 1.63 V (MHz/V)
+     - 460, 688
+     - 274, 492
+     - 383, 893
+     - measured, and the spread is as large as the case feared, so the model must carry it
+   * - R2-4
+     - 
+     - 
+     - 
+     - not built yet
+
 Review of the changes
 ---------------------
 
