@@ -13,7 +13,7 @@ CONFIG := signoff/kilquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.stamp
 
-.PHONY: all netlists setup test unit signoff loop loop-whole ring plots clean
+.PHONY: all netlists setup test unit signoff loop loop-whole ring blocks plots clean
 
 all: netlists
 
@@ -42,12 +42,22 @@ signoff: netlists $(SETUP)
 
 test: netlists unit signoff
 
+# every block bench at typical, through signoff sim
+BLOCKS := pfd_block tspc_block cp_block charge_block outbuf_block cml2cmos_block qdiv_block bias_block
+blocks: netlists $(SETUP)
+	@for bench in $(BLOCKS); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
 # the whole transistor loop at typical, the main job
 loop: netlists $(SETUP)
 	signoff sim $(CONFIG) loop --corner tt
 
 ring: netlists $(SETUP)
 	signoff sim $(CONFIG) ring --corner tt
+
+# every block bench at typical, through signoff sim
+BLOCKS := pfd_block tspc_block cp_block charge_block outbuf_block cml2cmos_block qdiv_block bias_block
+blocks: netlists $(SETUP)
+	@for bench in $(BLOCKS); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # the whole transistor loop from the phase step at typical, about two hours on one core
 loop-whole: netlists $(SETUP)

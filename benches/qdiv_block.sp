@@ -1,7 +1,12 @@
 Kilquad kq_qdiv block bench, 4.0 GHz clock
-* Run with ngspice -b from a folder whose corner.inc holds the kit .lib lines, .param vcc vdd and .temp.
+* Typical models here. make blocks runs it through signoff sim, which supplies the corner.
 
-.include corner.inc
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
+.param vcc=2.5 vdd=1.2
 .include ../build/xschem/kq_qdiv.spice
 .include ../build/xschem/kq_div2.spice
 .include ../build/xschem/kq_div2_load.spice

@@ -38,8 +38,12 @@ def read_run(path, temp_c):
     freq = frequency(t, vd, min_cycles=MIN_CYCLES)
     rises = crossings(t, vd, 0.0, "rise")
     whole = (t >= rises[0]) & (t <= rises[-1])
-    power = -float(np.mean(icc[whole] * vcc[whole] + idd[whole] * vdd[whole]))
-    return {"f": freq, "t": t, "vd": vd, "power": power, "outp": outp[whole],
+    span = t[whole][-1] - t[whole][0]
+
+    # time averages, since the simulator's step is not even
+    power = -float(np.trapezoid((icc * vcc + idd * vdd)[whole], t[whole])) / span
+    level = float(np.trapezoid(outp[whole], t[whole])) / span
+    return {"f": freq, "t": t, "vd": vd, "power": power, "outp": outp[whole], "outp_mean": level,
             "vcc": float(np.mean(vcc))}
 
 
@@ -166,7 +170,7 @@ def main(folder):
     print(f"duty_error_pct = {abs(duty(near['t'], near['vd'], min_cycles=MIN_CYCLES) - 50.0):.3f}")
     print(f"power_mw = {near['power'] * 1e3:.3f}")
     print(f"swing_mv = {swing * 1e3:.1f}")
-    print(f"common_mode_below_vcc_mv = {(near['vcc'] - float(np.mean(near['outp']))) * 1e3:.1f}")
+    print(f"common_mode_below_vcc_mv = {(near['vcc'] - near['outp_mean']) * 1e3:.1f}")
     print(f"startup_ns = {startup(folder) * 1e9:.3f}")
     print(f"retemp_margin_v = {retemp(folder):.4f}")
 
