@@ -257,10 +257,8 @@ class Bench:
         vtune = float(np.interp(TARGET, curve, volts))
         segment = min(max(int(np.searchsorted(volts, vtune)) - 1, 0), len(volts) - 2)
         kvco = float((curve[segment + 1] - curve[segment]) / (volts[segment + 1] - volts[segment]))
-        code = int(round(TRIM_CONSTANT * RATIO / kvco / UNIT_CURRENT))
-        if not 16 <= code <= 63:
-            raise BenchError(f"pump code {code} from Kvco {kvco / 1e6:.0f} MHz/V is outside 16 to 63")
-        return band, volts, curve, vtune, kvco, code
+        trimmed = int(round(TRIM_CONSTANT * RATIO / kvco / UNIT_CURRENT))
+        return band, volts, curve, vtune, kvco, trimmed
 
     def settling(self, volts, curve, vtune, code):
         """Detector, shifters, pump, filter, preset and bias on transistors; ring and dividers fitted."""
@@ -327,6 +325,12 @@ class Bench:
 
 # Figures
 
+def legal_code(trimmed):
+    """The pump code the loop runs with. A trimmed code outside 16 to 63 is what the logic flags as
+    trim_err; the bench prints it as trim_code and runs on at the nearest legal code."""
+    return min(max(trimmed, 16), 63)
+
+
 def lock_figures(t, ref, fb, vdd):
     ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
     fb_edges = measure.crossings(t, fb, vdd / 2, "rise")
@@ -338,10 +342,12 @@ def lock_figures(t, ref, fb, vdd):
 
 
 def two_runs(bench):
-    band, volts, curve, vtune, kvco, code = bench.preset()
+    band, volts, curve, vtune, kvco, trimmed = bench.preset()
+    code = legal_code(trimmed)
     print(f"preset from this corner's ring sweeps: band {band}, vtune {vtune:.3f} V, "
           f"Kvco {kvco / 1e6:.0f} MHz/V, pump code {code}")
     print(f"band = {band}")
+    print(f"trim_code = {trimmed}")
     print(f"vtune_preset_v = {vtune:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"pump_code = {code}")
@@ -403,9 +409,11 @@ def two_runs(bench):
 
 
 def whole_loop(bench):
-    band, volts, curve, vtune, kvco, code = bench.preset()
+    band, volts, curve, vtune, kvco, trimmed = bench.preset()
+    code = legal_code(trimmed)
     print(f"preset from this corner's ring sweeps: band {band}, vtune {vtune:.3f} V, "
           f"Kvco {kvco / 1e6:.0f} MHz/V, pump code {code}")
+    print(f"trim_code = {trimmed}")
     levels = control_levels(band, code)
     delay = bench.reference_delay()
     edges = bench.feedback_edges(levels, vtune, 30e-9)
