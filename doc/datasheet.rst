@@ -82,3 +82,75 @@ runs the two-run form at every corner:
    correction (vc1 must move the way that reduces the mean offset), the power and the reference spur.
 
 The whole transistor loop is kept as ``make loop-whole``.
+
+Block figures
+-------------
+
+Each block was designed on its own bench at tt with a real source impedance, real edges and its next
+stage as load, then run once at ss_hot and ff_cold. These benches sit in benches/ and run under
+``make blocks`` at tt. The table gives the figures of those runs (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - kq_ring
+     - power at the 4.0 GHz band (mW)
+     - 8.23
+     - 8.88
+     - 8.33
+   * - kq_ring
+     - swing (mV) and start-up from en (ns)
+     - 392, 0.61
+     - 403, 0.64
+     - 414, 0.58
+   * - kq_qdiv
+     - I/Q error without mismatch (degree), power (mW)
+     - 0.030, 10.8
+     - 0.058, 10.7
+     - 0.023, 10.5
+   * - kq_outbuf
+     - swing (mV), delay (ps), power (mW)
+     - 353, 14.5, 8.7
+     - 391, 17.9, 8.2
+     - 311, 12.1, 9.3
+   * - kq_cml2cmos
+     - highest full-swing input (GHz), power (mW)
+     - 6.0, 2.9
+     - 5.0, 3.1
+     - 7.0, 2.7
+   * - kq_tspc_div
+     - highest correct input at /8 (GHz)
+     - 3.2
+     - 2.4
+     - 4.5
+   * - kq_pfd and kq_lshift
+     - reset pulse (ps), UP minus DN width at zero offset (ps)
+     - 343, 2.5
+     - 483, 3.4
+     - 250, 2.1
+   * - kq_cp
+     - UP/DN mismatch over 0.6 to 1.8 V (%), Icp at code 32 (uA)
+     - 0.027, 103.2
+     - 0.042, 102.0
+     - 0.028, 104.5
+   * - kq_bias
+     - ib outputs at -40, 25 and 125 C (uA)
+     - 89.6, 100.2, 116.0
+     - 81.7, 91.3, 105.3
+     - 99.2, 111.1, 129.2
+   * - kq_vpreset
+     - step error after 0.3 us (%), settling to 0.5 % (ns)
+     - 0.24, 277
+     - 1.19, 337
+     - 0.27, 225
+
+Note that the reset pulse of the kit flip-flops is 343 ps at tt, longer than the 250 ps of the plan,
+because their own reset-to-output delay is about 300 ps. The ring's fine gain is higher than planned
+(460 to 688 MHz/V locally at tt) and falls about 30 % from band 0 to band 15 and from -40 to 125 C.
+The dividers bench measures the ring's top as 4.95 GHz at tt against 5.49 GHz in the ring bench, and
+its margins are lower bounds because every divider passed the highest step (twice the target).
