@@ -50,6 +50,10 @@ pump code under its legal range at ff_cold. Both stand in `signoff/pending` with
 not built yet (the logic, the real-number model, the jitter budget, the self-test, the drawn divider and
 buffers and their rows).
 
+At ff_cold the transistor run of the loop bench stops at its first operating point (timestep too small
+at the ring's tail diode), so the bench gives no figures there and lock_every_corner stays open, though
+the settling run at ff_cold locks.
+
 The whole transistor loop at tt (every block as transistors, 1.3 us from the phase step) is kept as
 `make loop-whole`. It takes about 4 s of CPU time for every simulated nanosecond, so about two hours.
 The loop bench's two-run form took 34.8 minutes at tt on one core, over the 30 minutes that the
