@@ -154,3 +154,50 @@ because their own reset-to-output delay is about 300 ps. The ring's fine gain is
 (460 to 688 MHz/V locally at tt) and falls about 30 % from band 0 to band 15 and from -40 to 125 C.
 The dividers bench measures the ring's top as 4.95 GHz at tt against 5.49 GHz in the ring bench, and
 its margins are lower bounds because every divider passed the highest step (twice the target).
+
+Loop results
+------------
+
+From the loop bench at each corner (schematic). The settling-run figures at tt and ss_hot come from a
+clean-clone CI run, those at ff_cold from ``signoff sim signoff/kilquad.toml loop --corner ff_cold``, and
+the power and spur from the first transistor run at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band, vtune for 4.0 GHz (V)
+     - 5, 1.16
+     - 8, 1.26
+     - 5, 1.09
+   * - local Kvco (MHz/V), trimmed pump code
+     - 580, 22
+     - 330, 38
+     - 836, 15 (run at 16)
+   * - locked, settling time (ns)
+     - 1, 650
+     - 1, 650
+     - 1, 568
+   * - static phase error (ps), limit 40
+     - 65.7
+     - 93.9
+     - 31.7
+   * - ring cycles in each reference cycle, correction sign
+     - 32, right
+     -
+     -
+   * - power (mW), limit 75
+     - 48.8
+     -
+     -
+   * - reference spur on I (dBc), stretch limit -35
+     - -23.1
+     -
+     -
+
+The transistor run at ff_cold stops at its operating point and gives no figures. The spur comes from 17
+reference cycles that start 15 ps from the settled offset with a ring 0.25 % off the target, so it holds
+the start of the correction as well as the spur.

@@ -125,4 +125,4 @@ dividers bench: eight minutes a corner
    Symptom: the divider steps alone took 8 min 12 s at tt, against about 3 min for the whole bench. Cause: every run carried the ring, kq_qdiv, both divider chains and three kq_tspc_div (about 180 PSP devices at about 1.4 ms an iteration), and the MOS part ran at reltol=1e-4. Fix: a part parameter with .if blocks gives each run only its own circuit after alterparam and reset, the TSPC runs return to the default tolerances, and the steps went from nine to six. Through signoff sim the bench now takes 2 min 29 s at tt, 2 min 12 s at ss_hot and 2 min 35 s at ff_cold.
 
 loop bench: no operating point for the transistor run at ff_cold
-   Symptom: at ff_cold the whole kq_pll deck stopped at its first time point with "timestep too small" in the ring's tail diode QBD, while the settling run and the ring sweeps of the same corner ran. Cause: not traced yet; the same deck starts at tt and ss_hot, and the difference is the .ic on vtune and vc1 at the lower ff_cold vtune (1.09 V). Fix: none yet, so lock_every_corner is listed in signoff/pending.
+   Symptom: at ff_cold the whole kq_pll deck stopped at its first time point with "timestep too small" in the ring's tail diode QBD, while the settling run and the ring sweeps of the same corner ran. Cause: not traced yet; the same deck starts at tt and ss_hot, and one difference is the lower vtune (1.09 V) that the .ic sets at ff_cold. Fix: none yet, so lock_every_corner is listed in signoff/pending.
