@@ -170,16 +170,16 @@ the power and spur from the first transistor run at tt.
      - ss_hot
      - ff_cold
    * - band, vtune for 4.0 GHz (V)
-     - 5, 1.16
-     - 8, 1.26
+     - 8, 1.16
+     - 14, 1.26
      - 5, 1.09
    * - local Kvco (MHz/V), trimmed pump code
-     - 580, 22
-     - 330, 38
+     - 579, 22
+     - 337, 38
      - 836, 15 (run at 16)
    * - locked, settling time (ns)
-     - 1, 650
-     - 1, 650
+     - 1, 672
+     - 1, 648
      - 1, 568
    * - static phase error (ps), limit 40
      - 65.7
