@@ -16,7 +16,7 @@ xbias en ib1 ib2 ib3 ib4 ib5 ib6 ib7 icp ipre vdd vcc 0 kq_bias
 * consumer inputs: diode-connected npn with rppd degeneration
 .subckt tail_load p vss
 xq p p e vss npn13G2 Nx=1
-xr e vss vss rppd w=1e-6 l=8e-6 m=1 b=0
+xr e vss vss rppd w=1e-6 l=8e-6 b=0
 .ends
 v1 ib1 p1 0
 v2 ib2 p2 0

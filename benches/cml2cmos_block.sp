@@ -33,8 +33,8 @@ Vdn dn 0 pulse({vcc-0.6} {vcc-1.0} 0 {edge} {edge} {half} {1/fin})
 XQD1 inn dp dt 0 npn13G2 Nx=1
 XQD2 inp dn dt 0 npn13G2 Nx=1
 Idt dt 0 1.5m
-XRD1 vccd inn 0 rppd w=1e-6 l=0.63e-6 m=1 b=0
-XRD2 vccd inp 0 rppd w=1e-6 l=0.63e-6 m=1 b=0
+XRD1 vccd inn 0 rppd w=1e-6 l=0.63e-6 b=0
+XRD2 vccd inp 0 rppd w=1e-6 l=0.63e-6 b=0
 Cdp inp 0 20f
 Cdn inn 0 20f
 

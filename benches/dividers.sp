@@ -27,11 +27,11 @@ Vbuf vddb 0 {vdd}
 .subckt outbuf_input inp inn vcc vss
 XQ1 outn inp tail vss npn13G2 Nx=2
 XQ2 outp inn tail vss npn13G2 Nx=2
-XR1 vcc outp vss rppd w=4e-6 l=1.3e-6 m=1 b=0
-XR2 vcc outn vss rppd w=4e-6 l=1.3e-6 m=1 b=0
+XR1 vcc outp vss rppd w=4e-6 l=1.3e-6 b=0
+XR2 vcc outn vss rppd w=4e-6 l=1.3e-6 b=0
 C1 outp vss 100f
 C2 outn vss 100f
-XRt tail vss vss rppd w=4e-6 l=6.4e-6 m=1 b=0
+XRt tail vss vss rppd w=4e-6 l=6.4e-6 b=0
 .ends
 
 .if (part == 0)
@@ -88,9 +88,9 @@ Vdp drv_p 0 dc {vcc-0.3} sin({vcc-0.3} 0.12 {fdiv} 0 0 90)
 Vdn drv_n 0 dc {vcc-0.3} sin({vcc-0.3} 0.12 {fdiv} 0 0 270)
 XQd1 dvn drv_p drv_tail 0 npn13G2 Nx=2
 XQd2 dvp drv_n drv_tail 0 npn13G2 Nx=2
-XRd1 vcc dvp 0 rppd w=2e-6 l=1.427e-6 m=1 b=0
-XRd2 vcc dvn 0 rppd w=2e-6 l=1.427e-6 m=1 b=0
-XRdt drv_tail 0 0 rppd w=2e-6 l=6.3e-6 m=1 b=0
+XRd1 vcc dvp 0 rppd w=2e-6 l=1.427e-6 b=0
+XRd2 vcc dvn 0 rppd w=2e-6 l=1.427e-6 b=0
+XRdt drv_tail 0 0 rppd w=2e-6 l=6.3e-6 b=0
 Xbuf_d dvp dvn vcc 0 outbuf_input
 Cdvp dvp 0 20f
 Cdvn dvn 0 20f

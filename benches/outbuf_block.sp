@@ -35,8 +35,8 @@ Vdn dn 0 dc {vcc-0.8} ac 0.5 180 pulse({vcc-0.6} {vcc-1.0} 0 {edge} {edge} {half
 XQD1 ind dp dt 0 npn13G2 Nx=2
 XQD2 ipd dn dt 0 npn13G2 Nx=2
 Idt dt 0 2m
-XRD1 vccd ipd 0 rppd w=2e-6 l=1.08e-6 m=1 b=0
-XRD2 vccd ind 0 rppd w=2e-6 l=1.08e-6 m=1 b=0
+XRD1 vccd ipd 0 rppd w=2e-6 l=1.08e-6 b=0
+XRD2 vccd ind 0 rppd w=2e-6 l=1.08e-6 b=0
 Cdp ipd 0 30f
 Cdn ind 0 30f
 

@@ -39,8 +39,8 @@ xlsd dn dno dnob vddd vccd 0 kq_lshift
 * pump switch gates, stand-in for kq_cp: one hv nMOS and one hv pMOS gate on each
 * shifter output, plus 100 um of route
 .subckt pump_gate g vcc vss
-xn vss g vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-xp vcc g vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+xn vss g vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xp vcc g vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 c1 g vss 10f
 .ends
 xgu1 upo vccl 0 pump_gate

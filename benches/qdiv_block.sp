@@ -20,11 +20,11 @@ Kilquad kq_qdiv block bench, 4.0 GHz clock
 .subckt outbuf_input inp inn vcc vss
 XQ1 outn inp tail vss npn13G2 Nx=2
 XQ2 outp inn tail vss npn13G2 Nx=2
-XR1 vcc outp vss rppd w=4e-6 l=1.3e-6 m=1 b=0
-XR2 vcc outn vss rppd w=4e-6 l=1.3e-6 m=1 b=0
+XR1 vcc outp vss rppd w=4e-6 l=1.3e-6 b=0
+XR2 vcc outn vss rppd w=4e-6 l=1.3e-6 b=0
 C1 outp vss 100f
 C2 outn vss 100f
-XRt tail vss vss rppd w=4e-6 l=6.4e-6 m=1 b=0
+XRt tail vss vss rppd w=4e-6 l=6.4e-6 b=0
 .ends
 
 * Supplies
@@ -46,9 +46,9 @@ Vdp drv_p 0 dc {vcc-0.3} sin({vcc-0.3} {amp} {fck} 0 0 0)
 Vdn drv_n 0 dc {vcc-0.3} sin({vcc-0.3} {amp} {fck} 0 0 180)
 XQd1 ckn drv_p drv_tail vss npn13G2 Nx=2
 XQd2 ckp drv_n drv_tail vss npn13G2 Nx=2
-XRd1 vcc ckp vss rppd w=2e-6 l=1.427e-6 m=1 b=0
-XRd2 vcc ckn vss rppd w=2e-6 l=1.427e-6 m=1 b=0
-XRdt drv_tail vss vss rppd w=2e-6 l=6.3e-6 m=1 b=0
+XRd1 vcc ckp vss rppd w=2e-6 l=1.427e-6 b=0
+XRd2 vcc ckn vss rppd w=2e-6 l=1.427e-6 b=0
+XRdt drv_tail vss vss rppd w=2e-6 l=6.3e-6 b=0
 Cckp ckp vss 20f
 Cckn ckn vss 20f
 

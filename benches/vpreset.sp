@@ -24,7 +24,7 @@ vref ipre iref 0
 * consumer input, diode-connected npn with rppd degeneration
 .subckt tail_load p vss
 xq p p e vss npn13G2 Nx=1
-xr e vss vss rppd w=1e-6 l=8e-6 m=1 b=0
+xr e vss vss rppd w=1e-6 l=8e-6 b=0
 .ends
 
 * select bits through kit buffers: lo, then hi, then mid, then all off
