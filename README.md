@@ -59,7 +59,7 @@ The whole transistor loop at tt (every block as transistors, 1.3 us from the pha
 The loop bench's two-run form took 34.8 minutes at tt on one core, over the 30 minutes that the
 specification allows one run of the whole loop.
 
-A whole CI run (`.ci/run` on a clean clone) takes about 45 minutes on this machine's 8 cores, most of it
+A whole CI run (`.ci/run` on a clean clone) took 59 minutes on this machine's 8 cores, most of it
 the loop bench at three corners in parallel.
 
 ## Getting started
