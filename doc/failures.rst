@@ -279,7 +279,7 @@ loop bench: the creep of kq_bias held the run 15 ps off its settled offset
    Symptom: without the start step the walk was 0.8 ps (tt) and -1.3 ps (ss_hot), but the offset fell from 23.8 to 15 ps at tt and from 22.4 to 18 ps at ss_hot and stayed there, so no cycle came within 10 ps. Cause: after a 129 ns warm-up the ring still slowed by about 0.9 ps a 32-cycle window, and the loop follows such a frequency ramp with a constant lag. The creep comes from kq_bias, whose cascode gate vcasp settles to the running ring with a time constant near 70 ns at ss_hot, and the ring's replica follows it. Fix: after 65 ns from the operating point, kq_bias's nodes are moved on by the geometric rest of their trend over three windows (vcasp +4.1 mV at tt, +8.6 mV at ss_hot), and a 49 ns warm-up from there no longer creeps (0.02 ps a window at tt). The tt run then went from 22.8 to -2.7 ps with 10 cycles in lock. Only kq_bias is moved, since moving every node rang the ring.
 
 kq_ring: the V-to-I loop oscillates at ff_cold
-   Symptom: in a warm-up at ff_cold (1.183 V, band 2) the 32-cycle period swung from 7969 to 8012 ps at 110 ns and from 7911 to 8104 ps at 140 ns, with vo and vfb swinging at about 200 MHz and the amplitude doubling in about 20 ns. Driving vtune through 1 mohm instead of 1 kohm did not change it. In the run on transistors alone the offsets grow from 3.7 ps at cycle 4 to 44 ps at cycle 12. Cause: too little phase margin in kq_ring's V-to-I loop at ff_cold. Fix: none in the bench; the loop bench now fails the correction when the offset strays beyond its start, which had passed the swinging run before.
+   Symptom: in a warm-up at ff_cold (1.183 V, band 2) the 32-cycle period swung from 7969 to 8012 ps at 110 ns and from 7911 to 8104 ps at 140 ns, with vo and vfb swinging at about 200 MHz and the amplitude doubling in about 20 ns. Driving vtune through 1 mohm instead of 1 kohm did not change it. In the run on transistors alone the offsets grow from 3.7 ps at cycle 4 to 44 ps at cycle 12. Cause: too little phase margin in kq_ring's V-to-I loop. Its loop gain at the balanced point crosses over near 199 MHz with -5 degrees of margin at ff_cold (1.2 V) and 2 degrees at tt, because the vfb pole (RVI on the MVI drain, near 110 MHz) and the vo pole sit close together. Fix: a series RVZ (rppd, 1 kohm) and CVZ (cap_cmim, 1.8 pF) from vo to vcc give vo a dominant pole with a zero on the vfb pole, for 63 degrees or more at every corner, and RVZ tracks RVI over the resistor corners. The ring bench kept its rows at tt, ss_hot and ff_cold, and the loop bench then locked at ff_cold with 11 cycles in lock, a right correction and a spur of -73.5 dBc (signoff sim of the loop at ff_cold on the schematic, commit ba408a1). The loop bench also fails the correction when the offset strays beyond its start, which had passed the swinging run before.
 
 loop bench: ring runs failed in kq_bias with one solver or the other
    Symptom: a band-4 ring run at tt stopped at its operating point with the default solver (NaN in kq_bias XQ5) and converged with KLU, a band-12 operating point at ss_hot failed with KLU and converged with the default solver, and a ring_curves run at ff_cold stopped at 0.14 ns with "timestep too small" in kq_bias XQ2 under KLU. Cause: not traced. Fix: the loop decks run with KLU, which is a third faster, and a run that fails its operating point or its step runs once more with the default solver.
