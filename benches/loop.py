@@ -41,6 +41,7 @@ SPUR_PERIODS = 8
 STEP = 5e-12
 WARM_PERIODS = 8
 SETTLED_PERIODS = 6
+CORRECTED_PERIODS = 3
 PUSH_RATIO = 0.95
 WARM_WINDOWS = 3
 RELEASE = 20e-12
@@ -498,6 +499,12 @@ def lock_verdict(settling, transistors):
 
 # The two runs
 
+def node_columns(names):
+    """(column, node) of every saved node voltage outside the kit's internal nodes."""
+    return [(column, name[2:-1]) for column, name in enumerate(names)
+            if name.startswith("v(") and name.endswith(")") and "#" not in name]
+
+
 def snapshot_of(names, data, moment):
     """Node voltages of the warm-up at `moment`, mapped into the kq_pll hierarchy."""
     t = data[:, 0]
@@ -639,10 +646,20 @@ def warm_part(bench, band, warm_vtune, curve):
     slope = local_slope(curve, warm_vtune)
     names, data, last_fb, expected = bench.settle_clock("warm", band, warm_vtune)
 
-    # the walk is taken over the first feedback period of the run, one window on
     corrected = corrected_vtune(warm_vtune, expected, slope)
     print(f"expected_period_ps = {expected * 1e12:.2f}")
     print(f"vtune_corrected_v = {corrected:.4f}")
+
+    # The ring follows a vtune step through the V-to-I loop's dominant pole at vo, so a run that
+    # started on the step read its first feedback period about 1 ps short. The correction is
+    # stepped here and settles before the snapshot.
+    state = {node: float(data[-1, column]) for column, node in node_columns(names)
+             if node not in ("vtune", "force")}
+    stop = 1e-9 + CORRECTED_PERIODS * PERIOD
+    names, data = bench.warm_state("warm_corrected", band, corrected, stop, stop - 1e-9, state)
+    ring_edges, last_fb = warm_edges(bench, names, data)
+    corrected_period = measure.window_periods(ring_edges, last_fb, RATIO, 1)[-1]
+    print(f"warm_corrected_period_ps = {corrected_period * 1e12:.2f}")
     snapshot, moment = snapshot_of(names, data, last_fb + 0.3e-9)
     return snapshot, last_fb + PERIOD - moment, corrected, slope
 
@@ -717,6 +734,7 @@ def two_runs(bench):
     print(f"walk_ps = {walk * 1e12:.3f}")
     print(f"start_error_ps = {run['errors'][0] * 1e12:.2f}")
     print(f"end_error_ps = {np.mean(run['errors'][-3:]) * 1e12:.2f}")
+    print("# offsets from the settled offset, ps: " + " ".join(f"{e * 1e12:.1f}" for e in run["errors"]))
     print(f"ring_cycles_min = {int(run['counts'].min())}")
     print(f"ring_cycles_max = {int(run['counts'].max())}")
     print(f"count_right = {run['count_right']}")

@@ -81,9 +81,11 @@ and the loop counts as locked on transistors (loop.locked = 1) only when both sh
 3. Run on transistors alone. Every block is transistors. The clock chain and kq_bias first warm up at
    the settled vtune for 65 ns from their operating point. kq_bias then settles with a time constant
    of about 70 ns (its cascode gate follows the running ring), so its nodes are moved on by the
-   geometric rest of their trend over three windows, and a second warm-up of 49 ns runs from there. The
-   run goes on from that state with vtune corrected from the measured pump-off period of the ring, so
-   that with the pump off the phase walks by under 2 ps a reference cycle (walk_ps). The first
+   geometric rest of their trend over three windows, and a second warm-up of 49 ns runs from there.
+   vtune is then corrected from the measured pump-off period of the ring, so that with the pump off the
+   phase walks by under 2 ps a reference cycle (walk_ps). The correction is stepped in a third warm-up
+   of 24 ns, because the ring follows a vtune step through the V-to-I loop's dominant pole, and the run
+   goes on from its last state. The first
    reference edge comes 20 ps behind the settled offset, and the run holds 14 reference cycles. It must show exactly 32 ring cycles in every reference period and between every
    two paired feedback edges, and a correction of the right sign: vc1 moves the way that pulls the
    offset back, no cycle strays more than 2 ps beyond the start error, and the mean offset of the last

@@ -295,3 +295,9 @@ vpreset bench: no operating point at ff_cold once kq_cp lost its global supply l
 
 loop bench: a solver fallback note voided the ff_cold run
    Symptom: in the same CI run the loop bench at ff_cold finished (run_minutes 20.1), but sign-off voided it, because the bench's note of the fallback quoted ngspice's error from the KLU run of ring_curves. Cause: any ngspice error in a command's output voids the run, and the rerun with the default solver was the one measured. Fix: the note names the first run's log (kept as NAME_klu.log) instead of quoting it, and the ring bench's notes do the same.
+
+loop bench: no cycle in lock at ss_hot, so no spur there
+   Symptom: at ss_hot the run on transistors alone goes from 24 ps through zero at cycle 7 to -12 ps at cycle 14 and still falls by about 1 ps a cycle, so no cycle comes within 10 ps of the settled offset and the spur is not printed. At tt the same run settles near -2 ps with 9 cycles in lock, and at ff_cold near -6 ps with 11. Cause: the ring still creeps in the run. Its frequency less Kvco times vtune rises by 0.8 MHz over 110 ns at ss_hot and moves by under 0.2 MHz at tt, and a type-II loop follows such a ramp with a lag that keeps growing (our estimate is about 20 ps at ss_hot). The slowest nodes after the warm-ups are kq_bias's vcasp, which settles by a ratio of 0.89 a 8 ns window (about 70 ns, since M19's 4u/2u diode drives the gates of the nine 1 um output cascodes), and the ring's swing replica (vg, about 36 ns), which follows it. Attempts, each a loop bench run at ss_hot on the schematic: kq_bias moved on by the rest of its trend (-9.9 ps at cycle 14), the V-to-I compensation (-9.5 ps), the vtune correction stepped in a 24 ns warm-up before the snapshot, which cut the walk from -0.89 to -0.30 ps (-11.1 ps), and kq_bias moved on a second time with vtune corrected for the extrapolated period, which left the ring 2 ps fast (walk -1.32 ps, -11.4 ps) and was taken out again. Fix: none yet. A vcasp of lower impedance would shorten the creep in the product as well as in the bench, and it is not built.
+
+loop bench: the run on transistors alone started on a vtune step
+   Symptom: after the V-to-I compensation the walk grew from -0.26 to -0.92 ps at tt and from -0.44 to -0.89 ps at ss_hot. Cause: the run started from the warm-up's state at the warm-up's vtune, with the corrected vtune a few mV away, and the ring now follows a vtune step through the dominant pole at vo, so the first feedback period came out short. Fix: the correction is stepped in a 24 ns warm-up (warm_corrected) whose last state the run starts from, and the walk came out at -0.19 ps at tt and -0.30 ps at ss_hot (loop bench, schematic).
