@@ -43,13 +43,23 @@ set num_threads=1
 tran 1n 6u 0 2n
 
 * start-up from zero, off state, restart
-meas tran tstart when i(v1)=90u rise=1
+* The settled current moves from 82 to 128 uA over the corners, so start-up and restart are
+* timed to 90 % of the current at 2.9 us, and the restart must come back to that current.
+let ion = -1
+let tstart = -1
+let trestart = -1
+let iagain = -1
 meas tran ion find i(v1) at=2.9u
+let ithr = 0.9 * ion
+meas tran tstart when i(v1)=$&ithr rise=1
 meas tran ioff find i(v1) at=3.9u
 meas tran icc_off find i(vvcc) at=3.9u
-meas tran trestart when i(v1)=90u rise=2
+meas tran trestart when i(v1)=$&ithr rise=2
 meas tran iagain find i(v1) at=5.9u
 let ok = 1
+if (ion <= 0) | (abs(iagain - ion) > 0.01 * ion)
+  let ok = 0
+end
 if (tstart < 0.1u) | (tstart > 2.5u) | (trestart < 4u) | (trestart > 5u)
   let ok = 0
 end

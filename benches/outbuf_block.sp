@@ -20,9 +20,6 @@ Xen en en_in vdd 0 sg13g2_buf_1
 Xbias en ib_ring ib_qdiv ib_div2 ib_load ib_src ib_outq ib_c2c iref_cp iref_pre vdd vccb 0 kq_bias
 Vib ib_src ib 0
 Cb5 ib 0 15f
-* The operating point of the bias core with these loads fails at some corners when it starts
-* from zero, so it starts near the working point.
-.nodeset v(xbias.gp)={vcc-0.9} v(xbias.gc)={vcc-0.95} v(xbias.vcasp)={vcc-1.4} v(xbias.nb)=0.8
 
 * The other blocks are not in this bench, so a diode-connected npn with rppd degeneration
 * stands in for each of their bias pins.

@@ -28,9 +28,6 @@ Cb6 ib_oq vss 15f
 Cb7 ib_c2c vss 12f
 Cb8 iref_cp vss 10f
 Cb9 iref_pre vss 10f
-* The operating point of the bias core with these loads fails at some corners when it starts
-* from zero, so it starts near the working point.
-.nodeset v(xbias.gp)={vcc-0.9} v(xbias.gc)={vcc-0.95} v(xbias.vcasp)={vcc-1.4} v(xbias.nb)=0.8
 
 * The ring is not in this bench, so a diode-connected npn with rppd degeneration stands in
 * for its bias pin.

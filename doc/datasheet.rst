@@ -79,9 +79,9 @@ and the loop counts as locked on transistors (loop.locked = 1) only when both sh
    2 ps. The static phase error is the size of that mean, and the settling time runs from the first
    reference edge to the first cycle of the stretch that held.
 3. Run on transistors alone. Every block is transistors. The clock chain and kq_bias first warm up at
-   the settled vtune for 65 ns from their operating point. kq_bias then settles with a time constant
-   of about 70 ns (its cascode gate follows the running ring), so its nodes are moved on by the
-   geometric rest of their trend over three windows, and a second warm-up of 49 ns runs from there.
+   the settled vtune for 65 ns from their operating point. kq_bias then still settles to the running ring
+   (its cascode gate vcasp, with a time constant near 33 ns at ss_hot), so its nodes are moved on by
+   the geometric rest of their trend over three windows, and a second warm-up of 49 ns runs from there.
    vtune is then corrected from the measured pump-off period of the ring, so that with the pump off the
    phase walks by under 2 ps a reference cycle (walk_ps). The correction is stepped in a third warm-up
    of 24 ns, because the ring follows a vtune step through the V-to-I loop's dominant pole, and the run

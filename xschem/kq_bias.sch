@@ -409,10 +409,10 @@ C {devices/capa.sym} 3120 -350 0 0 {name=Cw37 m=1 value=2f footprint=1206 device
 N 3120 -400 3120 -380 {lab=gc}
 C {devices/lab_pin.sym} 3120 -320 0 0 {name=l89 sig_type=std_logic lab=vss}
 N 3060 -400 3120 -400 {lab=gc}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -500 0 1 {name=M19 l=2e-6 w=4e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -500 0 1 {name=M19 l=2e-6 w=16e-6 ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3520 -500 0 0 {name=M60 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3360 -250 0 0 {name=M65 l=1e-6 w=8e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 3360 -50 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 -250 0 0 {name=M65 l=1e-6 w=32e-6 ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 3360 -50 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
 N 3380 -530 3380 -700 {lab=vcc}
 N 3540 -530 3540 -700 {lab=vcc}
 C {devices/lab_pin.sym} 3380 -500 0 0 {name=l90 sig_type=std_logic lab=vcc}
@@ -432,9 +432,9 @@ C {devices/lab_pin.sym} 3340 -250 0 0 {name=l96 sig_type=std_logic lab=vcn}
 N 3380 -220 3380 -80 {lab=nc3}
 C {devices/lab_pin.sym} 3340 -50 0 0 {name=l97 sig_type=std_logic lab=nb}
 N 3380 -20 3380 800 {lab=vss}
-T {M19: 4u/2u, cascode gate} 3150 -640 0 0 0.2 0.2 {}
-T {M65: 8u, keeps Q3 out of saturation hot} 3420 -240 0 0 0.2 0.2 {}
-T {Q3: Nx=1, a copy of Q1} 3420 -20 0 0 0.2 0.2 {}
+T {M19: 16u/2u at 4x Q1's current, so vcasp settles faster under the cascode gates} 3150 -640 0 0 0.2 0.2 {}
+T {M65: 32u, keeps Q3 out of saturation hot} 3420 -240 0 0 0.2 0.2 {}
+T {Q3: Nx=4, four copies of Q1} 3420 -20 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3600 -330 0 0 {name=Cw38 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 N 3600 -380 3600 -360 {lab=vcasp}
 C {devices/lab_pin.sym} 3600 -300 0 0 {name=l98 sig_type=std_logic lab=vss}
