@@ -106,8 +106,8 @@ Running
 ``make -j2 crossings`` starts all 28 runs, each in its own folder
 (build/crossings/BENCH/CROSSING), with the signoff output beside it as CROSSING.log. A run that
 fails or misses a row leaves CROSSING.failed and fails the target, and the others still run.
-Note that the make target judges only the rows. The block expectations in the table above are
-read from the run logs by hand. One run can be repeated on its own, for example::
+Note that the make target judges only the rows. The block expectations in the table above are not
+judged by it, and the figures for them are read from the run logs. One run can be repeated on its own, for example::
 
    make crossings/dividers/fast_hot_low
 
@@ -119,11 +119,12 @@ which runs::
 Results
 -------
 
-The table below is one whole run of the 28 crossing runs, two at a time, on the schematics after
-their last changes. It took 56 CPU-minutes. The figures are the ones each bench prints, and a
-run that stopped early shows only what it printed. The dividers margins are the highest passing
-step over 1.1 times the ring's top at the same crossing, and a value of 2.80 means that the
-divider passed the highest step, so it is a lower bound.
+The table below is one whole run of the 28 crossing runs, three at a time, on commit 6717912 (kq_bias
+with its faster vcasp diode, and the bias .nodeset taken out of cml2cmos_block, outbuf_block and
+qdiv_block). It took 14 minutes of wall time. The figures are the ones each bench prints, and a run
+that stopped early shows only what it printed. The dividers margins are the highest passing step over
+1.1 times the ring's top at the same crossing, and a value of 2.80 means that the divider passed the
+highest step, so it is a lower bound. Every figure is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -134,89 +135,87 @@ divider passed the highest step, so it is a lower bound.
      - result
    * - charge
      - slow_cold
-     - none
-     - fail: charge_zero_offset not measured
+     - charge_zero_offset 8.08 ps
+     - pass
    * - charge
      - fast_hot_low
-     - none
-     - fail: charge_zero_offset not measured
+     - charge_zero_offset 10.31 ps
+     - pass
    * - charge
      - fast_passives
-     - none
-     - fail: charge_zero_offset not measured
+     - charge_zero_offset 25.05 ps (at code 23 and vtune 0.77 V, 13.0 ps at 0 ps offset)
+     - fail: misses 22.5 ps
    * - charge
      - slow_passives
-     - none
-     - fail: charge_zero_offset not measured
+     - charge_zero_offset 8.99 ps
+     - pass
    * - vpreset
      - slow_cold
-     - none
-     - fail: preset_step not measured
+     - preset_step 0.56 %
+     - pass
    * - vpreset
      - fast_hot_low
-     - lo 1.767 V, hi 1.767 V
-     - fail: vtune never moved, so preset_step not measured
+     - preset_step 0.64 %
+     - pass
    * - vpreset
      - fast_passives
-     - none
-     - fail: preset_step not measured
+     - preset_step 0.76 %, settles in 232 ns
+     - pass
    * - vpreset
      - slow_passives
-     - none
-     - fail: preset_step not measured
+     - preset_step 0.95 %, settles in 327 ns
+     - pass
    * - bias_block
      - slow_cold
-     - ib_ring 81.7 uA, start-up 4271 ns
-     - fail: the restart measure finds no 90 uA crossing
+     - ib_ring 81.6 uA, start-up 964 ns, restart 133 ns
+     - pass
    * - bias_block
      - fast_hot_low
-     - ib_ring 127.7 uA, start-up 886 ns, restart 236 ns
+     - ib_ring 127.6 uA, start-up 918 ns, restart 244 ns
      - pass
    * - bias_block
      - fast_passives
-     - ib_ring 128.4 uA, start-up 962 ns, restart 273 ns
+     - ib_ring 127.8 uA, start-up 988 ns, restart 279 ns
      - pass
    * - bias_block
      - slow_passives
-     - ib_ring 81.2 uA, start-up 4207 ns
-     - fail: the restart measure finds no 90 uA crossing
+     - ib_ring 81.2 uA, start-up 832 ns, restart 89 ns
+     - pass
    * - band_dac
      - slow_cold
-     - step error 1.17 %, step 11.25 uA
-     - fail: band_step_uniformity not measured
+     - step error 1.17 %
+     - pass
    * - band_dac
      - fast_hot_low
-     - step error 0.79 %, step 13.96 uA
-     - pass: band_step_uniformity met
+     - step error 0.79 %
+     - pass
    * - band_dac
      - fast_passives
-     - step error 1.41 %, step 13.73 uA
-     - pass: band_step_uniformity met
+     - none
+     - fail: one code's operating point (timestep too small), so band_step_uniformity not measured
    * - band_dac
      - slow_passives
-     - step error 0.86 %, step 11.33 uA
-     - pass: band_step_uniformity met
+     - step error 0.86 %, step 11.32 uA
+     - pass
    * - dividers
      - slow_cold
-     - ring top 5.06 GHz, kq_div2 2.80, kq_cml2cmos 2.00, kq_tspc_div 1.70
-     - pass: div2_speed met; cml2cmos_speed met; tspc_speed met
+     - ring top 5.05 GHz, kq_div2 2.80, kq_cml2cmos 2.00, kq_tspc_div 1.70
+     - pass
    * - dividers
      - fast_hot_low
-     - ring top 6.77 GHz, kq_tspc_div 2.00, read from the run's ring.dat and tspc_step files with
-       dividers_post.py's own functions
-     - fail: no operating point for the kq_div2 steps, so div2_speed, cml2cmos_speed and
-       tspc_speed not measured
+     - none
+     - fail: no operating point for the divider steps, so div2_speed, cml2cmos_speed and tspc_speed not measured
    * - dividers
      - fast_passives
-     - ring top 5.87 GHz, kq_div2 2.80, kq_cml2cmos 2.00, kq_tspc_div 1.40
-     - pass: div2_speed met; cml2cmos_speed met; tspc_speed met
+     - ring top 5.85 GHz, kq_div2 2.80, kq_cml2cmos 2.80, kq_tspc_div 1.40
+     - pass
    * - dividers
      - slow_passives
-     - ring top 5.55 GHz, kq_div2 2.80, kq_cml2cmos 2.80, kq_tspc_div 2.80
-     - pass: div2_speed met; cml2cmos_speed met; tspc_speed met
+     - ring top 5.54 GHz, kq_div2 2.80, kq_cml2cmos 2.80, kq_tspc_div 2.80
+     - pass
    * - qdiv_block
      - slow_cold
-     - I/Q 0.026 deg, duty I 50.00 %, duty Q 50.00 %, swing 322 mV, ratio at 2.4 GHz 0.500
+     - I/Q 0.025 deg, duty I 50.00 %, duty Q 50.00 %, ratio at 2.4 GHz 0.500
      - pass
    * - qdiv_block
      - fast_hot_low
@@ -224,70 +223,57 @@ divider passed the highest step, so it is a lower bound.
      - fail: no operating point
    * - qdiv_block
      - fast_passives
-     - I/Q 0.038 deg, duty I 50.00 %, duty Q 50.00 %, swing 348 mV, ratio at 2.4 GHz 0.500
+     - I/Q 0.039 deg, duty I 50.00 %, duty Q 50.00 %, ratio at 2.4 GHz 0.500
      - pass
    * - qdiv_block
      - slow_passives
-     - I/Q 0.020 deg, duty I 50.00 %, duty Q 50.00 %, swing 349 mV, ratio at 2.4 GHz 0.500
+     - I/Q 0.022 deg, duty I 50.00 %, duty Q 50.00 %, ratio at 2.4 GHz 0.500
      - pass
    * - outbuf_block
      - slow_cold
-     - swing 306 mV, duty 49.82 %, fmax 14 GHz
+     - swing 306 mV, duty 49.82 %
      - pass
    * - outbuf_block
      - fast_hot_low
      - none
-     - fail: no operating point
+     - fail: no operating point at the 4 GHz step
    * - outbuf_block
      - fast_passives
-     - swing 317 mV, duty 49.80 %, fmax 16 GHz
+     - swing 314 mV, duty 49.80 %
      - pass
    * - outbuf_block
      - slow_passives
-     - swing 357 mV, duty 49.82 %, fmax 16 GHz
+     - swing 356 mV, duty 49.82 %
      - pass
 
 Cases left open
 ---------------
 
-Most of the failures are one failure: the transient operating point stops in the kq_bias
-start-up device (xbias.xq5, timestep too small after gmin and source stepping fail). It stops the
-charge bench at all four crossings, vpreset at three, and dividers, qdiv_block and outbuf_block
-at fast_hot_low. The charge bench carries no .nodeset and still fails, so the bias core's
-operating point is fragile by itself. The .nodeset that dividers, qdiv_block, outbuf_block,
-cml2cmos_block and vpreset now carry (needed at ff_cold and slow_cold) starts vcasp at 0.98 V and
-nb at 0.8 V, where the solution at fast_hot_low is 0.73 V and 0.64 V. In outbuf_block that is
-the cause: without it, or with values near the hot solution, its operating point at fast_hot_low
-converges in 2 s. The stepped chain of the dividers bench does not converge there with or
-without it. A start-up that the operating point cannot miss, or a .nodeset that follows the
-corner, is still needed.
+Five of the 28 runs fail. The earlier suspect, kq_bias's start-up device, is cleared: kq_bias alone
+with its bias_block loads finds its operating point at the three corners and the four crossings,
+with and without a .nodeset, and the cold-corner .nodeset that three block benches carried was what
+stopped cml2cmos_block at ss_hot. The failures left are the decks' own.
 
 .. list-table::
    :header-rows: 1
 
-   * - block
-     - case
-   * - kq_bias
-     - no operating point in charge (every crossing), vpreset (slow_cold, fast_passives,
-       slow_passives), dividers, qdiv_block and outbuf_block (fast_hot_low)
-   * - kq_bias bench
-     - bias_block stops at slow_cold and slow_passives, where ib_ring settles at 81.7 and
-       81.2 uA and the start-up measure waits for 90 uA
-   * - kq_vpreset
-     - at fast_hot_low vtune stays at 1.767 V through the lo, hi and mid steps
-   * - band_dac bench
-     - at slow_cold the band currents print but one operating point fails, so the row is not
-       measured
-   * - our benches
-     - the bias .nodeset in dividers, qdiv_block, outbuf_block, cml2cmos_block and vpreset is
-       set for the cold corners and stops outbuf_block at fast_hot_low
+   * - case
+     - what was found
+   * - outbuf_block at fast_hot_low
+     - The operating point at the 4 GHz step fails with or without the .nodeset, and even with kq_bias
+       cut down to its enable shifter. It converges with an ideal 100 uA source in place of kq_bias,
+       and also without rshunt = 1e9, so the deck's driver and rshunt are where to look next.
+   * - qdiv_block and dividers at fast_hot_low
+     - No operating point, and the same with ideal current sources in place of kq_bias, with the
+       trouble reported in the ring and in kq_qdiv's first stage.
+   * - charge at fast_passives
+     - charge_zero_offset is 25.05 ps against our 22.5 ps budget at code 23 and vtune 0.77 V (fast
+       resistors against slow MOS at 1.14 V and 125 C). The operating point converges, so the cause
+       is in the detector and pump windows. The row of the specification, 40 ps, is not in question
+       here.
+   * - band_dac at fast_passives
+     - One code's operating point fails (timestep too small), so the row is not measured there.
 
-Every case stands in signoff/pending until it is mended. The divider, converter and TSPC rows
-held at every crossing where they ran. The smallest margin was kq_tspc_div at fast_passives
-(1.40), where fast resistors speed the ring up and slow MOS at 1.14 V and 125 C slow the TSPC
-divider down.
-
-A first pass at slow_cold and fast_passives, on the blocks about an hour before their last
-changes, ran the charge bench at both (8.1 ps at slow_cold, and 25.2 ps at fast_passives, which
-missed charge_zero_offset) and vpreset at fast_passives (0.88 %). At that time vpreset already
-lost its operating point at slow_cold.
+Every case stands in signoff/pending until it is mended. The divider, converter and TSPC rows held
+at every crossing where they ran, and the smallest margin was kq_tspc_div at fast_passives (1.40),
+where fast resistors speed the ring up and slow MOS at 1.14 V and 125 C slow the TSPC divider down.
