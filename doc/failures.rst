@@ -307,3 +307,6 @@ cml2cmos_block: no operating point at ss_hot
 
 bias_block: start-up measure at the cold crossings
    Symptom: bias_block stopped at slow_cold and slow_passives with "start-up measure failed". Cause: the start-up and restart were timed to a fixed 90 uA, above the settled 81.7 and 81.2 uA there. Fix: both are timed to 90 % of the current at 2.9 us, and the restart must come back within 1 % of it. The start-up took 972 and 841 ns at those crossings.
+
+Redrawn leaves: benches lost internal nets they probe
+   Symptom: once kq_vpreset and kq_cml2cmos were drawn as wired circuits, the vpreset bench stopped on "no such vector as v(xpre.nh)" and cml2cmos_block on v(xconv.gn) (tt, schematic). Cause: the unlabelled nets got automatic names. Fix: the ladder taps nh, nm and nl and the gate nets gn and gp keep labels, as do kq_pfd's qu, qd and rstb and kq_tspc_div's q1, q2, c1 and c2, which other benches set with .ic. Each redrawn netlist was compared with the one before, device by device and net by net through the pins it touches, and differed only in internal net names.
