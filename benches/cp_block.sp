@@ -24,10 +24,6 @@ xbias en ib1 ib2 ib3 ib4 ib5 ib6 ib7 iref iref_pre vdd vccb 0 kq_bias
 xbias2 en ib21 ib22 ib23 ib24 ib25 ib26 ib27 iref2 iref_pre2 vdd vccb 0 kq_bias
 cr_iref iref 0 10f
 cr_iref2 iref2 0 10f
-* Both bias cores start near their working point, since from zero the operating point of
-* kq_bias has ended in the HBT self-heating limiter on other benches.
-.nodeset v(xbias.gp)={vcc-0.9} v(xbias.gc)={vcc-0.95} v(xbias.vcasp)={vcc-1.4} v(xbias.nb)=0.8
-.nodeset v(xbias2.gp)={vcc-0.9} v(xbias2.gc)={vcc-0.95} v(xbias2.vcasp)={vcc-1.4} v(xbias2.nb)=0.8
 
 * Stand-ins: the ring, dividers, buffers, converter and preset are not in this bench, so each
 * of their bias pins ends in a diode-connected npn13G2 with rppd degeneration in place of its

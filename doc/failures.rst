@@ -303,7 +303,7 @@ loop bench: the run on transistors alone started on a vtune step
    Symptom: after the V-to-I compensation the walk grew from -0.26 to -0.92 ps at tt and from -0.44 to -0.89 ps at ss_hot. Cause: the run started from the warm-up's state at the warm-up's vtune, with the corrected vtune a few mV away, and the ring now follows a vtune step through the dominant pole at vo, so the first feedback period came out short. Fix: the correction is stepped in a 24 ns warm-up (warm_corrected) whose last state the run starts from, and the walk came out at -0.19 ps at tt and -0.30 ps at ss_hot (loop bench, schematic).
 
 cml2cmos_block: no operating point at ss_hot
-   Symptom: make blocks lost cml2cmos_block's transient operating point at ss_hot, naming kq_bias XQ5. Cause: the bench's .nodeset put nb at 0.8 V and vcasp at vcc - 1.4 V, the cold-corner values, far from the 125 C solution (0.652 V and 0.587 V). kq_bias alone, with the bias_block loads, converged at tt, ss_hot, ff_cold and the four crossings with and without that .nodeset, in 660 to 1016 iterations. Fix: the .nodeset is gone from cml2cmos_block, outbuf_block and qdiv_block, which then ran at tt, ss_hot and ff_cold. The dividers bench keeps it, since its first part needs it at slow_cold.
+   Symptom: make blocks lost cml2cmos_block's transient operating point at ss_hot, naming kq_bias XQ5. Cause: the bench's .nodeset put nb at 0.8 V and vcasp at vcc - 1.4 V, the cold-corner values, far from the 125 C solution (0.652 V and 0.587 V). kq_bias alone, with the bias_block loads, converged at tt, ss_hot, ff_cold and the four crossings with and without that .nodeset, in 660 to 1016 iterations. Fix: the .nodeset is gone from cml2cmos_block, outbuf_block and qdiv_block, which then ran at tt, ss_hot and ff_cold. With kq_bias's wider vcasp diode, cp_block's two bias cores lost their operating point at tt under the same .nodeset (make blocks), and without it cp_block ran at tt, ss_hot and ff_cold. The dividers bench keeps it, since its first part needs it at slow_cold.
 
 bias_block: start-up measure at the cold crossings
    Symptom: bias_block stopped at slow_cold and slow_passives with "start-up measure failed". Cause: the start-up and restart were timed to a fixed 90 uA, above the settled 81.7 and 81.2 uA there. Fix: both are timed to 90 % of the current at 2.9 us, and the restart must come back within 1 % of it. The start-up took 972 and 841 ns at those crossings.
