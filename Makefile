@@ -97,17 +97,18 @@ loop-whole: netlists $(SETUP)
 loop-behavioural: $(SETUP)
 	python3 benches/loop_behavioural.py
 
-# plots from the last typical runs (needs matplotlib)
+# plots from the last whole signoff run at tt (needs matplotlib)
 plots:
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
-	python3 benches/plot_ring.py build/signoff/kilquad.sim.ring/spec/ring/tt doc/plots/ring_tuning.png "signoff sim signoff/kilquad.toml ring --corner tt"
-	python3 benches/plot_loop.py build/signoff/kilquad.sim.loop/spec/loop/tt doc/plots/loop_lock.png \
-	    "Lock transient, settling run at tt (schematic transistors, fitted oscillator and dividers)"
+	python3 benches/plot_ring.py build/signoff/kilquad/spec/ring/tt doc/plots/ring_tuning.png "signoff run, ring bench at tt (schematic)"
+	python3 benches/plot_loop.py build/signoff/kilquad/spec/loop/tt doc/plots/loop_lock.png \
+	    "Settling run at tt, signoff run (schematic, fitted ring)"
 
 # README and datasheet tables from the last whole sign-off run (and make blocks, where it ran)
 results: $(SETUP)
 	python3 doc/results.py --run build/signoff --configs $(CONFIGS) \
 	    --run-name "$${RESULTS_RUN:-signoff run of the working tree}" $${RESULTS_BLOCKS:+--blocks $$RESULTS_BLOCKS} \
+	    $${RESULTS_BLOCKS_RUN:+--blocks-run "$$RESULTS_BLOCKS_RUN"} \
 	    $${RESULTS_TIME:+--ci-time $$RESULTS_TIME}
 
 clean:

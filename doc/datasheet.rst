@@ -94,6 +94,17 @@ and the loop counts as locked on transistors (loop.locked = 1) only when both sh
 
 The whole transistor loop is kept as ``make loop-whole``.
 
+.. figure:: plots/loop_lock.png
+
+   Settling run at tt from a 0.3 ns phase step, from the clean-clone CI run of commit 69628ef
+   (schematic transistors, fitted oscillator and dividers). ``make plots`` draws it again from the
+   last whole sign-off run.
+
+.. figure:: plots/ring_tuning.png
+
+   kq_ring tuning curves at tt from the ring bench of the same run (schematic, 25 C). The grey band is
+   the 3.0 to 4.0 GHz range that the loop must reach.
+
 Results
 -------
 
@@ -101,7 +112,7 @@ The tables between the markers below are written by ``make results`` (doc/result
 and logs of one whole sign-off run, and name it. Each figure is from a schematic simulation.
 
 .. results:begin
-Written by doc/results.py (make results) from the clean-clone CI run of commit 28da8eb (its own make results step failed on rows printed several times a corner, fixed in the next commit): each configuration's spec/values.csv, the worst value of each row at each corner. A bold value misses its limit.
+Written by doc/results.py (make results) from the clean-clone CI run of commit 69628ef: each configuration's spec/values.csv, the worst value of each row at each corner. A bold value misses its limit.
 
 Configuration kilquad:
 
@@ -117,23 +128,23 @@ Configuration kilquad:
      - status
    * - ring_bottom
      - at most 3.0 GHz
-     - 2.357
-     - 2.055
-     - 2.788
+     - 2.354
+     - 2.045
+     - 2.787
      - ring bench, schematic
      - met
    * - ring_top
      - at least 4.0 GHz
-     - 5.816
-     - 4.644
-     - 7.165
+     - 5.81
+     - 4.629
+     - 7.163
      - ring bench, schematic
      - met
    * - band_overlap
      - at least 0.3333
-     - 1.912
-     - 1.792
-     - 2.013
+     - 1.917
+     - 1.809
+     - 2.014
      - ring bench, schematic
      - met
    * - lock_typical
@@ -147,19 +158,19 @@ Configuration kilquad:
      - at least 1
      - 1
      - 1
-     - **0**
+     - 1
      - loop bench, settling run and transistor run, schematic
-     - missed, listed open
+     - met
    * - static_phase_error
      - at most 40 ps
-     - 12.17
-     - 2.219
-     - 18
+     - 12.04
+     - 2.458
+     - 18.05
      - loop bench, settling run, schematic
      - met
    * - power
      - at most 75 mW
-     - 50.65
+     - 50.77
      -
      -
      - loop bench, transistor run, schematic
@@ -173,11 +184,11 @@ Configuration kilquad:
      - missed, listed open
    * - reference_spur
      - at most -35 dBc
-     - not measured
-     - not measured
-     - not measured
-     - loop bench, transistor run
-     - stretch, missed
+     - -70.52
+     - -74.72
+     - -67.84
+     - loop bench, transistor run, schematic
+     - met
    * - bandwidth
      - 3.0 to 5.0 MHz
      - not measured
@@ -313,37 +324,37 @@ Configuration kilquad:
      - missed, listed open
    * - kvco_floor
      - at least 260 MHz/V
-     - 429.5
-     - 358.3
-     - 418.9
+     - 428.3
+     - 359.9
+     - 418.3
      - ring bench, schematic
      - met
    * - retemp_reach
      - at least 0 V
-     - 0.3692
-     - 0.026
-     - 0.1075
+     - 0.3895
+     - 0.0352
+     - 0.1168
      - ring bench, schematic
      - met
    * - drift_allowance
      - at least 0 V
-     - 0.2557
-     - 0.026
-     - 0.0128
+     - 0.2721
+     - 0.0352
+     - 0.0198
      - ring bench, schematic
      - met
    * - band_step_uniformity
      - at most 10 %
-     - 0.9406
-     - 2.311
+     - 0.9401
+     - 2.305
      - 1.471
      - band_dac bench, schematic
      - met
    * - preset_step
      - at most 2 %
-     - 0.03674
-     - 0.9093
-     - 0.4023
+     - 0.09218
+     - 1.125
+     - 0.3892
      - vpreset bench, schematic
      - met
    * - div2_speed
@@ -369,15 +380,15 @@ Configuration kilquad:
      - met
    * - charge_zero_offset
      - at most 22.5 ps
-     - 9.231
-     - 16.98
-     - 7.869
+     - 9.239
+     - 17.04
+     - 7.87
      - charge bench, schematic
      - met
    * - device_stress
      - at most 1
-     - **1.658**
-     - **1.564**
+     - **1.657**
+     - **1.563**
      - **1.748**
      - stress bench, schematic
      - missed, listed open
@@ -399,9 +410,9 @@ Configuration kilquad:
      - at least 1
      - 1
      - 1
-     - **0**
+     - 1
      - loop bench, transistor run, schematic
-     - missed, listed open
+     - met
 
 Configuration kilquad_outbuf:
 
@@ -443,7 +454,7 @@ Configuration kilquad_qdiv:
      - qdiv_cell bench
      - missed, listed open
 
-Figures printed by the benches of the clean-clone CI run of commit 28da8eb (its own make results step failed on rows printed several times a corner, fixed in the next commit) (schematic), rows or not:
+Figures printed by the benches of the clean-clone CI run of commit 69628ef (schematic), rows or not:
 
 .. list-table::
    :header-rows: 1
@@ -460,14 +471,14 @@ Figures printed by the benches of the clean-clone CI run of commit 28da8eb (its 
      - 4
    * - loop
      - vtune_preset_v
-     - 1.049
-     - 1.312
-     - 1.225
+     - 1.059
+     - 1.354
+     - 1.227
    * - loop
      - kvco_n24_mhz_v
-     - 560.6
-     - 421.2
-     - 455.2
+     - 560.4
+     - 422.8
+     - 454.7
    * - loop
      - trim_code_n24
      - 17
@@ -475,9 +486,9 @@ Figures printed by the benches of the clean-clone CI run of commit 28da8eb (its 
      - 21
    * - loop
      - kvco_n32_mhz_v
-     - 594.2
-     - 380.1
-     - 773.5
+     - 594.9
+     - 381.7
+     - 773.4
    * - loop
      - trim_code_n32
      - 22
@@ -495,24 +506,24 @@ Figures printed by the benches of the clean-clone CI run of commit 28da8eb (its 
      - 1
    * - loop
      - settle_ns
-     - 168
+     - 176
      - 144
      - 224
    * - loop
      - signed_phase_error_ps
-     - 12.17
-     - -2.219
-     - 18
+     - 12.04
+     - -2.458
+     - 18.05
    * - loop
      - drift_ps
-     - -0.07
-     - 0.699
-     - -1.407
+     - -0.264
+     - 0.47
+     - -1.838
    * - loop
      - walk_ps
-     - -0.256
-     - -0.442
-     - -0.618
+     - -0.15
+     - 0.364
+     - 0.78
    * - loop
      - ring_cycles_min
      - 32
@@ -535,24 +546,24 @@ Figures printed by the benches of the clean-clone CI run of commit 28da8eb (its 
      - 35.2
    * - loop
      - power_mw
-     - 50.65
-     - 45.64
-     - 56.73
+     - 50.77
+     - 45.66
+     - 56.81
    * - loop
      - spur_dbc
-     - -54.44
-     - not printed
-     - not printed
+     - -70.52
+     - -74.72
+     - -67.84
    * - loop
      - run_minutes
-     - 16.3
-     - 16
-     - 20.8
+     - 19
+     - 18.2
+     - 22.9
    * - ring
      - run_minutes
-     - 5.21
-     - 18.05
-     - 5.66
+     - 5.63
+     - 18.03
+     - 6.21
    * - ring
      - curve_band
      - 7
@@ -560,24 +571,24 @@ Figures printed by the benches of the clean-clone CI run of commit 28da8eb (its 
      - 4
    * - ring
      - step_mhz
-     - 193.5
-     - 143
-     - 247.6
+     - 193.3
+     - 142.7
+     - 247.5
    * - ring
      - fine_range_steps
-     - 2.788
-     - 3.084
-     - 2.206
+     - 2.785
+     - 3.104
+     - 2.204
    * - ring
      - kvco_max_mhz_v
-     - 600.2
-     - 422.9
-     - 829.8
+     - 600.6
+     - 424.2
+     - 830
    * - ring
      - kvco_n24_mhz_v
-     - 556
-     - 419.2
-     - 455.2
+     - 555.6
+     - 420.6
+     - 454.5
    * - ring
      - trim_code_n24
      - 17
@@ -585,9 +596,9 @@ Figures printed by the benches of the clean-clone CI run of commit 28da8eb (its 
      - 21
    * - ring
      - kvco_n32_mhz_v
-     - 592.8
-     - 379.2
-     - 773.5
+     - 593.2
+     - 380.9
+     - 773.3
    * - ring
      - trim_code_n32
      - 22
@@ -595,69 +606,69 @@ Figures printed by the benches of the clean-clone CI run of commit 28da8eb (its 
      - 17
    * - ring
      - swing_mv
-     - 419.2
-     - 401.1
-     - 467
+     - 419.1
+     - 400.1
+     - 467.1
    * - ring
      - duty_error_pct
-     - 0.05
-     - 0.038
+     - 0.049
+     - 0.039
      - 0.062
    * - charge
      - zero_offset_worst_ps
-     - 9.231
-     - 16.98
-     - 7.869
+     - 9.239
+     - 17.04
+     - 7.87
    * - band_dac
      - step_ua
-     - 12.43
-     - 11.29
+     - 12.41
+     - 11.21
      - 13.72
    * - band_dac
      - step_error_pct
-     - 0.9406
-     - 2.311
+     - 0.9401
+     - 2.305
      - 1.471
    * - vpreset
      - dv_error_pct
-     - 0.03674
-     - 0.9093
-     - 0.4023
+     - 0.09218
+     - 1.125
+     - 0.3892
    * - vpreset
      - settle_ns
      - 277
-     - 337.3
-     - 223.4
+     - 337.4
+     - 225
    * - dividers
      - f_top_ghz
-     - 5.811
-     - 4.651
-     - 7.144
+     - 5.805
+     - 4.636
+     - 7.141
    * - dividers
      - fmax_div2_ghz
-     - 8.951
-     - 7.163
+     - 8.942
+     - 7.139
      - 11
    * - dividers
      - fmax_cml2cmos_ghz
-     - 4.475
-     - 3.581
-     - 5.501
+     - 4.471
+     - 3.57
+     - 5.499
    * - dividers
      - fmax_tspc_ghz
-     - 3.197
-     - 2.174
-     - 4.715
+     - 3.193
+     - 2.167
+     - 4.714
    * - stress
      - worst_ratio
-     - 1.658
-     - 1.564
+     - 1.657
+     - 1.563
      - 1.748
    * - stress
      - devices_over
-     - 24
-     - 16
-     - 26
+     - 25
+     - 15
+     - 27
 
 .. results:end
 
@@ -670,7 +681,7 @@ ss_hot and ff_cold, and ``make results RESULTS_BLOCKS=build/blocks`` writes the 
 runs.
 
 .. blocks:begin
-Written by doc/results.py from the block benches of make blocks in build/blocks (schematic).
+Written by doc/results.py from the block benches of make blocks on the circuits of commit 69628ef (runs made from commit 6717912 on, whose circuits are the same and whose netlists differ only in internal net names and device order) (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -682,19 +693,19 @@ Written by doc/results.py from the block benches of make blocks in build/blocks 
      - ff_cold
    * - qdiv_block
      - iq_error_deg
-     - 0.02367
-     - 0.04291
-     - 0.02077
+     - 0.02365
+     - 0.04282
+     - 0.02081
    * - qdiv_block
      - power_mw
-     - 11.22
-     - 9.716
-     - 12.4
+     - 11.19
+     - 9.658
+     - 12.38
    * - outbuf_block
      - swing_mv
-     - 339.7
-     - 325.6
-     - 346
+     - 338.7
+     - 323.1
+     - 345.5
    * - outbuf_block
      - duty_pct
      - 49.81
@@ -703,23 +714,23 @@ Written by doc/results.py from the block benches of make blocks in build/blocks 
    * - outbuf_block
      - delay_ps
      - 14.34
-     - 17.98
+     - 17.97
      - 11.8
    * - outbuf_block
      - power_mw
-     - 8.431
-     - 7.051
-     - 9.967
+     - 8.411
+     - 7.01
+     - 9.957
    * - cml2cmos_block
      - fmax_ghz
      - 6
-     - run failed
+     - 5
      - 8
    * - cml2cmos_block
      - power_mw
-     - 2.966
-     - run failed
-     - 3.174
+     - 2.962
+     - 2.826
+     - 3.172
    * - tspc_block
      - fmax_div8_ghz
      - 3.2
@@ -738,31 +749,31 @@ Written by doc/results.py from the block benches of make blocks in build/blocks 
    * - pfd_block
      - static_offset_ps
      - -2.08
-     - -3.64
+     - -3.63
      - -2.37
    * - charge_block
      - zero_offset_ps
-     - 2.011
-     - -4.521
+     - 2.016
+     - -4.507
      - 6.783
    * - charge_block
      - icp_ua
-     - 88.87
-     - 80.22
-     - 98.25
+     - 88.82
+     - 80.05
+     - 98.24
    * - cp_block
      - mismatch_pct
-     - 0.03215
-     - 0.05839
+     - 1.057
+     - 0.05794
      - 0.03276
    * - cp_block
      - icp32_ua
-     - 102.5
-     - 90.74
-     - 115.4
+     - 102.4
+     - 90.54
+     - 115.3
    * - bias_block
      - ib_ua
-     - 89.47, 99.99, 115.3
-     - 81.71, 91.24, 105.1
-     - 98.93, 110.6, 127.8
+     - 89.42, 99.87, 115.1
+     - 81.63, 91.05, 104.6
+     - 98.9, 110.6, 127.6
 .. blocks:end

@@ -261,6 +261,7 @@ def main(argv=None):
                         help="folder of the sign-off run, one subfolder a configuration")
     parser.add_argument("--run-name", default="signoff run of this commit")
     parser.add_argument("--blocks", default=None, help="folder of make blocks; the block table is left out without it")
+    parser.add_argument("--blocks-run", default=None, help="name of the make blocks run, for the block table")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
     parser.add_argument("--configs", nargs="+", default=["signoff/kilquad.toml"])
@@ -300,8 +301,9 @@ def main(argv=None):
     text = replace_between(sheet.read_text(), SHEET_BEGIN, SHEET_END, sheet_lines, sheet)
     if args.blocks:
         blocks = figure_table(block_log(args.blocks), BLOCK_FIGURES, block_failed(args.blocks))
-        block_lines = [f"Written by doc/results.py from the block benches of make blocks in {args.blocks} "
-                       "(schematic).", ""] + rst_table(blocks)
+        run = args.blocks_run or f"make blocks in {args.blocks}"
+        block_lines = [f"Written by doc/results.py from the block benches of {run} (schematic).", ""]
+        block_lines += rst_table(blocks)
         text = replace_between(text, BLOCKS_BEGIN, BLOCKS_END, block_lines, sheet)
     sheet.write_text(text)
     print(f"results: {readme} and {sheet} written from {args.run}")

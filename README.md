@@ -28,23 +28,23 @@ yet, stand in `signoff/pending` with the reason, and CI prints that list. The da
 the benches print.
 
 <!-- results:begin -->
-Written by doc/results.py (make results) from the clean-clone CI run of commit 28da8eb (its own make results step failed on rows printed several times a corner, fixed in the next commit): each configuration's spec/values.csv, the worst value of each row at each corner. A bold value misses its limit.
+Written by doc/results.py (make results) from the clean-clone CI run of commit 69628ef: each configuration's spec/values.csv, the worst value of each row at each corner. A bold value misses its limit.
 
-That CI run (.ci/run) took 21.6 minutes on 8 cores and 102.0 CPU-minutes in all.
+That CI run (.ci/run) took 24.1 minutes on 8 cores and 111.5 CPU-minutes in all.
 
 Configuration kilquad:
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
-| ring_bottom | at most 3.0 GHz | 2.357 | 2.055 | 2.788 | ring bench, schematic | met |
-| ring_top | at least 4.0 GHz | 5.816 | 4.644 | 7.165 | ring bench, schematic | met |
-| band_overlap | at least 0.3333 | 1.912 | 1.792 | 2.013 | ring bench, schematic | met |
+| ring_bottom | at most 3.0 GHz | 2.354 | 2.045 | 2.787 | ring bench, schematic | met |
+| ring_top | at least 4.0 GHz | 5.81 | 4.629 | 7.163 | ring bench, schematic | met |
+| band_overlap | at least 0.3333 | 1.917 | 1.809 | 2.014 | ring bench, schematic | met |
 | lock_typical | at least 1 | 1 |  |  | loop bench, settling run and transistor run, schematic | met |
-| lock_every_corner | at least 1 | 1 | 1 | **0** | loop bench, settling run and transistor run, schematic | missed, listed open |
-| static_phase_error | at most 40 ps | 12.17 | 2.219 | 18 | loop bench, settling run, schematic | met |
-| power | at most 75 mW | 50.65 |  |  | loop bench, transistor run, schematic | met |
+| lock_every_corner | at least 1 | 1 | 1 | 1 | loop bench, settling run and transistor run, schematic | met |
+| static_phase_error | at most 40 ps | 12.04 | 2.458 | 18.05 | loop bench, settling run, schematic | met |
+| power | at most 75 mW | 50.77 |  |  | loop bench, transistor run, schematic | met |
 | model_agreement | at most 20 % | not measured | not measured | not measured | loop bench, model against both runs | missed, listed open |
-| reference_spur | at most -35 dBc | not measured | not measured | not measured | loop bench, transistor run | stretch, missed |
+| reference_spur | at most -35 dBc | -70.52 | -74.72 | -67.84 | loop bench, transistor run, schematic | met |
 | bandwidth | 3.0 to 5.0 MHz | not measured | not measured | not measured | model bench | missed, listed open |
 | jitter_peaking | at most 1.5 dB | not measured | not measured | not measured | model bench | missed, listed open |
 | random_jitter | at most 8.0 ps | not measured | not measured | not measured | model bench | missed, listed open |
@@ -64,19 +64,19 @@ Configuration kilquad:
 | hold_slow | at least 0 ns | not measured |  |  | flow bench | missed, listed open |
 | setup_fast | at least 0 ns | not measured |  |  | flow bench | missed, listed open |
 | hold_fast | at least 0 ns | not measured |  |  | flow bench | missed, listed open |
-| kvco_floor | at least 260 MHz/V | 429.5 | 358.3 | 418.9 | ring bench, schematic | met |
-| retemp_reach | at least 0 V | 0.3692 | 0.026 | 0.1075 | ring bench, schematic | met |
-| drift_allowance | at least 0 V | 0.2557 | 0.026 | 0.0128 | ring bench, schematic | met |
-| band_step_uniformity | at most 10 % | 0.9406 | 2.311 | 1.471 | band_dac bench, schematic | met |
-| preset_step | at most 2 % | 0.03674 | 0.9093 | 0.4023 | vpreset bench, schematic | met |
+| kvco_floor | at least 260 MHz/V | 428.3 | 359.9 | 418.3 | ring bench, schematic | met |
+| retemp_reach | at least 0 V | 0.3895 | 0.0352 | 0.1168 | ring bench, schematic | met |
+| drift_allowance | at least 0 V | 0.2721 | 0.0352 | 0.0198 | ring bench, schematic | met |
+| band_step_uniformity | at most 10 % | 0.9401 | 2.305 | 1.471 | band_dac bench, schematic | met |
+| preset_step | at most 2 % | 0.09218 | 1.125 | 0.3892 | vpreset bench, schematic | met |
 | div2_speed | at least 1 | 2.801 | 2.8 | 2.8 | dividers bench, schematic | met |
 | cml2cmos_speed | at least 1 | 2.801 | 2.8 | 2.8 | dividers bench, schematic | met |
 | tspc_speed | at least 1 | 2 | 1.7 | 2.4 | dividers bench, schematic | met |
-| charge_zero_offset | at most 22.5 ps | 9.231 | 16.98 | 7.869 | charge bench, schematic | met |
-| device_stress | at most 1 | **1.658** | **1.564** | **1.748** | stress bench, schematic | missed, listed open |
+| charge_zero_offset | at most 22.5 ps | 9.239 | 17.04 | 7.87 | charge bench, schematic | met |
+| device_stress | at most 1 | **1.657** | **1.563** | **1.748** | stress bench, schematic | missed, listed open |
 | trim_code_range | 16 to 63 | 17 | 23 | 17 | loop bench, its own ring runs, schematic | met |
 | loop_count | at least 1 | 1 | 1 | 1 | loop bench, transistor run, schematic | met |
-| loop_correction | at least 1 | 1 | 1 | **0** | loop bench, transistor run, schematic | missed, listed open |
+| loop_correction | at least 1 | 1 | 1 | 1 | loop bench, transistor run, schematic | met |
 
 Configuration kilquad_outbuf:
 
