@@ -44,9 +44,6 @@ xbuf_en en en_source vdrive 0 sg13g2_buf_1
 xbias en ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq ib_c2c iref iref_pre vdd vcc 0 kq_bias
 cr_iref iref 0 10f
 cr_pre iref_pre 0 10f
-* The bias core starts near its working point. From zero the operating point at tt ended in
-* the HBT self-heating limiter.
-.nodeset v(xbias.gp)={vcc-0.9} v(xbias.gc)={vcc-0.95} v(xbias.vcasp)={vcc-1.4} v(xbias.nb)=0.8
 
 * Stand-ins: the ring, dividers, buffers and converter are not in this bench, so each of their
 * bias pins ends in a diode-connected npn13G2 with rppd degeneration in place of its input mirror.

@@ -510,10 +510,7 @@ def snapshot_of(names, data, moment):
     t = data[:, 0]
     row = int(np.argmin(np.abs(t - moment)))
     snapshot = {}
-    for column, name in enumerate(names):
-        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
-            continue
-        node = name[2:-1]
+    for column, node in node_columns(names):
         if node.startswith(("xclock.", "xbias.")) or node in CLOCK_BIAS or node == "fb":
             target = f"xpll.{node}"
         elif node.startswith(("xsampler_", "ib_sampler_", "out")):
@@ -616,23 +613,23 @@ def settled_state(names, data, ring_edges, end):
     bounds = ring_edges[ring_edges <= end][-(WARM_WINDOWS * RATIO + 1)::RATIO]
     if bounds.size != WARM_WINDOWS + 1:
         raise BenchError("the warm-up holds too few ring cycles for the bias trend")
-    state, pushes = {}, {}
-    for column, name in enumerate(names):
-        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
+    state, pushes = last_state(names, data), {}
+    for column, node in node_columns(names):
+        if not node.startswith("xbias."):
             continue
-        node = name[2:-1]
-        if node in ("vtune", "force"):
-            continue
-        value = float(data[-1, column])
-        if node.startswith("xbias."):
-            means = [np.mean(data[(t >= a) & (t < b), column]) for a, b in zip(bounds[:-1], bounds[1:])]
-            early, late = means[1] - means[0], means[2] - means[1]
-            if early != 0 and 0 < late / early <= PUSH_RATIO:
-                rest = measure.trend_ahead(means, 1000) - means[-1]
-                value += rest
-                pushes[node] = rest
-        state[node] = value
+        means = [np.mean(data[(t >= a) & (t < b), column]) for a, b in zip(bounds[:-1], bounds[1:])]
+        early, late = means[1] - means[0], means[2] - means[1]
+        if early != 0 and 0 < late / early <= PUSH_RATIO:
+            rest = measure.trend_ahead(means, 1000) - means[-1]
+            state[node] += rest
+            pushes[node] = rest
     return state, pushes
+
+
+def last_state(names, data):
+    """Every node at the last row, less the held vtune and its source."""
+    return {node: float(data[-1, column]) for column, node in node_columns(names)
+            if node not in ("vtune", "force")}
 
 
 def warm_part(bench, band, warm_vtune, curve):
@@ -653,10 +650,9 @@ def warm_part(bench, band, warm_vtune, curve):
     # The ring follows a vtune step through the V-to-I loop's dominant pole at vo, so a run that
     # started on the step read its first feedback period about 1 ps short. The correction is
     # stepped here and settles before the snapshot.
-    state = {node: float(data[-1, column]) for column, node in node_columns(names)
-             if node not in ("vtune", "force")}
     stop = 1e-9 + CORRECTED_PERIODS * PERIOD
-    names, data = bench.warm_state("warm_corrected", band, corrected, stop, stop - 1e-9, state)
+    names, data = bench.warm_state("warm_corrected", band, corrected, stop, stop - 1e-9,
+                                   last_state(names, data))
     ring_edges, last_fb = warm_edges(bench, names, data)
     corrected_period = measure.window_periods(ring_edges, last_fb, RATIO, 1)[-1]
     print(f"warm_corrected_period_ps = {corrected_period * 1e12:.2f}")

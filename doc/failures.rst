@@ -297,13 +297,13 @@ loop bench: a solver fallback note voided the ff_cold run
    Symptom: in the same CI run the loop bench at ff_cold finished (run_minutes 20.1), but sign-off voided it, because the bench's note of the fallback quoted ngspice's error from the KLU run of ring_curves. Cause: any ngspice error in a command's output voids the run, and the rerun with the default solver was the one measured. Fix: the note names the first run's log (kept as NAME_klu.log) instead of quoting it, and the ring bench's notes do the same.
 
 loop bench: no cycle in lock at ss_hot, so no spur there
-   Symptom: at ss_hot the run on transistors alone goes from 24 ps through zero at cycle 7 to -12 ps at cycle 14 and still falls by about 1 ps a cycle, so no cycle comes within 10 ps of the settled offset and the spur is not printed. At tt the same run settles near -2 ps with 9 cycles in lock, and at ff_cold near -6 ps with 11. Cause: the ring still creeps in the run. Its frequency less Kvco times vtune rises by 0.8 MHz over 110 ns at ss_hot and moves by under 0.2 MHz at tt, and a type-II loop follows such a ramp with a lag that keeps growing (our estimate is about 20 ps at ss_hot). The slowest nodes after the warm-ups are kq_bias's vcasp, which settles by a ratio of 0.89 a 8 ns window (about 70 ns, since M19's 4u/2u diode drives the gates of the nine 1 um output cascodes), and the ring's swing replica (vg, about 36 ns), which follows it. Attempts, each a loop bench run at ss_hot on the schematic: kq_bias moved on by the rest of its trend (-9.9 ps at cycle 14), the V-to-I compensation (-9.5 ps), the vtune correction stepped in a 24 ns warm-up before the snapshot, which cut the walk from -0.89 to -0.30 ps (-11.1 ps), and kq_bias moved on a second time with vtune corrected for the extrapolated period, which left the ring 2 ps fast (walk -1.32 ps, -11.4 ps) and was taken out again. Fix: kq_bias's vcasp diode M19 now carries four times Q1's current at four times the width (16u/2u, with Q3 at Nx=4 and M65 at 32u), so vcasp keeps its level and its trend in the first warm-up at ss_hot falls by a ratio of 0.78 a window instead of 0.90 (about 33 ns instead of 76 ns). The warm-ups then moved vcasp by 1.5 mV instead of 8.6 mV, and the ss_hot run went from 25 ps to -4.3 ps with 8 cycles in lock and a spur of -74.7 dBc (loop bench at ss_hot, schematic, in a scratch copy of the tree with the netlist edited to match). The diode costs about 0.17 mW more.
+   Symptom: at ss_hot the run on transistors alone goes from 24 ps through zero at cycle 7 to -12 ps at cycle 14 and still falls by about 1 ps a cycle, so no cycle comes within 10 ps of the settled offset and the spur is not printed. At tt the same run settles near -2 ps with 9 cycles in lock, and at ff_cold near -6 ps with 11. Cause: the ring still creeps in the run. Its frequency less Kvco times vtune rises by 0.8 MHz over 110 ns at ss_hot and moves by under 0.2 MHz at tt, and a type-II loop follows such a ramp with a lag that keeps growing (our estimate is about 20 ps at ss_hot). The slowest nodes after the warm-ups are kq_bias's vcasp, which settles by a ratio of 0.89 a 8 ns window (about 70 ns, since M19's 4u/2u diode drives the gates of the nine 1 um output cascodes), and the ring's swing replica (vg, about 36 ns), which follows it. Attempts, each a loop bench run at ss_hot on the schematic: kq_bias moved on by the rest of its trend (-9.9 ps at cycle 14), the V-to-I compensation (-9.5 ps), the vtune correction stepped in a 24 ns warm-up before the snapshot, which cut the walk from -0.89 to -0.30 ps (-11.1 ps), and kq_bias moved on a second time with vtune corrected for the extrapolated period, which left the ring 2 ps fast (walk -1.32 ps, -11.4 ps) and was taken out again. Fix: kq_bias's vcasp diode M19 now carries four times Q1's current at four times the width (16u/2u, with Q3 at Nx=4 and M65 at 32u), so vcasp keeps its level and its trend in the first warm-up at ss_hot falls by a ratio of 0.78 a window instead of 0.90 (about 33 ns instead of 76 ns). The warm-ups then moved vcasp by 1.5 mV instead of 8.6 mV, and the ss_hot run went from 25 ps to -4.3 ps with 8 cycles in lock and a spur of -74.7 dBc (loop bench at ss_hot, schematic, in a scratch copy of the tree with the netlist edited to match). The clean-clone CI run of commit 69628ef, with the change in the schematic, gave the same at ss_hot (8 cycles in lock, -74.7 dBc) and printed the spur at every corner. The diode costs about 0.17 mW more.
 
 loop bench: the run on transistors alone started on a vtune step
    Symptom: after the V-to-I compensation the walk grew from -0.26 to -0.92 ps at tt and from -0.44 to -0.89 ps at ss_hot. Cause: the run started from the warm-up's state at the warm-up's vtune, with the corrected vtune a few mV away, and the ring now follows a vtune step through the dominant pole at vo, so the first feedback period came out short. Fix: the correction is stepped in a 24 ns warm-up (warm_corrected) whose last state the run starts from, and the walk came out at -0.19 ps at tt and -0.30 ps at ss_hot (loop bench, schematic).
 
 cml2cmos_block: no operating point at ss_hot
-   Symptom: make blocks lost cml2cmos_block's transient operating point at ss_hot, naming kq_bias XQ5. Cause: the bench's .nodeset put nb at 0.8 V and vcasp at vcc - 1.4 V, the cold-corner values, far from the 125 C solution (0.652 V and 0.587 V). kq_bias alone, with the bias_block loads, converged at tt, ss_hot, ff_cold and the four crossings with and without that .nodeset, in 660 to 1016 iterations. Fix: the .nodeset is gone from cml2cmos_block, outbuf_block and qdiv_block, which then ran at tt, ss_hot and ff_cold. With kq_bias's wider vcasp diode, cp_block's two bias cores lost their operating point at tt under the same .nodeset (make blocks), and without it cp_block ran at tt, ss_hot and ff_cold. The dividers bench keeps it, since its first part needs it at slow_cold.
+   Symptom: make blocks lost cml2cmos_block's transient operating point at ss_hot, naming kq_bias XQ5. Cause: the bench's .nodeset put nb at 0.8 V and vcasp at vcc - 1.4 V, the cold-corner values, far from the 125 C solution (0.652 V and 0.587 V). kq_bias alone, with the bias_block loads, converged at tt, ss_hot, ff_cold and the four crossings with and without that .nodeset, in 660 to 1016 iterations. Fix: the .nodeset is gone from cml2cmos_block, outbuf_block and qdiv_block, which then ran at tt, ss_hot and ff_cold. With kq_bias's wider vcasp diode, cp_block's two bias cores lost their operating point at tt under the same .nodeset (make blocks), and without it cp_block ran at tt, ss_hot and ff_cold. charge_block gave the same figures at the three corners without it (zero offset 2.02, -4.51 and 6.78 ps), so it went too. The dividers bench still loses its operating point at slow_cold without it (run again at the same time) and keeps it, although its values are wrong for the hot corners. The dividers bench keeps it, since its first part needs it at slow_cold.
 
 bias_block: start-up measure at the cold crossings
    Symptom: bias_block stopped at slow_cold and slow_passives with "start-up measure failed". Cause: the start-up and restart were timed to a fixed 90 uA, above the settled 81.7 and 81.2 uA there. Fix: both are timed to 90 % of the current at 2.9 us, and the restart must come back within 1 % of it. The start-up took 972 and 841 ns at those crossings.

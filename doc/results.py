@@ -82,10 +82,15 @@ def read_values(path):
 
 
 def worst(row, found):
-    """The value of a row at a corner that lies furthest on the wrong side of its limit."""
-    if "min" in row:
-        return min(found)
-    return max(found)
+    """The value of a row at a corner that lies furthest on the wrong side of its limits. A row
+    with both limits is judged against each, so one value past the upper limit is not hidden by
+    a lower one."""
+    def beyond(entry):
+        value = entry[0]
+        if math.isnan(value):
+            return math.inf
+        return max(row.get("min", -math.inf) - value, value - row.get("max", math.inf))
+    return max(found, key=beyond)
 
 
 def read_pending(path):

@@ -1,3 +1,4 @@
+import math
 import shutil
 import sys
 from pathlib import Path
@@ -66,6 +67,19 @@ def test_several_values_at_one_corner_give_the_worst(tmp_path):
     assert results.worst({"min": 0}, found) == (1.0, "schematic")
     assert results.worst({"max": 9}, found) == (2.0, "schematic")
     assert results.worst({"min": 0}, list(reversed(found))) == (1.0, "schematic")
+
+
+def test_worst_of_a_row_with_both_limits():
+    found = [(17.0, "schematic"), (70.0, "schematic")]
+    row = {"min": 16, "max": 63}
+    assert results.worst(row, found) == (70.0, "schematic")
+    assert results.worst(row, list(reversed(found))) == (70.0, "schematic")
+    found = [(15.0, "schematic"), (40.0, "schematic")]
+    assert results.worst(row, found) == (15.0, "schematic")
+    assert results.worst(row, list(reversed(found))) == (15.0, "schematic")
+    found = [(20.0, "schematic"), (float("nan"), "schematic")]
+    assert math.isnan(results.worst(row, found)[0])
+    assert math.isnan(results.worst(row, list(reversed(found)))[0])
 
 
 def test_markers_replaced_and_required(tmp_path):
