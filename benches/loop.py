@@ -357,7 +357,7 @@ class Bench:
 
     # settling run
 
-    def settling(self, curve, vtune, code, offset):
+    def settling(self, curve, vtune, code, offset, volts=CURVE_VOLTS):
         """Detector, shifters, pump, filter, preset and bias on transistors; ring and dividers fitted."""
         lines = header("settling run: transistors with a fitted oscillator and divider")
         levels = {name: value for name, value in control_levels(0, code).items()
@@ -376,7 +376,7 @@ class Bench:
         # oscillator and divide-by-32 as one phase integrator, fitted to this corner's ring
         # The divider's output is a sine, which any time step samples exactly; fb_driver squares
         # it and its edges get the steps they need.
-        table = ", ".join(f"{v:.3f}, {f:.6e}" for v, f in zip(CURVE_VOLTS, curve))
+        table = ", ".join(f"{v:.3f}, {f:.6e}" for v, f in zip(volts, curve))
         first_fb = first_ref + PHASE_STEP - FEEDBACK_DELAY
         lines += feedback_driver()
         lines += [f".param tfirst={first_fb - PERIOD:.6e}",
@@ -468,7 +468,8 @@ def judge_settling(ref_edges, fb_edges):
     """Lock of the settling run: held within the tolerance and drifting under 2 ps over the hold."""
     times, offsets = measure.edge_pairs(ref_edges, fb_edges, min_pairs=2 * LOCK_HOLD, times=True)
     locked, held_from, drift = measure.settled_lock(offsets, PERIOD, LOCK_TOLERANCE, LOCK_HOLD, DRIFT_LIMIT)
-    return {"locked": locked, "offset": float(np.mean(offsets[-LOCK_HOLD:])), "drift": drift,
+    offset = float(np.mean(offsets[-LOCK_HOLD:]))
+    return {"locked": locked, "offset": offset, "drift": drift, "errors": offsets - offset,
             "initial": float(offsets[0]), "settle": float(times[held_from] - times[0]) if locked else None}
 
 
@@ -547,9 +548,9 @@ def ring_part(bench):
     return top, curve, code, vtune
 
 
-def local_slope(curve, vtune):
-    segment = min(max(int(np.searchsorted(CURVE_VOLTS, vtune)) - 1, 0), len(CURVE_VOLTS) - 2)
-    return (curve[segment + 1] - curve[segment]) / (CURVE_VOLTS[segment + 1] - CURVE_VOLTS[segment])
+def local_slope(curve, vtune, volts=CURVE_VOLTS):
+    segment = min(max(int(np.searchsorted(volts, vtune)) - 1, 0), len(volts) - 2)
+    return (curve[segment + 1] - curve[segment]) / (volts[segment + 1] - volts[segment])
 
 
 def corrected_vtune(vtune, period, slope):
@@ -576,7 +577,7 @@ def expected_period(ring_edges, end, steps):
     return periods, measure.trend_ahead(periods, steps)
 
 
-def probe_part(bench, band, vtune, curve):
+def probe_part(bench, band, vtune, curve, volts=CURVE_VOLTS):
     """The tuning curve scaled to the settled ring's period at vtune.
 
     From its operating point the ring's period creeps for some 200 ns while kq_bias and the ring's
@@ -584,7 +585,7 @@ def probe_part(bench, band, vtune, curve):
     the whole curve to the settled ring puts the settling run, and with it the settled offset, at
     the vtune where the run on transistors alone will run."""
     _, _, _, expected = bench.settle_clock("probe", band, vtune)
-    scale = RATIO / expected / float(np.interp(vtune, CURVE_VOLTS, curve))
+    scale = RATIO / expected / float(np.interp(vtune, volts, curve))
     scaled = curve * scale
     if not scaled[0] < TARGET < scaled[-1]:
         raise BenchError(f"band {band} does not reach {TARGET / 1e9} GHz once scaled by {scale:.4f}")
@@ -632,7 +633,7 @@ def last_state(names, data):
             if node not in ("vtune", "force")}
 
 
-def warm_part(bench, band, warm_vtune, curve):
+def warm_part(bench, band, warm_vtune, curve, volts=CURVE_VOLTS):
     """The settled clock chain and bias at the settled vtune, and vtune corrected for the pump-off
     period expected at the start of the run on transistors alone.
 
@@ -640,7 +641,7 @@ def warm_part(bench, band, warm_vtune, curve):
     vcasp at ss_hot), too long to simulate here, so its nodes are moved on by the rest of their
     trend. The correction has to stay within a few mV, because a step in vtune rings the ring's
     V-to-I loop at about 140 MHz for over 100 ns, which is why the probe scales the curve first."""
-    slope = local_slope(curve, warm_vtune)
+    slope = local_slope(curve, warm_vtune, volts)
     names, data, last_fb, expected = bench.settle_clock("warm", band, warm_vtune)
 
     corrected = corrected_vtune(warm_vtune, expected, slope)
@@ -684,16 +685,38 @@ def print_lock_figures(settling):
         print(f"settle_ns = {settling['settle'] * 1e9:.0f}")
 
 
-def two_runs(bench):
-    top, curve, code, preset = ring_part(bench)
-    curve = probe_part(bench, top, preset, curve)
-    vtune = float(np.interp(TARGET, curve, CURVE_VOLTS))
+def model_start(start):
+    """Band, tuning curve, code and preset vtune from the model's calibration at N = 32: the band
+    and code kq_ctrl chose on the curves of this corner's block runs."""
+    volts = tuple(start["volts"])
+    curve = np.asarray(start["curve"], dtype=float)
+    if not np.all(np.diff(curve) > 0):
+        raise BenchError(f"band {start['band']}: frequency does not rise with vtune: {curve / 1e9}")
+    if not curve[0] < TARGET < curve[-1]:
+        raise BenchError(f"band {start['band']} does not reach {TARGET / 1e9} GHz: {curve / 1e9}")
+    vtune = float(np.interp(TARGET, curve, volts))
+    print(f"curve_band = {start['band']}")
+    print(f"pump_code = {start['code']}")
+    print(f"vtune_preset_v = {vtune:.4f}")
+    return start["band"], curve, legal_code(start["code"]), vtune, volts
+
+
+def two_runs(bench, start=None):
+    """The settling run and the run on transistors alone. Band, curve and code come from `start`
+    (the model's calibration) when given, else from the bench's own ring runs."""
+    if start is None:
+        top, curve, code, preset = ring_part(bench)
+        volts = CURVE_VOLTS
+    else:
+        top, curve, code, preset, volts = model_start(start)
+    curve = probe_part(bench, top, preset, curve, volts)
+    vtune = float(np.interp(TARGET, curve, volts))
     print(f"vtune_scaled_v = {vtune:.4f}")
 
     # settling run, with vtune and vc1 preset where the phase step leaves the slow tail unexcited
-    offset = fast_start(code, local_slope(curve, vtune), PHASE_STEP)
+    offset = fast_start(code, local_slope(curve, vtune, volts), PHASE_STEP)
     print(f"preset_offset_mv = {offset * 1e3:.2f}")
-    (t, (ref, fb, vt)), first_ref = bench.settling(curve, vtune, code, offset)
+    (t, (ref, fb, vt)), first_ref = bench.settling(curve, vtune, code, offset, volts)
     ref_edges = measure.crossings(t, ref, bench.vdd / 2, "rise")
     fb_edges = measure.crossings(t, fb, bench.vdd / 2, "rise")
     settling = judge_settling(ref_edges, fb_edges)
@@ -711,7 +734,7 @@ def two_runs(bench):
     print(f"settling_fb_rise_ps = {np.mean(rising) * 1e12:.1f}")
 
     # transistors alone, from the warm-up's state
-    snapshot, next_fb, corrected, slope = warm_part(bench, top, settled_vtune, curve)
+    snapshot, next_fb, corrected, slope = warm_part(bench, top, settled_vtune, curve, volts)
     first_ref = next_fb - (settling["offset"] + START_OFFSET)
     stop = first_ref + CHECK_CYCLES * PERIOD + 1.5e-9
     t, waves = bench.transistor_run(control_levels(top, code), corrected, snapshot,
@@ -753,9 +776,10 @@ def two_runs(bench):
     if cycles == 0:
         print("# no cycle within the lock tolerance, so power is taken over the last checked cycle")
     print(f"power_mw = {measure.average_power(t[until], power[until], in_lock) * 1e3:.3f}")
+    runs = {"settling": settling, "transistors": run, "band": top, "code": code, "preset_offset_v": offset}
     if cycles < SPUR_PERIODS:
         print(f"# spur: {cycles} in-lock cycles, {SPUR_PERIODS} needed")
-        return
+        return runs
 
     # the spur takes the last whole reference periods of its record, so the record runs a little
     # past the last checked edge to hold all of them
@@ -765,6 +789,7 @@ def two_runs(bench):
     print(f"vtune_ripple_uv = {ripple * 1e6:.3f}")
     print(f"spur_from_ripple_dbc = {20 * np.log10(slope * ripple / (4 * FREF)):.2f}")
     print(f"spur_dbc = {spur:.2f}")
+    return runs
 
 
 def whole_loop(bench):

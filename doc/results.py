@@ -15,12 +15,16 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 RUNS = {
     "loop.locked": "loop bench, settling run and transistor run",
     "loop.static_phase_error_ps": "loop bench, settling run",
-    "loop.trim_code": "loop bench, its own ring runs",
+    "loop.trim_code": "loop bench, kq_ctrl in the model on its block runs",
     "loop.power_mw": "loop bench, transistor run",
     "loop.spur_dbc": "loop bench, transistor run",
     "loop.count_right": "loop bench, transistor run",
     "loop.correction_right": "loop bench, transistor run",
     "loop.model_error_pct": "loop bench, model against both runs",
+    "model.bandwidth_mhz": "model bench, model fitted to block runs",
+    "model.peaking_db": "model bench, model fitted to block runs",
+    "model.lock_time_us": "model bench, model fitted to block runs",
+    "model.rj_ps": "model bench, estimate from .noise and impulse sensitivity",
 }
 
 README_BEGIN = "<!-- results:begin -->"

@@ -1,0 +1,876 @@
+#!/usr/bin/env python3
+"""Random jitter of I from the ring's impulse sensitivity and device noise, an estimate."""
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+sys.path.insert(0, str(BENCHES))
+import loop  # noqa: E402
+
+F_LOW = 10e3
+F_HIGH = 62.5e6
+
+# kicks: seven on each of three stage outputs, one every 2.75 ring cycles, two sizes
+KICK_NODES = ("n1p", "n2p", "outp")
+KICKS_PER_NODE = 7
+KICK_SLOTS = 8
+KICK_SPACING = 2.75
+KICK_RISE = 4e-12
+KICK_WIDTH = 4e-12
+KICK_SMALL = 125e-6
+KICK_LARGE = 250e-6
+START_TIME = 1.2e-9
+START_CYCLES = 2
+STEPS_PER_CYCLE = 40
+STEP_CAP = 5e-12
+# tolerances of the kick run, and the tighter ones it falls back to
+TOLERANCES = ((1e-3, 7.0), (1e-4, 1.0))
+# node shunts of the cycle points, and the heavier one they fall back to
+SHUNTS = (1e8, 1e7)
+SETTLE_CYCLES = 1.0
+GUARD_CYCLES = 0.1
+HARMONICS = 3
+LINEARITY_LIMIT = 0.10
+GAP_LIMIT = 0.25
+
+# cycle points for .noise, and the six held stage outputs in deck order
+POINTS = 6
+HELD_NODES = ("n1p", "n1n", "n2p", "n2n", "outp", "outn")
+STAGE_DEVICE = re.compile(r"^x(qa|qb|qt|rt|men|mla|mlb|rpa|rpb)\d$")
+
+GROUPS = ("ring stages", "ring bias", "kq_bias to ring", "pump", "kq_bias to pump", "filter")
+
+
+class JitterError(Exception):
+    pass
+
+
+# Parameter set and lock state
+
+def _get(tree, *keys):
+    node = tree
+    for key in keys:
+        if not isinstance(node, dict) or key not in node:
+            raise JitterError(f"parameter set: no {'.'.join(keys)}")
+        node = node[key]
+    return node
+
+
+def _array(tree, *keys):
+    try:
+        array = np.asarray(_get(tree, *keys), dtype=float)
+    except (TypeError, ValueError):
+        raise JitterError(f"parameter set: {'.'.join(keys)} is not numeric") from None
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise JitterError(f"parameter set: {'.'.join(keys)} is empty or not finite")
+    return array
+
+
+def _positive(tree, *keys):
+    value = _array(tree, *keys)
+    if value.ndim != 0 or value <= 0:
+        raise JitterError(f"parameter set: {'.'.join(keys)} must be one positive number")
+    return float(value)
+
+
+def load_parameters(path):
+    try:
+        parameters = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise JitterError(f"{path}: {error}") from None
+    check_parameters(parameters)
+    return parameters
+
+
+def check_parameters(parameters):
+    for keys in (("fref_hz",), ("pfd", "reset_s"), ("filter", "r1_ohm"), ("filter", "c1_f"),
+                 ("filter", "c2_f")):
+        _positive(parameters, *keys)
+    vtune = _array(parameters, "ring", "vtune_v")
+    freq = _array(parameters, "ring", "freq_hz")
+    if freq.shape != (16, vtune.size) or vtune.size < 7 or np.any(np.diff(vtune) <= 0):
+        raise JitterError(f"parameter set: ring.freq_hz is {freq.shape}, 16 rows of {vtune.size} "
+                          "rising vtune points (at least 7) expected")
+    codes = _array(parameters, "pump", "codes")
+    volts = _array(parameters, "pump", "vtune_v")
+    for name in ("up_a", "dn_a"):
+        table = _array(parameters, "pump", name)
+        if table.shape != (codes.size, volts.size) or np.any(table <= 0):
+            raise JitterError(f"parameter set: pump.{name} must hold positive currents, "
+                              f"{codes.size} codes by {volts.size} vtune points")
+
+
+def check_lock(lock):
+    needed = {"ratio": int, "band": int, "vtune_v": float, "code": int, "kvco_hz_v": float}
+    checked = {}
+    for key, kind in needed.items():
+        if key not in lock:
+            raise JitterError(f"lock state: no {key}")
+        try:
+            checked[key] = kind(lock[key])
+        except (TypeError, ValueError):
+            raise JitterError(f"lock state: {key} = {lock[key]!r}") from None
+    if checked["ratio"] not in (24, 28, 32):
+        raise JitterError(f"lock state: ratio {checked['ratio']}")
+    if not 0 <= checked["band"] <= 15 or not 1 <= checked["code"] <= 63:
+        raise JitterError(f"lock state: band {checked['band']}, code {checked['code']}")
+    if not 0.3 < checked["vtune_v"] < 2.2 or checked["kvco_hz_v"] <= 0:
+        raise JitterError(f"lock state: vtune {checked['vtune_v']} V, Kvco {checked['kvco_hz_v']} Hz/V")
+    return checked
+
+
+def parse_lock(text):
+    """ratio:band:vtune:code:kvco, as 32:7:1.113:22:595e6"""
+    fields = text.split(":")
+    if len(fields) != 5:
+        raise JitterError(f"lock state {text!r}: ratio:band:vtune:code:kvco expected")
+    keys = ("ratio", "band", "vtune_v", "code", "kvco_hz_v")
+    try:
+        return check_lock({key: float(value) if "." in value or "e" in value.lower() else int(value)
+                           for key, value in zip(keys, fields)})
+    except ValueError:
+        raise JitterError(f"lock state {text!r}: not numeric") from None
+
+
+def ring_frequency(parameters, band, vtune):
+    volts = _array(parameters, "ring", "vtune_v")
+    return float(np.interp(vtune, volts, _array(parameters, "ring", "freq_hz")[band]))
+
+
+def pump_current(parameters, code, vtune):
+    """Mean of UP and DN at the code and vtune, linear in both."""
+    codes = _array(parameters, "pump", "codes")
+    volts = _array(parameters, "pump", "vtune_v")
+    currents = []
+    for name in ("up_a", "dn_a"):
+        table = _array(parameters, "pump", name)
+        by_code = np.array([np.interp(vtune, volts, row) for row in table])
+        if codes.size == 1:
+            currents.append(by_code[0] * code / codes[0])
+            continue
+        # beyond the table the nearest segment goes on
+        k = int(np.clip(np.searchsorted(codes, code) - 1, 0, codes.size - 2))
+        slope = (by_code[k + 1] - by_code[k]) / (codes[k + 1] - codes[k])
+        currents.append(float(by_code[k] + slope * (code - codes[k])))
+    return float(np.mean(currents))
+
+
+# Loop
+
+class Loop:
+    """Linear charge-pump loop, continuous in time: the detector's sampling at 125 MHz is left
+    out, which holds while the bandwidth is a small part of the reference."""
+
+    def __init__(self, r1, c1, c2, icp, kvco, ratio, fref):
+        values = (r1, c1, c2, icp, kvco, ratio, fref)
+        if not all(np.isfinite(values)) or min(values) <= 0:
+            raise JitterError(f"loop: every value must be positive: {values}")
+        self.r1, self.c1, self.c2 = r1, c1, c2
+        self.icp, self.kvco, self.ratio, self.fref = icp, kvco, ratio, fref
+        self.f0 = ratio * fref
+
+    def impedance(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        series = self.c1 * self.c2 / (self.c1 + self.c2)
+        return (1 + s * self.r1 * self.c1) / (s * (self.c1 + self.c2) * (1 + s * self.r1 * series))
+
+    def open_loop(self, f):
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        return self.icp * self.kvco * self.impedance(f) / (self.ratio * s)
+
+    def high_pass(self, f):
+        """Ring phase to output phase."""
+        return 1 / (1 + self.open_loop(f))
+
+    def low_pass(self, f):
+        """Reference phase to divided output phase."""
+        gain = self.open_loop(f)
+        return gain / (1 + gain)
+
+    def pump_to_delay(self, f):
+        """Current into vtune (A) to the excess delay of the ring (s)."""
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        return self.impedance(f) * self.kvco / (self.f0 * s) * self.high_pass(f)
+
+    def resistor_to_delay(self, f):
+        """Noise voltage in series with R1 (V) to the excess delay of the ring (s)."""
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        divider = (1 / (s * self.c2)) / (self.r1 + 1 / (s * self.c1) + 1 / (s * self.c2))
+        return divider * self.kvco / (self.f0 * s) * self.high_pass(f)
+
+    def bandwidth(self):
+        grid = np.logspace(4, 9, 5001)
+        response = np.abs(self.low_pass(grid))
+        below = np.nonzero(response < 1 / math.sqrt(2))[0]
+        if below.size == 0:
+            raise JitterError("loop: no -3 dB point below 1 GHz")
+        k = below[0]
+        return float(np.interp(1 / math.sqrt(2), response[[k, k - 1]], grid[[k, k - 1]]))
+
+    def peaking_db(self):
+        grid = np.logspace(4, 9, 5001)
+        return float(20 * np.log10(np.max(np.abs(self.low_pass(grid)))))
+
+
+def loop_from(parameters, lock):
+    lock = check_lock(lock)
+    icp = pump_current(parameters, lock["code"], lock["vtune_v"])
+    return Loop(_positive(parameters, "filter", "r1_ohm"), _positive(parameters, "filter", "c1_f"),
+                _positive(parameters, "filter", "c2_f"), icp, lock["kvco_hz_v"], lock["ratio"],
+                _positive(parameters, "fref_hz"))
+
+
+# Spectra and integration
+
+def integrated_jitter(f, phase_noise_dbc, carrier, f_low=F_LOW, f_high=F_HIGH):
+    """rms jitter in seconds of a carrier whose single-sideband phase noise (dBc/Hz) is given at
+    f, integrated from f_low to f_high: both sidebands, so twice the area of L."""
+    f = np.asarray(f, dtype=float)
+    level = np.asarray(phase_noise_dbc, dtype=float)
+    if f.ndim != 1 or f.size < 2 or level.shape != f.shape:
+        raise JitterError("phase noise: frequency and level must be vectors of one length")
+    if not np.all(np.isfinite(f)) or not np.all(np.isfinite(level)) or np.any(np.diff(f) <= 0):
+        raise JitterError("phase noise: frequencies must rise and every value be finite")
+    if f[0] > f_low * (1 + 1e-9) or f[-1] < f_high * (1 - 1e-9):
+        raise JitterError(f"phase noise: {f[0]:.3g} to {f[-1]:.3g} Hz does not cover "
+                          f"{f_low:.3g} to {f_high:.3g} Hz")
+    if not carrier > 0:
+        raise JitterError(f"phase noise: carrier {carrier}")
+    grid = np.logspace(math.log10(f_low), math.log10(f_high), 4001)
+    density = 10 ** (np.interp(np.log10(grid), np.log10(f), level) / 10)
+    variance = 2 * np.trapezoid(density, grid)
+    return math.sqrt(variance) / (2 * math.pi * carrier)
+
+
+def delay_to_dbc(spectrum, carrier):
+    """Excess-delay density (s^2/Hz) to single-sideband phase noise (dBc/Hz) of the carrier."""
+    return 10 * np.log10(0.5 * (2 * math.pi * carrier) ** 2 * np.maximum(spectrum, 1e-300))
+
+
+def loglog(f_source, values, f):
+    values = np.maximum(np.asarray(values, dtype=float), 1e-300)
+    return 10 ** np.interp(np.log10(f), np.log10(f_source), np.log10(values))
+
+
+# Impulse sensitivity
+
+def crossings(t, v):
+    """Rising and falling zero crossings, each refined by a cubic through four samples."""
+    result = {}
+    for edge, mask in (("rise", (v[:-1] < 0) & (v[1:] >= 0)), ("fall", (v[:-1] >= 0) & (v[1:] < 0))):
+        times = []
+        for k in np.nonzero(mask)[0]:
+            lo, hi = max(k - 1, 0), min(k + 3, t.size)
+            linear = t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+            if hi - lo == 4:
+                origin, scale = t[k], t[k + 1] - t[k]
+                coefficients = np.polyfit((t[lo:hi] - origin) / scale, v[lo:hi], 3)
+                roots = np.roots(coefficients)
+                roots = roots[(np.abs(roots.imag) < 1e-9) & (roots.real >= -0.01) & (roots.real <= 1.01)].real
+                if roots.size == 1:
+                    linear = origin + roots[0] * scale
+            times.append(linear)
+        result[edge] = np.asarray(times)
+    return result
+
+
+def kick_jumps(series, kicks, period, settle_cycles=SETTLE_CYCLES):
+    """Delay step (s) of the ring at each kick, from the edges on either side.
+
+    series maps a name to a sorted array of edge times; kicks are the charge centroid times in
+    order. Around each kick the edges outside the settling window fit one line in cycle count
+    per series, with one common period and a step after the kick."""
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.size == 0 or np.any(np.diff(kicks) <= 0):
+        raise JitterError("kicks: need times in rising order")
+    settle, guard = settle_cycles * period, GUARD_CYCLES * period
+    jumps = []
+    for k, tc in enumerate(kicks):
+        start = kicks[k - 1] + settle if k else tc - KICK_SPACING * period
+        stop = kicks[k + 1] - guard if k + 1 < kicks.size else tc + KICK_SPACING * period
+        rows, targets, names = [], [], sorted(series)
+        for index, name in enumerate(names):
+            edges = np.asarray(series[name], dtype=float)
+            before = np.nonzero((edges > start) & (edges < tc - guard))[0]
+            after = np.nonzero((edges > tc + settle) & (edges < stop))[0]
+            for chosen, step in ((before, 0.0), (after, 1.0)):
+                for e in chosen:
+                    row = np.zeros(len(names) + 2)
+                    row[index] = 1.0
+                    row[-2] = e
+                    row[-1] = step
+                    rows.append(row)
+                    targets.append(edges[e])
+        rows = np.asarray(rows)
+        if rows.size == 0 or np.sum(rows[:, -1] == 0) < 2 or np.sum(rows[:, -1] == 1) < 2:
+            raise JitterError(f"kick {k + 1} at {tc * 1e9:.4f} ns: too few settled edges around it")
+        used = np.any(rows[:, :-2] != 0, axis=0)
+        matrix = np.column_stack((rows[:, :-2][:, used], rows[:, -2:]))
+        solution, *_ = np.linalg.lstsq(matrix, np.asarray(targets), rcond=None)
+        jumps.append(solution[-1])
+    return np.asarray(jumps)
+
+
+def kick_phases(reference, kicks):
+    """Phase (0 to 1) of each kick within the cycle that starts at the reference rising edge."""
+    reference = np.asarray(reference, dtype=float)
+    phases = []
+    for tc in kicks:
+        k = np.searchsorted(reference, tc) - 1
+        if k < 0 or k + 1 >= reference.size:
+            raise JitterError(f"kick at {tc * 1e9:.4f} ns lies outside the reference edges")
+        phases.append((tc - reference[k]) / (reference[k + 1] - reference[k]))
+    return np.asarray(phases)
+
+
+def fourier_matrix(phases):
+    columns = [np.ones_like(phases)]
+    for n in range(1, HARMONICS + 1):
+        columns += [np.cos(2 * np.pi * n * phases), np.sin(2 * np.pi * n * phases)]
+    return np.column_stack(columns)
+
+
+def largest_gap(phases):
+    ordered = np.sort(np.mod(phases, 1.0))
+    return float(np.max(np.diff(np.concatenate((ordered, [ordered[0] + 1])))))
+
+
+def fit_sensitivity(phases, sensitivities, large, delays):
+    """Impulse sensitivity (s/C) of the stage outputs as one Fourier shape in each node's own phase,
+    and the linearity of the kicks.
+
+    The three stages are alike, so each node's sensitivity is taken as shape(phase - delay), with
+    delay the phase of its own stage's rising crossing. The output stage's heavier load is left to
+    the residual. Large kicks carry one more factor, whose excess over 1 is the linearity figure.
+    phases, sensitivities, large and delays are dicts by node. Returns
+    ({"shape": coefficients, "delay": delays}, excess, standard error of the excess)."""
+    nodes = list(phases)
+    own = np.concatenate([np.mod(np.asarray(phases[node], dtype=float) - delays[node], 1.0) for node in nodes])
+    values = np.concatenate([np.asarray(sensitivities[node], dtype=float) for node in nodes])
+    chosen = np.concatenate([np.asarray(large[node], dtype=bool) for node in nodes])
+    if not (own.size == values.size == chosen.size) or not np.all(np.isfinite(values)):
+        raise JitterError("kicks: phases, sensitivities and sizes do not match")
+    if own.size < 2 * HARMONICS + 4:
+        raise JitterError(f"kicks: {own.size} of them, {2 * HARMONICS + 4} needed")
+    if largest_gap(own) > GAP_LIMIT:
+        raise JitterError(f"the kicks leave {largest_gap(own):.2f} of the cycle unsampled")
+    if chosen.all() or not chosen.any():
+        raise JitterError("kicks of both sizes are needed for the linearity check")
+    basis = fourier_matrix(own)
+
+    # from linear kicks, then with the large kicks' own factor
+    start, *_ = np.linalg.lstsq(basis, values, rcond=None)
+
+    def residuals(x):
+        return (basis @ x[:-1]) * np.where(chosen, x[-1], 1.0) - values
+
+    solved = optimize.least_squares(residuals, np.concatenate((start, [1.0])), x_scale="jac")
+    if not solved.success:
+        raise JitterError(f"kicks: the sensitivity fit did not converge ({solved.message})")
+    freedom = values.size - solved.x.size
+    variance = 2 * solved.cost / freedom if freedom > 0 else np.inf
+    try:
+        spread = math.sqrt(variance * np.linalg.inv(solved.jac.T @ solved.jac)[-1, -1])
+    except np.linalg.LinAlgError:
+        raise JitterError("kicks: the sensitivity fit is singular") from None
+    return {"shape": solved.x[:-1], "delay": dict(delays)}, float(solved.x[-1] - 1), spread
+
+
+def sensitivity_at(fit, node, phases):
+    own = np.mod(np.asarray(phases, dtype=float) - fit["delay"][node], 1.0)
+    return fourier_matrix(own) @ fit["shape"]
+
+
+def kick_schedule(period):
+    """Kicks in slot order: (node index, charge amplitude, pulse start)."""
+    # phases spread over the cycle in a shuffled order, so that a frequency off its estimate
+    # still leaves each node's kicks spread
+    order = [(2 * m) % KICKS_PER_NODE for m in range(KICKS_PER_NODE)]
+    spread = [k / KICKS_PER_NODE for k in order]
+    start = START_TIME + START_CYCLES * period
+    schedule = []
+    for slot in range(KICKS_PER_NODE * len(KICK_NODES)):
+        node, m = slot % len(KICK_NODES), slot // len(KICK_NODES)
+        offset = (spread[m] + 0.37 * node - slot * KICK_SPACING) % 1.0
+        amplitude = KICK_LARGE if m % 2 else KICK_SMALL
+        centre = start + (slot * KICK_SPACING + offset) * period
+        schedule.append((node, amplitude, centre - KICK_RISE - KICK_WIDTH / 2))
+    return schedule
+
+
+# Simulator runs
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def environment_lines(folder, supplies):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise JitterError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise JitterError(f"{path}: missing")
+    lines = [f".include {header}", f".include {netlist}", f".include {folder / 'kit_cells.spice'}"]
+    return lines + supplies
+
+
+def write_parameters(path, title, lines, values):
+    text = [f"* {title}"] + lines + [f".param {name}={value:.9g}" for name, value in values.items()]
+    path.write_text("\n".join(text) + "\n")
+
+
+def simulate(folder, deck, log_name):
+    done = subprocess.run(["ngspice", "-b", str(BENCHES / deck)], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / log_name).write_text(output)
+    bad = [line.strip() for line in output.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
+           or "too small" in line.lower() or "simulation interrupted" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise JitterError(f"{deck}: ngspice failed ({done.returncode}): {' | '.join(bad[:3])}; "
+                          f"see {folder / log_name}")
+
+
+def read_raw(path):
+    """Binary ngspice raw file of one real plot: (names, data). Noise generator names hold spaces,
+    so the variable list is split at tabs."""
+    path = Path(path)
+    if not path.is_file():
+        raise JitterError(f"{path}: missing")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise JitterError(f"{path}: not a binary raw file")
+    lines = blob[:marker].decode(errors="replace").split("\n")
+    fields = {}
+    for line in lines:
+        key, _, value = line.partition(":")
+        fields.setdefault(key.strip(), value.strip())
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        first = lines.index("Variables:") + 1
+    except (KeyError, ValueError):
+        raise JitterError(f"{path}: header lacks the variable or point count") from None
+    # ngspice writes a noise plot as complex, with zero imaginary parts
+    flags = fields.get("Flags")
+    if flags not in ("real", "complex"):
+        raise JitterError(f"{path}: flags {flags!r}, expected real or complex")
+    width = 2 if flags == "complex" else 1
+    names = []
+    for line in lines[first:first + count]:
+        parts = line.strip("\n").split("\t")
+        parts = [part for part in parts if part != ""]
+        if len(parts) < 3:
+            raise JitterError(f"{path}: unreadable variable line {line!r}")
+        names.append("\t".join(parts[1:-1]))
+    size = count * points * 8 * width
+    body = blob[marker + 8:]
+    if len(body) < size or points < 2:
+        raise JitterError(f"{path}: {len(body)} bytes of data, {size} expected")
+    data = np.frombuffer(body[:size], dtype="<f8").reshape(points, count, width)
+    if width == 2 and np.any(np.abs(data[:, :, 1]) > 1e-12 * (np.abs(data[:, :, 0]) + 1e-300)):
+        raise JitterError(f"{path}: a noise vector has an imaginary part")
+    data = data[:, :, 0]
+    if not np.all(np.isfinite(data)):
+        raise JitterError(f"{path}: holds a value that is not a number")
+    return names, data
+
+
+def device_spectra(path):
+    """Frequency, total output noise density and each device's density (V/sqrt(Hz)) of one .noise
+    run. A device's total is its name without a generator suffix, and the totals must add up."""
+    names, data = read_raw(path)
+    if names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise JitterError(f"{path}: not a noise spectrum")
+    f = data[:, 0]
+    total = data[:, names.index("onoise_spectrum")]
+    noise = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = [name for name in noise if not any(name.startswith(other + "_") for other in noise if other != name)]
+    devices = {name[len("onoise_"):]: data[:, names.index(name)] for name in totals}
+    summed = np.sqrt(sum(value ** 2 for value in devices.values()))
+    if np.any(np.abs(summed - total) > 0.01 * total + 1e-30):
+        raise JitterError(f"{path}: the device totals do not add up to the output noise")
+    return f, total, devices
+
+
+def device_path(name):
+    """Instance path of a noise device, from its first subcircuit level (xring.xqa1.qnpn)."""
+    tokens = name.split(".")
+    for index, token in enumerate(tokens):
+        if token.startswith("x"):
+            return tokens[index:]
+    return tokens
+
+
+# One lock state
+
+class Estimate:
+    def __init__(self, parameters, lock, folder):
+        check_parameters(parameters)
+        self.parameters = parameters
+        self.lock = check_lock(lock)
+        self.folder = Path(folder)
+        self.loop = loop_from(parameters, self.lock)
+        self.seconds = {}
+        self.notes = []
+
+    def band_values(self):
+        band = self.lock["band"]
+        values = {f"bit{k}": (band >> k) & 1 for k in range(4)}
+        values["vt"] = self.lock["vtune_v"]
+        return values
+
+    def run(self, name, deck, log):
+        before = child_seconds()
+        simulate(self.folder, deck, log)
+        self.seconds[name] = self.seconds.get(name, 0.0) + child_seconds() - before
+
+    # impulse sensitivity
+
+    def sensitivity(self):
+        period = 1 / ring_frequency(self.parameters, self.lock["band"], self.lock["vtune_v"])
+        schedule = kick_schedule(period)
+        values = self.band_values()
+        values.update(kr=KICK_RISE, kw=KICK_WIDTH, tmax=min(period / STEPS_PER_CYCLE, STEP_CAP))
+        counters = [0] * len(KICK_NODES)
+        for index in range(1, KICK_SLOTS * len(KICK_NODES) + 1):
+            values[f"ak{index:02d}"] = 0.0
+            values[f"tk{index:02d}"] = 0.0
+        kicks = []
+        for node, amplitude, begin in schedule:
+            index = node * KICK_SLOTS + counters[node] + 1
+            counters[node] += 1
+            values[f"ak{index:02d}"] = amplitude
+            values[f"tk{index:02d}"] = begin
+            kicks.append((begin + KICK_RISE + KICK_WIDTH / 2, node, amplitude * (KICK_RISE + KICK_WIDTH)))
+        values["tstop"] = kicks[-1][0] + (KICK_SPACING + 0.5) * period
+        supplies = ["vvdd vdd 0 {vdd}", "vvcc vcc 0 {vcc}", "vdrive vdd_drive 0 {vdd}",
+                    "vsampler vcc_sampler 0 {vcc}"]
+        # At some corners and points the trap integrator loses kq_bias's start-up device, as in the
+        # ring bench, and the run goes again with tighter tolerances.
+        for attempt, (reltol, trtol) in enumerate(TOLERANCES):
+            values.update(reltol=reltol, trtol=trtol)
+            write_parameters(self.folder / "jitter_isf.inc", f"kicks at N = {self.lock['ratio']}",
+                             environment_lines(self.folder, supplies), values)
+            (self.folder / "jitter_isf.txt").unlink(missing_ok=True)
+            try:
+                self.run("kicks", "jitter_isf.sp", f"jitter_isf_{attempt + 1}.log")
+                break
+            except JitterError as error:
+                if attempt + 1 == len(TOLERANCES) or "too small" not in str(error).lower():
+                    raise
+                self.notes.append(f"the kick run lost a time step at reltol {reltol:g}, trtol {trtol:g}, "
+                                  f"so it ran again at reltol {TOLERANCES[attempt + 1][0]:g}, "
+                                  f"trtol {TOLERANCES[attempt + 1][1]:g} (jitter_isf_{attempt + 1}.log)")
+        return self.extract(kicks, period)
+
+    def extract(self, kicks, period):
+        path = self.folder / "jitter_isf.txt"
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise JitterError(f"{path}: {error}") from None
+        if data.shape[1] != 12 or data.shape[0] < 100:
+            raise JitterError(f"{path}: {data.shape} samples, 6 waveforms expected")
+        t = data[:, 0]
+        nodes = {name: data[:, 2 * k + 1] for k, name in enumerate(HELD_NODES)}
+        series = {}
+        for stage, (p, n) in {"1": ("n1p", "n1n"), "2": ("n2p", "n2n"), "3": ("outp", "outn")}.items():
+            for edge, times in crossings(t, nodes[p] - nodes[n]).items():
+                series[f"{stage}{edge}"] = times
+        reference = series["3rise"]
+        measured = np.median(np.diff(reference[reference > kicks[0][0]]))
+        self.ring_hz = 1 / measured
+        centres = np.array([kick[0] for kick in kicks])
+        jumps = kick_jumps(series, centres, measured)
+        later = kick_jumps(series, centres, measured, SETTLE_CYCLES + 0.25)
+        self.settling = float(np.sqrt(np.mean((later - jumps) ** 2) / np.mean(jumps ** 2)))
+        phases = kick_phases(reference, centres)
+
+        by_node = {name: {"phase": [], "h": [], "large": []} for name in KICK_NODES}
+        for (centre, node, charge), jump, phase in zip(kicks, jumps, phases):
+            entry = by_node[KICK_NODES[node]]
+            entry["phase"].append(phase)
+            entry["h"].append(jump / charge)
+            entry["large"].append(charge > KICK_SMALL * (KICK_RISE + KICK_WIDTH) * 1.5)
+        self.kicks = by_node
+        # each stage's own rising crossing, as a phase of the reference cycle
+        stages = {"n1p": "1rise", "n2p": "2rise", "outp": "3rise"}
+        delays = {}
+        for node, name in stages.items():
+            edges = series[name][(series[name] > reference[0]) & (series[name] < centres[0])]
+            if edges.size == 0:
+                raise JitterError(f"no crossing of stage {name[0]} before the first kick")
+            offsets = kick_phases(reference, edges)
+            delays[node] = float(np.angle(np.mean(np.exp(2j * np.pi * offsets))) / (2 * np.pi)) % 1.0
+        fit, excess, spread = fit_sensitivity({k: np.array(v["phase"]) for k, v in by_node.items()},
+                                              {k: np.array(v["h"]) for k, v in by_node.items()},
+                                              {k: np.array(v["large"]) for k, v in by_node.items()}, delays)
+        # the kicks fail as too large only where the excess lies beyond the limit by twice its own
+        # standard error, which the scatter of the kicks about the fit sets
+        self.linearity, self.linearity_error = excess, spread
+        if abs(excess) - 2 * spread > LINEARITY_LIMIT:
+            raise JitterError(f"kicks of twice the charge read {excess * 100:+.1f} +- {spread * 100:.1f} % "
+                              f"in sensitivity, beyond {LINEARITY_LIMIT * 100:.0f} %; the kicks are not small")
+        self.fit = fit
+        predicted = np.concatenate([sensitivity_at(fit, k, by_node[k]["phase"])
+                                    * np.where(by_node[k]["large"], 1 + excess, 1.0) for k in by_node])
+        measured_h = np.concatenate([by_node[k]["h"] for k in by_node])
+        self.residual = float(np.sqrt(np.mean((measured_h - predicted) ** 2) / np.mean(measured_h ** 2)))
+
+        # cycle points: the whole cycle before the first kick
+        before = reference[reference < centres[0] - (1 + GUARD_CYCLES) * measured]
+        if before.size < 1:
+            raise JitterError("no whole cycle before the first kick")
+        begin = before[-1]
+        moments = begin + (np.arange(POINTS) + 0.5) / POINTS * measured
+        self.points = [{name: float(np.interp(moment, t, nodes[name])) for name in HELD_NODES}
+                       for moment in moments]
+        self.point_phases = (np.arange(POINTS) + 0.5) / POINTS
+        swing = nodes["outp"] - nodes["outn"]
+        self.swing = float(np.ptp(swing[(t > begin) & (t < begin + measured)]))
+
+    def weight(self, node, phase):
+        # the n side of each stage is its p side half a cycle on
+        stage = node[:-1] + "p"
+        shift = 0.0 if node.endswith("p") else 0.5
+        return float(sensitivity_at(self.fit, stage, [phase + shift])[0])
+
+    # device noise
+
+    def cycle_noise(self):
+        """Mean over the cycle points of each stage device's weighted noise, (s/s)^2/Hz."""
+        supplies = ["vvdd vdd 0 {vdd}", "vvcc vcc 0 {vcc}"]
+        lines = environment_lines(self.folder, supplies)
+        summed, frequency = {}, None
+        for index, (point, phase) in enumerate(zip(self.points, self.point_phases)):
+            values = self.band_values()
+            for k, node in enumerate(HELD_NODES):
+                values[f"s{k + 1}"] = point[node]
+                values[f"w{k + 1}"] = self.weight(node, phase)
+            for attempt, shunt in enumerate(SHUNTS):
+                values["rshunt"] = shunt
+                (self.folder / "jitter_cycle.raw").unlink(missing_ok=True)
+                write_parameters(self.folder / "jitter_cycle.inc",
+                                 f"cycle point {index + 1} of {POINTS} at N = {self.lock['ratio']}", lines, values)
+                try:
+                    self.run("cycle points", "jitter_cycle.sp", f"jitter_cycle_{index + 1}_{attempt + 1}.log")
+                    break
+                except JitterError as error:
+                    if attempt + 1 == len(SHUNTS) or "operating point" not in str(error).lower():
+                        raise
+                    self.notes.append(f"cycle point {index + 1} lost its operating point with "
+                                      f"rshunt {shunt:g}, so it ran again with {SHUNTS[attempt + 1]:g}")
+            raw = self.folder / f"jitter_cycle_{index + 1}.raw"
+            (self.folder / "jitter_cycle.raw").replace(raw)
+            f, _, devices = device_spectra(raw)
+            if frequency is None:
+                frequency = f
+            elif not np.allclose(f, frequency):
+                raise JitterError(f"{raw}: frequencies differ between cycle points")
+            for name, density in devices.items():
+                path = device_path(name)
+                if len(path) >= 2 and path[0] == "xring" and STAGE_DEVICE.match(path[1]):
+                    key = path[1]
+                    summed[key] = summed.get(key, 0.0) + density ** 2 / POINTS
+        if not summed:
+            raise JitterError("the cycle points hold no noise of the ring's stages")
+        return frequency, summed
+
+    def block_noise(self):
+        values = self.band_values()
+        values.update({f"code{k}": (self.lock["code"] >> k) & 1 for k in range(6)})
+        lines = environment_lines(self.folder, ["vvdd vdd 0 {vdd}", "vvcc vcc 0 {vcc}"])
+        write_parameters(self.folder / "jitter_noise.inc", f"ring bias, pump and filter at N = {self.lock['ratio']}",
+                         lines, values)
+        for part in ("bias", "pump", "filter"):
+            (self.folder / f"jitter_noise_{part}.raw").unlink(missing_ok=True)
+        self.run("bias, pump and filter", "jitter_noise.sp", "jitter_noise.log")
+        spectra = {}
+        for part in ("bias", "pump", "filter"):
+            spectra[part] = device_spectra(self.folder / f"jitter_noise_{part}.raw")
+        names, data = read_raw(self.folder / "jitter_noise_bias.raw")
+        gain = data[:, names.index("onoise_spectrum")] / data[:, names.index("inoise_spectrum")]
+        return spectra, float(gain[0])
+
+    # budget
+
+    def budget(self):
+        self.sensitivity()
+        f_cycle, stages = self.cycle_noise()
+        spectra, vd_gain = self.block_noise()
+        f0 = self.loop.f0
+        grid = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 401)
+        omega = 2 * np.pi * grid
+        high_pass = np.abs(self.loop.high_pass(grid)) ** 2
+        open_rate = {"ring stages": sum(loglog(f_cycle, value, grid) for value in stages.values())}
+
+        # ring bias and kq_bias through vd, referred to vtune by the gain from vtune to vd
+        f_bias, _, devices = spectra["bias"]
+        scale = (self.lock["kvco_hz_v"] / vd_gain / f0) ** 2
+        ring_bias = np.zeros_like(f_bias)
+        ring_supply = np.zeros_like(f_bias)
+        for name, density in devices.items():
+            path = device_path(name)
+            if path[0] == "xring_b" and not (len(path) > 1 and STAGE_DEVICE.match(path[1])):
+                ring_bias += density ** 2
+            elif path[0] == "xbias_b":
+                ring_supply += density ** 2
+        open_rate["ring bias"] = scale * loglog(f_bias, ring_bias, grid)
+        open_rate["kq_bias to ring"] = scale * loglog(f_bias, ring_supply, grid)
+
+        delay = {}
+        for name, rate in open_rate.items():
+            delay[name] = rate / omega ** 2 * high_pass
+        self.free_running = {name: rate / omega ** 2 for name, rate in open_rate.items()}
+
+        # pump: on for the reset pulse of each cycle; white noise scales with the duty, slow noise
+        # with its square
+        duty = _positive(self.parameters, "pfd", "reset_s") * _positive(self.parameters, "fref_hz")
+        f_pump, _, devices = spectra["pump"]
+        pump = np.zeros_like(f_pump)
+        pump_bias = np.zeros_like(f_pump)
+        for name, density in devices.items():
+            path = device_path(name)
+            if path[0] == "xcp":
+                pump += density ** 2
+            elif path[0] == "xbias_p":
+                pump_bias += density ** 2
+        transfer = np.abs(self.loop.pump_to_delay(grid)) ** 2
+        for name, on in (("pump", pump), ("kq_bias to pump", pump_bias)):
+            white = float(np.min(on))
+            averaged = duty * white + duty ** 2 * (on - white)
+            delay[name] = loglog(f_pump, averaged, grid) * transfer
+
+        f_filter, _, devices = spectra["filter"]
+        current = sum(density ** 2 for name, density in devices.items() if device_path(name)[0] == "xfilter")
+        r1 = _positive(self.parameters, "filter", "r1_ohm")
+        delay["filter"] = loglog(f_filter, current * r1 ** 2, grid) * np.abs(self.loop.resistor_to_delay(grid)) ** 2
+
+        self.grid = grid
+        self.delay = delay
+        self.total = sum(delay.values())
+        carrier = f0 / 2
+        self.rj = integrated_jitter(grid, delay_to_dbc(self.total, carrier), carrier)
+        self.rj_by_source = {name: integrated_jitter(grid, delay_to_dbc(value, carrier), carrier)
+                             for name, value in delay.items()}
+        free = sum(self.free_running.values())
+        self.ring_dbc_1mhz = float(np.interp(6.0, np.log10(grid), delay_to_dbc(free, f0)))
+        return self
+
+    def report(self):
+        ratio = self.lock["ratio"]
+        out = [f"# N = {ratio}: band {self.lock['band']}, vtune {self.lock['vtune_v']:.4f} V, code "
+               f"{self.lock['code']}, Kvco {self.lock['kvco_hz_v'] / 1e6:.1f} MHz/V, Icp "
+               f"{self.loop.icp * 1e6:.2f} uA, loop bandwidth {self.loop.bandwidth() / 1e6:.2f} MHz",
+               f"# N = {ratio}: ring in the kick run {self.ring_hz / 1e9:.4f} GHz, swing {self.swing:.3f} V, "
+               f"large kicks read {self.linearity * 100:+.1f} +- {self.linearity_error * 100:.1f} % against small ones, "
+               f"a quarter cycle more settling moves the steps by {self.settling * 100:.1f} % rms"]
+        out.append(f"# N = {ratio}: the fitted sensitivity misses the kicks by {self.residual * 100:.1f} % rms")
+        grid = np.linspace(0, 1, 64, endpoint=False)
+        values = sensitivity_at(self.fit, KICK_NODES[0], grid)
+        crossings = ", ".join(f"{node} {(self.fit['delay'][node] + 1e-9) % 1.0:.3f}" for node in KICK_NODES)
+        out.append(f"# N = {ratio}: impulse sensitivity of a stage output in its own phase: mean "
+                   f"{np.mean(values) * 1e-3:+.3f} ps/fC, rms {np.sqrt(np.mean(values ** 2)) * 1e-3:.3f} ps/fC; "
+                   f"own crossings at {crossings} of the cycle")
+        out += [f"# N = {ratio}: {note}" for note in self.notes]
+        out.append(f"ring_pn_1mhz_dbc_hz_n{ratio} = {self.ring_dbc_1mhz:.1f}")
+        for name, value in self.free_running.items():
+            level = float(np.interp(6.0, np.log10(self.grid), delay_to_dbc(value, self.loop.f0)))
+            out.append(f"# N = {ratio}: free-running ring at {self.loop.f0 / 1e9:.1f} GHz, 1 MHz, from "
+                       f"{name}: {level:.1f} dBc/Hz")
+        carrier = self.loop.f0 / 2
+        for name in GROUPS:
+            level = float(np.interp(6.0, np.log10(self.grid), delay_to_dbc(self.delay[name], carrier)))
+            key = name.replace(" ", "_").replace("kq_bias_to", "bias_to")
+            out.append(f"rj_{key}_ps_n{ratio} = {self.rj_by_source[name] * 1e12:.3f}")
+            out.append(f"# N = {ratio}: {name} at I, 1 MHz: {level:.1f} dBc/Hz")
+        out.append(f"rj_ps_n{ratio} = {self.rj * 1e12:.3f}")
+        out.append(f"rj_ps = {self.rj * 1e12:.3f}")
+        seconds = sum(self.seconds.values())
+        out.append(f"# N = {ratio}: " + ", ".join(f"{name} {value:.1f} s" for name, value in self.seconds.items())
+                   + f", {seconds:.1f} CPU seconds in all")
+        return out
+
+
+NOTE = ("# random jitter of I, an estimate from simulated impulse sensitivity and .noise, not from a "
+        "noisy run; the reference is taken as noiseless; the dividers, buffers and the detector's "
+        "timing noise are left out; 10 kHz to 62.5 MHz")
+
+
+def estimate(parameters, locks, folder):
+    """Every lock state in its own folder under `folder`; returns the Estimates."""
+    folder = Path(folder)
+    environment_lines(folder, [])
+    results = []
+    for lock in locks:
+        lock = check_lock(lock)
+        run_folder = (folder / f"n{lock['ratio']}").resolve()
+        run_folder.mkdir(parents=True, exist_ok=True)
+        loop.write_spiceinit(run_folder)
+        loop.write_kit_cells(run_folder)
+        results.append(Estimate(parameters, lock, run_folder).budget())
+    return results
+
+
+def plot(results, path, title):
+    """Phase noise of I by source, one panel for each ratio (needs matplotlib)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(results), figsize=(5 * len(results), 4), squeeze=False)
+    for axis, result in zip(axes[0], results):
+        carrier = result.loop.f0 / 2
+        for name in GROUPS:
+            axis.semilogx(result.grid, delay_to_dbc(result.delay[name], carrier), label=name)
+        axis.semilogx(result.grid, delay_to_dbc(result.total, carrier), "k", linewidth=2,
+                      label=f"total, {result.rj * 1e12:.2f} ps rms")
+        axis.set_title(f"N = {result.lock['ratio']}, I at {carrier / 1e9:.2f} GHz")
+        axis.set_xlabel("offset (Hz)")
+        axis.set_ylabel("phase noise (dBc/Hz)")
+        axis.set_ylim(-180, -60)
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.suptitle(title + " (estimate, noiseless reference)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("parameters", help="model parameter set (JSON)")
+    parser.add_argument("--lock", action="append", required=True, help="ratio:band:vtune:code:kvco")
+    parser.add_argument("--out", required=True, help="run folder")
+    parser.add_argument("--plot", help="PNG of phase noise by source")
+    arguments = parser.parse_args()
+    try:
+        parameters = load_parameters(arguments.parameters)
+        locks = [parse_lock(text) for text in arguments.lock]
+        results = estimate(parameters, locks, arguments.out)
+    except (JitterError, loop.BenchError) as error:
+        sys.exit(f"jitter: {error}")
+    print(NOTE)
+    for result in results:
+        print("\n".join(result.report()))
+    print(f"jitter_cpu_s = {sum(sum(result.seconds.values()) for result in results):.1f}")
+    if arguments.plot:
+        plot(results, arguments.plot, parameters.get("source", ""))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,168 @@
+`timescale 1ns / 1fs
+
+// Ring oscillator, real-number model with its output divided by DIVIDE
+module kq_ring_model #(
+    parameter int DIVIDE = 4
+) (
+    input  logic       en,
+    input  logic [3:0] band,
+    input  real        vtune,
+    input  real        vtune_slope,
+    input  real        vtune_updated_ns,
+    input  logic       active,
+    input  logic       pump_on,
+    output logic       out
+);
+
+  localparam int MAX_POINTS = 32;
+
+  real    points_v[MAX_POINTS];
+  real    freq[16][MAX_POINTS];
+  real    slope[16][MAX_POINTS];
+  int     points;
+  real    step_ns;
+  real    override_slope;
+
+  // Kvco override state
+  logic   line_on = 1'b0;
+  logic [3:0] line_band;
+  real    line_v;
+  real    line_f;
+
+  real    phase;
+  real    remaining;
+  real    frequency_now;
+  real    wait_ns;
+  int     failures = 0;
+  logic   loaded = 1'b0;
+
+  initial out = 1'b0;
+
+  // Monotone cubic through the measured points (Fritsch-Carlson). Outside the measured range the
+  // end value is held, because nothing was measured there.
+  function real curve(int b, real v);
+    int    k;
+    real   h;
+    real   s;
+    real   h00, h10, h01, h11;
+    if (v <= points_v[0]) return freq[b][0];
+    if (v >= points_v[points-1]) return freq[b][points-1];
+    k = 0;
+    while (k < points - 2 && v > points_v[k+1]) k++;
+    h = points_v[k+1] - points_v[k];
+    s = (v - points_v[k]) / h;
+    h00 = (1.0 + 2.0*s) * (1.0 - s) * (1.0 - s);
+    h10 = s * (1.0 - s) * (1.0 - s);
+    h01 = s * s * (3.0 - 2.0*s);
+    h11 = s * s * (s - 1.0);
+    return h00*freq[b][k] + h10*h*slope[b][k] + h01*freq[b][k+1] + h11*h*slope[b][k+1];
+  endfunction
+
+  function real frequency(int b, real v);
+    if (line_on && b == int'(line_band)) return line_f + override_slope * (v - line_v);
+    return curve(b, v);
+  endfunction
+
+  // knot slopes
+  task automatic fit_slopes();
+    real secant[MAX_POINTS];
+    real a, c, r;
+    for (int b = 0; b < 16; b++) begin
+      for (int k = 0; k < points - 1; k++)
+        secant[k] = (freq[b][k+1] - freq[b][k]) / (points_v[k+1] - points_v[k]);
+      slope[b][0] = secant[0];
+      slope[b][points-1] = secant[points-2];
+      for (int k = 1; k < points - 1; k++)
+        slope[b][k] = (secant[k-1] * secant[k] <= 0.0) ? 0.0 : 0.5 * (secant[k-1] + secant[k]);
+      for (int k = 0; k < points - 1; k++) begin
+        if (secant[k] == 0.0) begin
+          slope[b][k] = 0.0;
+          slope[b][k+1] = 0.0;
+        end else begin
+          a = slope[b][k] / secant[k];
+          c = slope[b][k+1] / secant[k];
+          r = a*a + c*c;
+          if (r > 9.0) begin
+            slope[b][k]   = 3.0 * a / $sqrt(r) * secant[k];
+            slope[b][k+1] = 3.0 * c / $sqrt(r) * secant[k];
+          end
+        end
+      end
+    end
+  endtask
+
+  initial begin
+    points = kq_model_pkg::count("ring_points");
+    if (points < 2 || points > MAX_POINTS) $fatal(1, "kq_ring_model: %0d vtune points", points);
+    for (int k = 0; k < points; k++) begin
+      points_v[k] = kq_model_pkg::value("ring_vtune", k);
+      if (k > 0 && points_v[k] <= points_v[k-1]) $fatal(1, "kq_ring_model: vtune points not rising");
+      for (int b = 0; b < 16; b++) begin
+        freq[b][k] = kq_model_pkg::value("ring_freq", b, k);
+        if (freq[b][k] <= 0.0) $fatal(1, "kq_ring_model: band %0d point %0d not positive", b, k);
+      end
+    end
+    fit_slopes();
+    step_ns = kq_model_pkg::value("step_s") * 1e9;
+    override_slope = kq_model_pkg::value("kvco_override");
+    loaded = 1'b1;
+  end
+
+  // Kvco override: a line through the operating point where the pump starts
+  always @(posedge pump_on) begin
+    if (override_slope > 0.0) begin
+      line_band = band;
+      line_v    = vtune;
+      line_f    = curve(int'(band), vtune);
+      line_on   = 1'b1;
+    end
+  end
+
+  always @(negedge pump_on) line_on = 1'b0;
+
+  // checks
+  always @(band)
+    if (en === 1'b1 && $isunknown(band)) begin
+      failures++;
+      $display("ASSERT %0.6f kq_ring_model: band unknown with the ring enabled", $realtime);
+    end
+
+  // vtune ahead of the filter's last update, from its slope there
+  function real vtune_at(real t_ns);
+    return vtune + vtune_slope * (t_ns - vtune_updated_ns) * 1e-9;
+  endfunction
+
+  // Phase integration. While the filter moves, steps are at most step_ns and take the frequency at
+  // their midpoint; otherwise the ring runs straight to its next output edge.
+  initial begin
+    wait (loaded);
+    phase = 0.0;
+    forever begin
+      if (en !== 1'b1) begin
+        out   = 1'b0;
+        phase = 0.0;
+        @(posedge en);
+      end else begin
+        remaining = 0.5 * DIVIDE - phase;
+        if (active) begin
+          frequency_now = frequency(int'(band), vtune_at($realtime));
+          wait_ns = remaining / frequency_now * 1e9;
+          if (wait_ns > step_ns) wait_ns = step_ns;
+          frequency_now = frequency(int'(band), vtune_at($realtime + 0.5 * wait_ns));
+        end else begin
+          frequency_now = frequency(int'(band), vtune);
+        end
+        wait_ns = remaining / frequency_now * 1e9;
+        if (active && wait_ns > step_ns) begin
+          #(step_ns);
+          phase += frequency_now * step_ns * 1e-9;
+        end else begin
+          #(wait_ns);
+          phase = 0.0;
+          if (en) out = ~out;
+        end
+      end
+    end
+  end
+
+endmodule
