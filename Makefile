@@ -13,7 +13,8 @@ CONFIG := signoff/kilquad.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP := build/setup.stamp
 
-.PHONY: all netlists setup test unit signoff loop loop-whole loop-behavioural ring blocks crossings plots results clean
+.PHONY: all netlists setup test unit lint synth logic model signoff loop loop-whole loop-behavioural ring blocks \
+        crossings plots results clean
 
 all: netlists
 
@@ -22,6 +23,8 @@ setup: $(SETUP)
 $(SETUP): requirements.txt
 	@mkdir -p $(@D)
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	command -v verilator > /dev/null || apt-get install -y -qq verilator
+	command -v iverilog > /dev/null || apt-get install -y -qq iverilog
 	touch $@
 
 netlists: $(NETLISTS)
@@ -37,10 +40,24 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym benches/check_ports.py
 unit: $(SETUP)
 	python3 -m pytest -q tests
 
+# kq_ctrl: lint in CI; synthesis needs Yosys with read_slang, which this machine's build has
+RTL := $(wildcard rtl/*.sv)
+
+lint: $(SETUP)
+	verilator --lint-only -Wall --top-module kq_ctrl $(RTL)
+
+synth:
+	@mkdir -p build/logic
+	yosys -q -e '.*' -p 'read_slang $(RTL) --top kq_ctrl; synth -top kq_ctrl; select -assert-none t:$$_DLATCH* t:$$dlatch*; tee -o build/logic/kq_ctrl_stat.txt stat'
+
+# the logic bench around the real-number models, in Verilator and Icarus
+logic: $(SETUP)
+	signoff sim $(CONFIG) logic
+
 signoff: netlists $(SETUP)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlists unit signoff
+test: netlists lint unit signoff
 
 # Block benches at every corner, one run folder each (build/blocks/BENCH/CORNER), as many at
 # once as make -j allows. A failed run does not stop the others; the target lists it and fails.
@@ -89,6 +106,10 @@ loop: netlists $(SETUP)
 ring: netlists $(SETUP)
 	signoff sim $(CONFIG) ring --corner tt
 
+# block runs, the model at N = 24, 28 and 32 and the jitter estimate at typical
+model: netlists $(SETUP)
+	signoff sim $(CONFIG) model --corner tt
+
 # the whole transistor loop from the phase step at typical, several hours on one core
 loop-whole: netlists $(SETUP)
 	KQ_LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner tt --out build/loop_whole/tt
@@ -103,6 +124,8 @@ plots:
 	python3 benches/plot_ring.py build/signoff/kilquad/spec/ring/tt doc/plots/ring_tuning.png "signoff run, ring bench at tt (schematic)"
 	python3 benches/plot_loop.py build/signoff/kilquad/spec/loop/tt doc/plots/loop_lock.png \
 	    "Settling run at tt, signoff run (schematic, fitted ring)"
+	python3 benches/plot_jitter.py build/signoff/kilquad/spec/model/tt doc/plots/phase_noise.png \
+	    "Phase noise of I by source at tt, signoff run (estimate, noiseless reference)"
 
 # README and datasheet tables from the last whole sign-off run (and make blocks, where it ran)
 results: $(SETUP)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench: the corner's own ring runs, a settling run and a run on transistors alone."""
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -125,6 +126,49 @@ def run_deck(folder, name, text):
            or "too small" in line.lower()]
     if done.returncode != 0 or bad:
         raise BenchError(f"{name}: ngspice failed ({done.returncode}): {' | '.join(bad[:3])}; see {log}")
+
+
+# kq_ctrl beside the settling run
+
+COSIM_LINE = re.compile(r"kq_ctrl: ([0-9.]+) ns lock ([01]) band ([0-9]+) code ([0-9]+) "
+                        r"band_err ([01]) trim_err ([01])")
+
+
+def build_logic(folder, band, code):
+    """kq_ctrl and its d_cosim wrapper compiled for Icarus into the run folder, with the run's
+    band, code and ratio in a small parameter file."""
+    (folder / "kq_ctrl_cosim_params.svh").write_text(
+        f"localparam int BAND = {band};\nlocalparam int CODE = {code};\nlocalparam int RATIO = 2;\n")
+    sources = [str(ROOT / "benches/kq_ctrl_cosim.sv")] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    try:
+        done = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", "kq_ctrl_cosim.vvp"] + sources,
+                              cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("iverilog is not installed, so kq_ctrl cannot join the settling run") from None
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed on kq_ctrl: {(done.stdout + done.stderr).strip()[:300]}")
+
+
+def logic_lines(vdd):
+    """kq_ctrl in d_cosim, fed from the detector's inputs through bridges with 1 ps delays."""
+    return [f".model ctrl_adc adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
+            "actrl_in [ref fb] [ctrl_ref ctrl_fb] ctrl_adc",
+            ".model ctrl_logic d_cosim simulation=\"ivlng\" sim_args=[\"kq_ctrl_cosim.vvp\"]",
+            "actrl [ctrl_ref ctrl_fb] [ctrl_lock ctrl_b0 ctrl_b1 ctrl_b2 ctrl_b3 ctrl_c0 ctrl_c1 ctrl_c2 "
+            "ctrl_c3 ctrl_c4 ctrl_c5] null ctrl_logic"]
+
+
+def judge_logic(log_text, band, code):
+    """kq_ctrl's verdict from its lines in the settling run's log: lock at the end, with the band
+    and code it was given and no error flag."""
+    events = [match.groups() for match in COSIM_LINE.finditer(log_text)]
+    if not events:
+        raise BenchError("kq_ctrl printed nothing in the settling run")
+    time, lock, got_band, got_code, band_err, trim_err = events[-1]
+    right = int(got_band) == band and int(got_code) == code and band_err == "0" and trim_err == "0"
+    locks = [float(event[0]) for event in events if event[1] == "1"]
+    return {"locked": int(lock == "1" and right), "lock_ns": locks[0] if locks else None,
+            "band": int(got_band), "code": int(got_code)}
 
 
 # Deck pieces
@@ -357,7 +401,7 @@ class Bench:
 
     # settling run
 
-    def settling(self, curve, vtune, code, offset, volts=CURVE_VOLTS):
+    def settling(self, curve, vtune, code, offset, volts=CURVE_VOLTS, band=None):
         """Detector, shifters, pump, filter, preset and bias on transistors; ring and dividers fitted."""
         lines = header("settling run: transistors with a fitted oscillator and divider")
         levels = {name: value for name, value in control_levels(0, code).items()
@@ -388,6 +432,9 @@ class Bench:
                   "cr_fb fb vss 6f",
                   ".ic v(phase)=0",
                   ".options trtol=1"]
+        if band is not None:
+            build_logic(self.folder, band, code)
+            lines += logic_lines(self.vdd)
         saves = ["v(ref)", "v(fb)", "v(vtune)"]
         lines += [".control", "set num_threads=1", f"save {' '.join(saves)}",
                   f"tran {SETTLE_STEP:.3e} {SETTLE_TIME:.6e} 0 {SETTLE_STEP:.3e}",
@@ -716,7 +763,8 @@ def two_runs(bench, start=None):
     # settling run, with vtune and vc1 preset where the phase step leaves the slow tail unexcited
     offset = fast_start(code, local_slope(curve, vtune, volts), PHASE_STEP)
     print(f"preset_offset_mv = {offset * 1e3:.2f}")
-    (t, (ref, fb, vt)), first_ref = bench.settling(curve, vtune, code, offset, volts)
+    (t, (ref, fb, vt)), first_ref = bench.settling(curve, vtune, code, offset, volts, top)
+    logic = judge_logic((bench.folder / "settling.log").read_text(), top, code)
     ref_edges = measure.crossings(t, ref, bench.vdd / 2, "rise")
     fb_edges = measure.crossings(t, fb, bench.vdd / 2, "rise")
     settling = judge_settling(ref_edges, fb_edges)
@@ -728,6 +776,13 @@ def two_runs(bench, start=None):
           f"N = 32, {SETTLE_TIME * 1e9:.0f} ns from a {PHASE_STEP * 1e9:.1f} ns phase step with vtune "
           f"{offset * 1e3:.1f} mV off")
     print(f"settling_locked = {settling['locked']}")
+    print("run: kq_ctrl from rtl/ in the settling run through d_cosim (Icarus), its reference and "
+          "feedback taken at the detector's inputs, in manual mode at the run's band and code with "
+          "32-cycle lock windows; the pump's code bits are driven at the same levels from the first "
+          "instant, because the register writes take the first eight reference cycles")
+    if logic["lock_ns"] is not None:
+        print(f"logic_lock_ns = {logic['lock_ns']:.0f}")
+    print(f"logic_locked = {logic['locked']}")
     print_lock_figures(settling)
     print(f"vtune_settled_v = {settled_vtune:.4f}")
     rising = measure.rise_times(t, fb, 0.1 * bench.vdd, 0.9 * bench.vdd)
@@ -745,7 +800,7 @@ def two_runs(bench, start=None):
     checked = ref_edges[:CHECK_CYCLES + 1]
     vc1_change = float(np.interp(checked[-1], t, vc1) - np.interp(checked[0], t, vc1))
     run = judge_transistors(checked, fb_edges, ring_edges, vc1_change, settling["offset"], walk)
-    locked = lock_verdict(settling, run)
+    locked = int(lock_verdict(settling, run) == 1 and logic["locked"] == 1)
 
     print(f"run: transistors alone, every block as schematic transistors, from the warm-up's state "
           f"at {corrected:.4f} V with the feedback {START_OFFSET * 1e12:.0f} ps behind its settled "

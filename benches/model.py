@@ -28,8 +28,8 @@ SETTLING_RANGE = (0.77, 1.63)
 
 # reference phase step for bandwidth and peaking, small against the reset pulse's overlap
 PHASE_STEP = 100e-12
-STEP_AFTER_LOCK = 3e-6
-RESPONSE_TIME = 4e-6
+STEP_AFTER_LOCK = 10e-6
+RESPONSE_TIME = 10e-6
 COLD_LIMIT = 60e-6
 
 # the model's internal step while vtune moves (the step-halving test moves the response < 0.1 %)
@@ -168,7 +168,18 @@ def model_part(folder, with_jitter=True):
         print(jitter.NOTE)
         for result in results:
             print("\n".join(result.report()))
+            write_phase_noise(result, folder / "jitter" / f"phase_noise_n{result.lock['ratio']}.csv")
     return params, built, locks
+
+
+def write_phase_noise(result, path):
+    """Phase noise of I by source (dBc/Hz against offset), for make plots."""
+    carrier = result.loop.f0 / 2
+    names = list(jitter.GROUPS) + ["total"]
+    columns = [result.grid] + [jitter.delay_to_dbc(result.delay[name], carrier) for name in jitter.GROUPS]
+    columns.append(jitter.delay_to_dbc(result.total, carrier))
+    header = f"rj_ps={result.rj * 1e12:.3f} carrier_hz={carrier:.6e}\noffset_hz," + ",".join(names)
+    np.savetxt(path, np.column_stack(columns), delimiter=",", header=header, fmt="%.6e")
 
 
 def print_parameters(params):

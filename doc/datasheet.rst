@@ -62,19 +62,25 @@ The loop bench reads lock from the waveforms at the detector inputs. For every r
 takes the offset of the nearest feedback rising edge (fb minus ref, positive when the feedback lags).
 The whole transistor loop runs at about 4 s of CPU time a simulated nanosecond at tt, so a run from a
 phase step to lock would take hours a corner. The loop bench therefore makes two runs at every corner,
-and the loop counts as locked on transistors (loop.locked = 1) only when both show it.
+and the loop counts as locked on transistors (loop.locked = 1) only when both show it and kq_ctrl
+claims lock in the settling run.
 
-1. Ring runs. The ring with kq_bias and its real loads (kq_clock) is simulated at 1.2 V in the bands
-   around 3.0 and 4.0 GHz, and at five control voltages in the band nearest 4.0 GHz. They give the band,
-   the vtune for 4.0 GHz, the secant Kvco over 0.6 to 1.8 V and the pump code of the trim rule
-   (code = 1.25 kA/(V s) x N / (Kvco x 3.125 uA)) at N = 24 and 32. The loop runs at N = 32.
+1. Block runs and the model. The loop bench first does the model bench's work (see Model below): it
+   measures the blocks at the corner and lets kq_ctrl calibrate the model at N = 24, 28 and 32. The
+   loop runs at N = 32 from the band and pump code that kq_ctrl chose there, with that band's measured
+   tuning curve (seven control voltages, 0.2 V apart). kq_ctrl's codes at N = 24 and 32 are the
+   trim_code_range row.
 2. Settling run. Before it, the clock chain and kq_bias run at the preset vtune, and the fitted tuning
    curve is scaled to the period of that transistor ring once kq_bias has settled, since the short ring
    runs read the ring about 1 % fast. kq_pfd, both kq_lshift, kq_cp, kq_filter, kq_vpreset and kq_bias are transistors. The
    ring and the dividers are one phase integrator whose frequency follows the measured tuning curve, and
    the feedback reaches the detector through the output stage of kq_tspc_div and a kit buffer. The run
    starts from a 0.3 ns phase step with vtune and vc1 held through the operating point and released at
-   the start. It is locked when the offsets stay within 10 ps of the mean of the final 32 reference
+   the start. kq_ctrl (rtl/) runs beside it in ngspice's d_cosim under Icarus, fed from the detector's
+   inputs through bridges, in manual mode at the run's band and code with 32-cycle lock windows. Its
+   register writes take the first eight reference cycles, so the pump's code bits are driven at the
+   same levels through kit buffers from the first instant, and its lock flag must be high at the end
+   of the run with the band and code it was given. It is locked when the offsets stay within 10 ps of the mean of the final 32 reference
    cycles (256 ns) for at least those 32 cycles and the drift of a line fitted over them is under
    2 ps. The static phase error is the size of that mean, and the settling time runs from the first
    reference edge to the first cycle of the stretch that held.
@@ -104,6 +110,164 @@ The whole transistor loop is kept as ``make loop-whole``.
 
    kq_ring tuning curves at tt from the ring bench of the same run (schematic, 25 C). The grey band is
    the 3.0 to 4.0 GHz range that the loop must reach.
+
+Logic
+-----
+
+kq_ctrl (rtl/kq_ctrl.sv) runs from the reference clock and sets the band, the pump code, the preset and
+the feedback ratio. After a write of CTRL.start it turns the bias and ring on with the pump off (code 0)
+and the preset at mid, waits 1 us, then searches the band. The search is binary over the 16 bands, with
+0.3 us of settling and a 128-cycle count at each probe. A window of W reference cycles reads W in
+lock, so a probe reads high when its count exceeds W. Every count is kept, and the search ends on
+whichever of the two bands around the target reads nearer. When every probe reads high, band 0 is
+counted too.
+
+The gain trim counts 512 cycles with the preset at lo (0.6 V) and again at hi (1.8 V). Since Kvco/N
+is the count difference times fref/(W dV), the ratio cancels and the pump code is 1966 divided by the
+difference, rounded. A code outside 16 to 63 sets trim_err. The reach test then asks that the target
+lie at least 2 counts inside the lo and hi counts. Otherwise the band moves by one toward the target
+and the trim repeats, and a move past band 0 or 15, or back the way it came, sets band_err. The
+preset then returns to mid for 0.3 us, opens, and the pump starts with the trimmed code.
+
+Lock is three successive 64-cycle windows within one count of W whose running sum of count errors
+also stays within one. Loss of lock is one window off by 4 or more, or a running sum off by 4. A loss
+sets the sticky loss bit, counts a restart and runs the sequence again from its start. After band_err
+or trim_err the sequence stops with the pump off and the preset at mid, and lock is never asserted
+while either is set. In manual mode the band and code come from BAND and PUMP, the preset stays off
+and only the lock detector runs.
+
+The feedback count is a 12-bit Gray counter clocked by fb, sampled into the reference domain through
+a two-flop synchroniser and differenced at window edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kq_ctrl port
+     - direction
+     - function
+   * - clk
+     - in
+     - 125 MHz reference
+   * - rst_n
+     - in
+     - reset, asserted low, released through a synchroniser
+   * - fb
+     - in
+     - feedback from kq_tspc_div
+   * - addr[2:0], write, wdata[15:0], rdata[15:0]
+     - in, in, in, out
+     - register port, written on clk, read combinationally
+   * - en, band[3:0], code[5:0]
+     - out
+     - to en, b0 to b3 and code0 to code5 of kq_pll (code 0 is the pump off)
+   * - preset_lo, preset_mid, preset_hi
+     - out
+     - to lo, mid and hi of kq_pll
+   * - sel[1:0]
+     - out
+     - to s1 and s0 of kq_pll
+   * - lock, band_err, trim_err, busy
+     - out
+     - copies of STATUS bits
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - register
+     - bits
+   * - 0
+     - CTRL
+     - start (0, reads 0), ratio (2:1, 24, 28 or 32), manual (3), standby (4, stored, no function yet)
+   * - 1
+     - STATUS
+     - lock (0), band_err (1), trim_err (2), ring_err, iq_err, duty_err (3 to 5, read 0 until the
+       self-test exists), busy (6), loss (7, sticky), restart count (15:8); read only
+   * - 2
+     - BAND
+     - band (3:0), the search result or the manual value
+   * - 3
+     - PUMP
+     - code (5:0), the trim result or the manual value
+   * - 4
+     - COUNT
+     - count (11:0) of the last window; read only
+   * - 5
+     - WINDOW
+     - search (1:0) and trim (3:2) at 64 << value cycles, lock (5:4) at 32 << value cycles; after reset
+       128, 512 and 64
+
+The logic bench (benches/logic.py) closes the loop around the real-number models in Verilator and in
+Icarus Verilog, on parameter sets of our own in tests/cases (typical, and the Kvco, band step and pump
+extremes that the corners showed). It runs every ratio on each set, targets at 0.1, 0.5 and 0.9 of a
+band step above a band's mid on a set at the 260 MHz/V Kvco floor, references 1 % beyond band 15's and
+band 0's reach and one inside band 15's, a frequency jump after lock with loss and relock, a phase
+jump that must not lose lock, and manual mode. Both simulators must print the same band, code and
+lock cycle for every case. The Icarus reset test checks that every output and every register reads
+0 or 1 after reset, with fb running and with fb stopped.
+
+Model
+-----
+
+The real-number models in model/ close the loop around kq_ctrl in Verilator and in Icarus Verilog. The
+ring model follows each band's measured curve through a monotone cubic (Fritsch-Carlson) and gives
+the ring divided by four. The divider model divides that by 6, 7 or 8 with the measured delay, the
+detector is tri-state with the measured reset pulse, and the pump takes its UP and DN currents from
+the measured table over code and vtune and adds the measured offset charge each cycle. The filter is
+solved exactly between events (R1 from vtune to vc1, C1 on vc1, C2 on vtune), and the preset drives
+both nodes through its tap resistance. Assertions count an illegal band or code, vtune outside
+0.6 to 1.8 V in lock, and lock under an error flag, and the bench stops on any of them.
+
+The model bench (benches/model.py) first measures the blocks at the corner with plain decks
+(benches/model_ring.sp, model_pump.sp, model_charge.sp, model_filter.sp, model_preset.sp), each of
+which includes a small parameter file that the script writes. The ring is every band at seven control
+voltages, 0.2 V apart, with kq_bias and the ring's real loads, each point from its own operating point.
+The script writes the parameter set as model_params.json in the run folder. kq_ctrl then calibrates
+the model from cold start at N = 24, 28 and 32. Once locked, the loop gets a 100 ps reference phase
+step, and the bandwidth is the -3 dB frequency of the reference-to-output phase transfer taken from
+that step response, and the peaking its maximum. Each ratio runs at the lowest and at the highest
+local gain of the chosen band over 0.77 to 1.63 V: once the pump starts, the band's curve is replaced
+by a straight line of that slope through the operating point. Lock time runs from the write of
+CTRL.start to the lock flag.
+
+The loop bench runs the same model part and starts its transistor runs from the band and code that
+kq_ctrl chose at N = 32 on that corner's curves. model_error_pct is the worse of two comparisons. For
+each transistor run, the model is run in manual mode at the run's band and code, allowed to settle,
+and then given the run's starting error against its settled offset as a reference phase step. For the
+settling run, vtune and vc1 are moved by the run's preset offset at the same instant. The largest
+difference between the model's error track and the run's, cycle by cycle, over the run (112
+reference cycles for the settling run, 14 for the run on transistors alone), is taken as a
+percentage of the starting error. The model replays around its own settled operating point, so this
+compares the response, and the ring model's absolute frequency shows instead in the band and code
+it picks.
+
+Random jitter
+-------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter
+of I is an estimate (model/jitter.py), made by the model bench at every corner for each ratio at the
+band, vtune and code that kq_ctrl chose. The reference is taken as noiseless, and the dividers,
+buffers, detector and level shifters are left out.
+
+The ring's impulse sensitivity comes from 21 charge kicks of 1 and 2 fC in one transient of the ring
+in kq_clock, fed by kq_bias, with vtune held at the locked value (benches/jitter_isf.sp). Each kick's
+delay step is fitted from the edges before and after it, and the two sizes check that the kicks are
+small. The ring's device noise comes from .noise at six points of the cycle, with the stage outputs
+held there through 10 ohm (benches/jitter_cycle.sp), weighted by the sensitivity. The bias noise is
+taken at the tail mirror's diode node vd, where it acts with the whole fine gain, and the pump (UP and
+DN on for the reset pulse's share of the cycle) and the filter resistors come from .noise
+(benches/jitter_noise.sp). Each source is shaped by the continuous-time charge-pump loop built from
+the parameter set, the ring's sources high-passed and the pump and filter sources through their own
+transfers, and the phase noise at I is integrated from 10 kHz to 62.5 MHz.
+
+The estimate misses the specification's 8 ps at every corner, because the tail bias is noisy (see
+doc/failures.rst, "jitter estimate: random jitter of I misses the 8 ps row"). The figure below shows
+where it comes from.
+
+.. figure:: plots/phase_noise.png
+
+   Phase noise of I by source at tt for N = 24, 28 and 32, an estimate from the model bench of the
+   run named under Results (schematic .noise and impulse sensitivity, noiseless reference).
 
 Results
 -------

@@ -23,16 +23,18 @@ First review
      - high
      - Every probe's count is kept and the search ends on the nearer of the two bands around the target. The
        Kvco floor rises to 260 MHz/V, so vtune stays within 0.77 to 1.63 V.
-     - Logic bench cases at 0.1, 0.5 and 0.9 of a step above a band's mid. Not built yet (the logic comes
-       later), listed in signoff/pending.
+     - Logic bench cases floor_step1, floor_step5 and floor_step9: targets at 0.1, 0.5 and 0.9 of a step
+       above band 9's mid on a parameter set at the 260 MHz/V floor, in Verilator and Icarus. The search
+       ended on band 9, 10 and 10, and vtune settled at 1.265, 0.906 and 1.145 V.
    * - DR-2
      - A 5.35 GHz reference above band 15 at tt raised no flag, the pump railed vtune and the ±1 rule
        accepted a ring within 1/64 of the target as locked.
      - high
      - Band 0 is counted when every probe reads high, a reach test after the trim moves the band or sets
        band_err, lock also needs the running sum within ±1, and lock is never claimed under an error flag.
-     - Logic bench references 1 % above band 15's reach, 1 % below band 0's and one inside band 15. Not
-       built yet, listed in signoff/pending.
+     - Logic bench cases tt_above15, tt_below0, tt_inside15 and the same three on the Kvco-floor set, in
+       Verilator and Icarus, judged by the rows logic_unreachable_flag and logic_unreachable_lock. The
+       planted fault ctrl_band_wrap (the band move wraps past band 15 or 0) must fail the first row.
    * - DR-3
      - A 1.5 µs transistor loop run ended before three 64-cycle lock windows could pass.
      - high
@@ -107,7 +109,10 @@ tried with the shortest simulation that shows it, where the part exists.
      - high
      - The ring bench measures every band at five control voltages (0.3 V apart) and prints the smallest
        and largest local slope. The model takes the whole curve.
-     - Ring bench figures kvco_min_mhz_v (row kvco_floor) and kvco_max_mhz_v. The model is not built yet.
+     - Ring bench figures kvco_min_mhz_v (row kvco_floor) and kvco_max_mhz_v. The model bench measures
+       every band at seven control voltages (0.2 V apart), fits a monotone cubic through them, and runs
+       the loop at the lowest and highest local gain of the chosen band over 0.77 to 1.63 V, both judged
+       by the bandwidth and jitter_peaking rows.
    * - R2-4
      - The self-test's XOR and duty inputs load I and Q unequally. 10 fF on a 200 ohm output adds 1.4 ps,
        or 1 degree, and the qdiv rows pass without the monitors.
@@ -336,7 +341,8 @@ each with the test or run that now covers it.
      - The model would be compared with a run whose ring and dividers are its own fit.
      - medium
      - The ten-cycle transistor run is also replayed in the model, and the worse error is printed.
-     - Not built yet (the model comes later), listed in signoff/pending.
+     - Loop bench figures model_error_settling_pct and model_error_transistors_pct, and the row
+       model_agreement on the worse of them.
    * - PR-5
      - A ring bench carrying kq_bias and the real loads takes over 10 minutes a corner, and a fault aimed
        at it reruns it three times.

@@ -310,3 +310,24 @@ bias_block: start-up measure at the cold crossings
 
 Redrawn leaves: benches lost internal nets they probe
    Symptom: once kq_vpreset and kq_cml2cmos were drawn as wired circuits, the vpreset bench stopped on "no such vector as v(xpre.nh)" and cml2cmos_block on v(xconv.gn) (tt, schematic). Cause: the unlabelled nets got automatic names. Fix: the ladder taps nh, nm and nl and the gate nets gn and gp keep labels, as do kq_pfd's qu, qd and rstb and kq_tspc_div's q1, q2, c1 and c2, which other benches set with .ic. Each redrawn netlist was compared with the one before, device by device and net by net through the pins it touches, and differed only in internal net names.
+
+model bench: ring points lost at ss_hot
+   Symptom: the model bench's ring sweep at ss_hot stopped with "Transient solution failed" at band 2 and band 11 at 1.4 V, and lost the operating point of band 15 at 1.8 V ("timestep too small" in kq_bias XQ5). Cause: KLU loses these points, as it loses others in the ring and loop benches. Fix: model_blocks.py picks each failed point from the sweep's log and runs it again on its own with the next solver setting. All three passed on the default solver (model bench blocks at ss_hot, schematic).
+
+model bench: kick artefacts counted as ring edges
+   Symptom: at ff_cold the first ring edge came near 60 ps, inside the fixed 60 ps that the first version skipped after the start-up kick, so points had only four counted crossings and their measures failed. At ss_hot the kick's falling artefact reaches 69 ps. Fix: the kick starts at 2 ps, crossings count from 25 ps, and the measured window must hold equal periods (within 0.5 %) at a settled amplitude.
+
+model bench: divider delay traced from the wrong clock edge
+   Symptom: the first delay trace gave about 305 ps at tt. Cause: it counted back from the converter's falling edge, while both kq_tspc_div flip-flops clock on rising edges, and at ss_hot the converter-to-fb path (0.88 ns) is close to the converter's period (1.02 ns). Fix: the trace goes through the converter's rising edge and the divider's first flip-flop (xclock.xtspc.q1). It gives 795, 1096 and 578 ps at tt, ss_hot and ff_cold.
+
+model bench: a badly damped loop was not settled at its phase step
+   Symptom: with the planted fault filter_r1_unit, which leaves R1 at an eighth of its value (1.62 kohm at tt), the model bench stopped with "the loop was not settled before the phase step" instead of printing a bandwidth. Cause: the step came 3 us after lock, and the offset still rang by 120 ps then. Fix: the step comes 10 us after lock and the response runs 10 us, which costs well under a second of Verilator time a run.
+
+jitter estimate: random jitter of I misses the 8 ps row
+   Symptom: the first estimate gave 17 to 26 ps rms from 10 kHz to 62.5 MHz at tt, ss_hot and ff_cold, against the specification's 8 ps, with the ring's stages at 4 to 5 ps (model/jitter.py run by hand on parameter sets made from the clean-clone CI run of commit 69628ef). Cause: noise on the ring's tail bias. kq_bias's ib_ring output gives 15 to 23 ps (its devices xm14, which also carries flicker, xm20, xm21, xrp1, xrp2, xq1 and xq2) and the ring's own band reference and mirrors 8 to 12 ps (RD, RR0, MB1). All of it reaches the tails through the diode node vd, which also carries the fine tuning from the V-to-I, so it acts with the whole fine gain: about 40 to 70 nV/sqrt(Hz) at vd puts the free-running ring near -64 dBc/Hz at 1 MHz from 4.0 GHz, against the -85 dBc/Hz planned. Fix: open. A filter on vd itself would put a pole in the tuning path, so the bias has to be filtered before the V-to-I sum point, or made quieter, and the row stays listed with its best figure.
+
+jitter estimate: kick transients and cycle points lost their operating points
+   Symptom: the kick transient stopped with "timestep too small" at tt and ss_hot at N = 24 when the step reached 8.3 ps, and the .noise operating points at points of the cycle failed on a singular base node when the stage outputs were held by ideal sources. Cause: kq_bias's start-up device, as in the ring bench, and the ideal holds. Fix: the time step is capped at 5 ps with a fallback to reltol = 1e-4 and trtol = 1, and the holds go through 10 ohm with a fallback to rshunt = 1e7. No fallback was taken in the final runs.
+
+model bench: bandwidth and peaking miss at ff_cold, N = 24, at band 0's lowest local gain
+   Symptom: at ff_cold kq_ctrl picks band 0 for 3.0 GHz and locks at 1.20 V, where the band's local gain is 471 MHz/V and the bandwidth 4.12 MHz. Over 0.77 to 1.63 V the same band's local gain runs from 283 to 595 MHz/V, and the loop at 283 MHz/V gives 2.49 MHz and 1.54 dB, under the 3 MHz and over the 1.5 dB of the specification (model bench at ff_cold, model fitted to schematic block runs). Every other ratio and corner stays within 3.58 to 5.32 MHz and 1.22 dB. Cause: band 0's fine curve flattens at low vtune, where its V-to-I current is smallest against the band current, which is the spread listed as kvco_slope_limit. The trim takes the 0.6 to 1.8 V secant, so it cannot follow a local gain that halves across the range. Fix: open. The ring's fine path needs a flatter curve at band 0 (or the band plan must keep 3.0 GHz off band 0 at ff_cold), and the bandwidth and jitter_peaking rows stay listed with this figure.

@@ -99,30 +99,35 @@ typical stays a make target, `make loop-whole`, which takes hours.
 ## Getting started
 
 The project needs these tools on the machine: ngspice 45 (with OSDI), xschem, the IHP SG13G2 PDK under
-`$PDK_ROOT` (default `/opt/pdk`), GNU make, Python 3 with pip, and `signoff`, the project's sign-off
-command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that
+`$PDK_ROOT` (default `/opt/pdk`), Verilator and Icarus Verilog (for kq_ctrl and the real-number
+models), GNU make, Python 3 with pip, and `signoff`, the project's sign-off command. `make synth`
+also needs Yosys with read_slang. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
 
 Two commands do the whole set-up on a fresh machine. Both install the Python packages in
-`requirements.txt` and netlist every schematic first.
+`requirements.txt`, install Verilator and Icarus Verilog from the distribution where they are missing,
+and netlist every schematic first.
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the loop bench at typical (ring sweeps, settling run, transistor run) |
-| `make test` | the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make loop` | the main job: the loop bench at typical (block runs and the model, settling run, transistor run, the model against both) |
+| `make test` | kq_ctrl's lint, the unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
 
 Other targets:
 
 | command | what it does |
 |---|---|
 | `make ring` | the ring bench at typical |
+| `make model` | the model bench at typical: block runs, the model at N = 24, 28 and 32, the jitter estimate |
+| `make logic` | the logic bench: kq_ctrl around the models in Verilator and Icarus, and the reset test |
+| `make synth` | kq_ctrl through Yosys, with its cell count in build/logic (outside CI) |
 | `make blocks` | every block bench at tt, ss_hot and ff_cold, one run folder each in build/blocks |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (outside CI, results in doc/crossings.rst) |
 | `make results` | the results tables of this README and the datasheet, from the last whole `signoff run` (add `RESULTS_BLOCKS=build/blocks` for the block table) |
 | `make loop-whole` | the whole transistor loop at typical, which takes hours |
-| `make plots` | the tuning-curve and lock plots in doc/plots from the last typical runs |
+| `make plots` | the tuning-curve, lock and phase-noise plots in doc/plots from the last typical runs |
 
-CI runs `.ci/run`, which installs what it uses, calls `make test`, prints its wall and CPU time and
+CI runs `.ci/run`, which installs what it uses (Verilator and Icarus Verilog too, where missing), calls `make test`, prints its wall and CPU time and
 writes the results tables from its own run.
 
 ## Repository
@@ -131,6 +136,8 @@ writes the results tables from its own run.
 |---|---|
 | xschem/ | leaf schematics and symbols, one block a file |
 | spice/ | kq_pll.sp, the hand-written levels above the leaves |
+| rtl/ | kq_ctrl and its modules |
+| model/ | the real-number SystemVerilog models, their runner and the jitter estimate |
 | benches/ | ngspice decks, bench scripts and the measurement code |
 | signoff/ | kilquad.toml, the locked limits copy and the pending list |
 | tests/ | unit tests of the measurement code, cases/ and faults/ |
