@@ -8,15 +8,18 @@ run saves the operating point of a middle band and the sweep loads it as .nodese
 bring a point down to a few dozen iterations. Where direct Newton still fails from the nodeset
 (at 125 C, and with some sizings of kq_ring's npn13G2V devices at every temperature), ngspice
 falls back to gmin stepping by itself, so the guess costs one operating point and nothing else.
+At 125 C direct Newton failed even from the point's own converged operating point, so every
+point there pays for a whole gmin stepping.
 """
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ring_post  # noqa: E402
 from loop import BenchError, child_seconds, env, run_deck, write_kit_cells, write_spiceinit  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 ROOT = Path.cwd()
 CIRCUIT = ROOT / "benches/ring.sp"
@@ -40,6 +43,7 @@ STEP_CAP = 5e-12
 DRIFT_STEP_CAP = 4e-12
 FIRST_GUESS = 1.5e9             # below band 0 at every corner, so the first window is long enough
 MARGIN_CYCLES = 0.2
+RUN_CYCLES = ring_post.START_CYCLES + ring_post.WINDOW_CYCLES + 1 + MARGIN_CYCLES
 
 
 def circuit_lines(nodeset=None, temp=None):
@@ -100,6 +104,12 @@ def write_nodeset(source, target):
     target.write_text("\n".join(lines) + "\n")
 
 
+def window(estimate):
+    """Start and stop of a point's run from its frequency estimate, as the deck works them out."""
+    start = ring_post.START + ring_post.START_CYCLES / estimate
+    return start, start + round(RUN_CYCLES - ring_post.START_CYCLES, 2) / estimate
+
+
 def point(name, vtune, estimate, cap):
     """One run from its own operating point. `estimate` is a frequency at or below the ring's,
     held in const.flast by the previous run when None; the window then holds the start-up
@@ -107,9 +117,8 @@ def point(name, vtune, estimate, cap):
     lines = [f"alter vforce dc = {vtune}"]
     if estimate is not None:
         lines.append(f"let flast = {estimate:.6e}")
-    cycles = ring_post.START_CYCLES + ring_post.WINDOW_CYCLES + 1 + MARGIN_CYCLES
     lines += [f"let tstart = {ring_post.START:.4e} + {ring_post.START_CYCLES}/flast",
-              f"let tstop = tstart + {cycles - ring_post.START_CYCLES:.2f}/flast",
+              f"let tstop = tstart + {RUN_CYCLES - ring_post.START_CYCLES:.2f}/flast",
               # 10 % over the estimate, since the next point runs faster
               f"let tmax = 1/({STEPS_PER_CYCLE * 1.1:.1f}*flast)",
               f"if tmax > {cap:.1e}", f"  let tmax = {cap:.1e}", "end",
@@ -124,17 +133,60 @@ def point(name, vtune, estimate, cap):
     return lines
 
 
-def sweep_control(vdd):
-    control = [f"save {SAVED}", "setplot const", f"let flast = {FIRST_GUESS:.3e}", "let fband = flast"]
-    for band in ring_post.BANDS:
-        control += band_levels(band, vdd)
-        for vt in ring_post.VTUNES:
-            if vt == ring_post.VTUNES[0]:
-                control.append("let flast = fband")
-            control += point(f"ring_b{band}_v{vt:.1f}.txt", vt, None, STEP_CAP)
-            if vt == ring_post.VTUNES[0]:
-                control.append("let fband = flast")
+def sweep_points():
+    return [(band, vt) for band in ring_post.BANDS for vt in ring_post.VTUNES]
+
+
+def sweep_name(band, vt):
+    return f"ring_b{band}_v{vt:.1f}.txt"
+
+
+def sweep_control(vdd, points=None, estimate=FIRST_GUESS, band_estimate=FIRST_GUESS):
+    """The sweep's points in order, or a part of them that picks up the chain of estimates. A
+    point's estimate is the frequency of the point before it in its band, and a band's first
+    point takes the frequency of the band below at 0.6 V (`band_estimate`)."""
+    points = sweep_points() if points is None else points
+    control = [f"save {SAVED}", "setplot const",
+               f"let flast = {estimate:.9e}", f"let fband = {band_estimate:.9e}"]
+    band_set = None
+    for band, vt in points:
+        if band != band_set:
+            control += band_levels(band, vdd)
+            band_set = band
+        control.append(f"echo point {band} {vt:.1f}")
+        if vt == ring_post.VTUNES[0]:
+            control.append("let flast = fband")
+        control += point(sweep_name(band, vt), vt, None, STEP_CAP)
+        if vt == ring_post.VTUNES[0]:
+            control.append("let fband = flast")
     return control
+
+
+def handed_on(path, estimate):
+    """The frequency that a point's own measures hand on to the next point: two cycles from the
+    first rising crossing after the start that `estimate` sets. The run must reach its stop."""
+    t, (outp, outn, *_) = read_wrdata(path, ring_post.COLUMNS)
+    start, stop = window(estimate)
+    if t[-1] < stop * (1 - 1e-4):
+        raise MeasureError(f"{path}: ends at {t[-1] * 1e9:.4f} ns, before {stop * 1e9:.4f} ns")
+    # As in ngspice's meas with td, a crossing counts only from the first sample at or after td.
+    after = t >= start
+    rises = crossings(t[after], (outp - outn)[after], 0.0, "rise")
+    if rises.size < 3:
+        raise MeasureError(f"{path}: {rises.size} rising crossings after {start * 1e9:.4f} ns")
+    return float(2 / (rises[2] - rises[0]))
+
+
+def chain_state(folder, points):
+    """(estimate, band estimate) that the sweep deck carries past `points`, from their files."""
+    estimate = band_estimate = FIRST_GUESS
+    for band, vt in points:
+        if vt == ring_post.VTUNES[0]:
+            estimate = band_estimate
+        estimate = handed_on(folder / sweep_name(band, vt), estimate)
+        if vt == ring_post.VTUNES[0]:
+            band_estimate = estimate
+    return estimate, band_estimate
 
 
 def drift_control(band, vt, estimate, other_vdd, other_vcc, other_temp):
@@ -146,13 +198,18 @@ def drift_control(band, vt, estimate, other_vdd, other_vcc, other_temp):
     return control + point(f"drift_b{band}_v{vt:.1f}.txt", vt, estimate, DRIFT_STEP_CAP)
 
 
+def failure(line):
+    low = line.lower()
+    return ("aborted" in low or "solution failed" in low or ("meas" in low and "failed" in low)
+            or low.startswith(("error", "fatal")))
+
+
 def run_once(folder, name, text):
     """run_deck, which also refuses a run whose transient stopped or whose measure failed, since
     ngspice goes on with the next point after either."""
     run_deck(folder, name, text)
     for line in (folder / f"{name}.log").read_text().splitlines():
-        low = line.lower()
-        if "aborted" in low or "solution failed" in low or ("meas" in low and "failed" in low):
+        if failure(line):
             raise BenchError(f"{name}: {line.strip()}; see {folder / name}.log")
 
 
@@ -160,32 +217,115 @@ def with_options(text, options):
     """The deck with `options` set just ahead of its control section."""
     if "\n.control\n" not in text:
         raise BenchError("the deck has no control section")
+    if not options:
+        return text
     return text.replace("\n.control\n", f"\n.options {options}\n.control\n", 1)
 
 
-# At ss and -40 C the operating point of kq_bias's start-up device fails every stepping method
-# at some points with the default solver and converges with KLU or tighter tolerances, while
-# the loop bench saw KLU fail where the default solver passed. So a deck that loses a point is
-# run again with KLU, then with the tighter tolerances.
-FALLBACKS = ("klu", "reltol=1e-4 trtol=1")
+# Solver settings, each tried in turn on what the one before lost. At ss and -40 C the operating
+# point of kq_bias's start-up device fails every stepping method at some points with the default
+# solver and converges with KLU or tighter tolerances, while the loop bench saw KLU fail where the
+# default solver passed.
+SOLVERS = ("", "klu", "reltol=1e-4 trtol=1")
+
+# At 125 C every operating point goes through gmin stepping, which KLU does in half the time, so
+# runs there start with KLU. Elsewhere it saved only 14 to 24 % of the sweep, and at ff_cold it
+# moved sweep points by up to 5e-6, enough to change overlap_ratio in its fourth decimal.
+HOT_SOLVERS = ("klu", "", "reltol=1e-4 trtol=1")
 
 
-def run(folder, name, text):
-    """A deck, and again with each fallback in turn while it loses an operating point or a
-    transient."""
-    try:
-        run_once(folder, name, text)
-        return
-    except BenchError as error:
-        last = error
-    for index, options in enumerate(FALLBACKS):
-        print(f"# {name}: the deck lost a point, so it runs again with {options} ({name}.log)")
+def solvers(temp):
+    return HOT_SOLVERS if temp > 75 else SOLVERS
+
+
+def run(folder, name, text, settings=SOLVERS):
+    """A one-point deck with each solver setting in turn until it runs clean."""
+    for index, options in enumerate(settings):
+        attempt = name if index == 0 else f"{name}_{index}"
+        if index:
+            print(f"# {name}: lost its point, so it runs again with '{options or 'the default solver'}' "
+                  f"({attempt}.log)")
         try:
-            run_once(folder, f"{name}_{index + 1}", with_options(text, options))
+            run_once(folder, attempt, with_options(text, options))
             return
         except BenchError as error:
             last = error
     raise last
+
+
+def sections(text):
+    """Lines of the deck's standard output after each `point` echo, by (band, vtune)."""
+    found, key = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "point":
+            key = (int(words[1]), float(words[2]))
+            if key in found:
+                raise BenchError(f"point {key} appears twice in one log")
+            found[key] = []
+        elif key is not None:
+            found[key].append(line)
+    return found
+
+
+def passed(folder, points, output, estimate, band_estimate):
+    """How many of `points`, from the first, ran clean. ngspice writes its transient errors to
+    standard error, apart from the point they belong to, so a point is judged by its own
+    measures in standard output and by its file, which must reach the point's stop."""
+    found = sections(output)
+    count = 0
+    for band, vt in points:
+        lines = found.get((band, vt))
+        if lines is None or any(failure(line) for line in lines):
+            break
+        if vt == ring_post.VTUNES[0]:
+            estimate = band_estimate
+        try:
+            estimate = handed_on(folder / sweep_name(band, vt), estimate)
+        except MeasureError:
+            break
+        if vt == ring_post.VTUNES[0]:
+            band_estimate = estimate
+        count += 1
+    return count
+
+
+def run_sweep(folder, vdd, nodeset, settings=SOLVERS):
+    """The sweep in one deck with the first solver setting. A point that fails runs again on its
+    own with the next settings in turn, and the sweep goes on from the point after it, so that
+    every point keeps the estimate the unbroken chain gives it."""
+    points = sweep_points()
+    done, tries, decks = 0, 0, 0
+    while done < len(points):
+        chunk = points[done:done + 1] if tries else points[done:]
+        estimate, band_estimate = chain_state(folder, points[:done])
+        name = "ring_sweep" if decks == 0 else f"ring_sweep_{decks}"
+        decks += 1
+        if tries:
+            band, vt = chunk[0]
+            print(f"# band {band} at {vt} V lost its point, so it runs again on its own with "
+                  f"'{settings[tries] or 'the default solver'}' ({name}.log)")
+        for band, vt in chunk:
+            (folder / sweep_name(band, vt)).unlink(missing_ok=True)
+        text = deck("every band here", sweep_control(vdd, chunk, estimate, band_estimate), nodeset)
+        (folder / f"{name}.sp").write_text(with_options(text, settings[tries]))
+        done_run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / f"{name}.log").write_text(done_run.stdout + done_run.stderr)
+        count = passed(folder, chunk, done_run.stdout, estimate, band_estimate)
+        if count == len(chunk) and done_run.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited with {done_run.returncode} after every point "
+                             f"ran; see {folder / name}.log")
+        done += count
+        if count == len(chunk):
+            tries = 0
+        elif count:
+            tries = 1
+        else:
+            tries += 1
+            if tries == len(settings):
+                band, vt = chunk[0]
+                raise BenchError(f"band {band} at {vt} V failed with every solver setting; "
+                                 f"see {folder / name}.log")
 
 
 def main():
@@ -203,7 +343,7 @@ def main():
     seconds["guess"] = child_seconds() - start
 
     start = child_seconds()
-    run(folder, "ring_sweep", deck("every band here", sweep_control(vdd), folder / "guess.inc"))
+    run_sweep(folder, vdd, folder / "guess.inc", solvers(temp))
     seconds["sweep"] = child_seconds() - start
 
     runs = ring_post.sweep(folder, temp, vcc)
@@ -215,8 +355,8 @@ def main():
     for band in bands:
         for vt in ring_post.VTUNES_DRIFT:
             control = drift_control(band, vt, 0.8 * lowest[band], other_vdd, other_vcc, other_temp)
-            run(folder, f"ring_drift_b{band}_v{vt:.1f}",
-                deck(f"band {band} at {vt} V at the other end", control, temp=other_temp))
+            text = deck(f"band {band} at {vt} V at the other end", control, temp=other_temp)
+            run(folder, f"ring_drift_b{band}_v{vt:.1f}", text, solvers(other_temp))
     seconds["drift"] = child_seconds() - start
 
     ring_post.report(folder, temp, vcc, runs)

@@ -331,3 +331,8 @@ jitter estimate: kick transients and cycle points lost their operating points
 
 model bench: bandwidth and peaking miss at ff_cold, N = 24, at band 0's lowest local gain
    Symptom: at ff_cold kq_ctrl picks band 0 for 3.0 GHz and locks at 1.20 V, where the band's local gain is 471 MHz/V and the bandwidth 4.12 MHz. Over 0.77 to 1.63 V the same band's local gain runs from 283 to 595 MHz/V, and the loop at 283 MHz/V gives 2.49 MHz and 1.54 dB, under the 3 MHz and over the 1.5 dB of the specification (model bench at ff_cold, model fitted to schematic block runs). Every other ratio and corner stays within 3.58 to 5.32 MHz and 1.22 dB. Cause: band 0's fine curve flattens at low vtune, where its V-to-I current is smallest against the band current, which is the spread listed as kvco_slope_limit. The trim takes the 0.6 to 1.8 V secant, so it cannot follow a local gain that halves across the range. Fix: open. The ring's fine path needs a flatter curve at band 0 (or the band plan must keep 3.0 GHz off band 0 at ff_cold), and the bandwidth and jitter_peaking rows stay listed with this figure.
+
+loop bench: the model misses the run on transistors alone at ss_hot and ff_cold
+   Symptom: the replay of the run on transistors alone differs by 23.59 % of its start at ss_hot and 35.45 % at ff_cold, against the 20 % of the specification, while the settling runs agree within 5.53 and 15.19 %, and tt gives 14.43 and 7.85 % (clean-clone CI run of commit 66c9c14, schematic and model). At every corner the run corrects faster in its first cycles than the model (at ff_cold from 21.6 to 3.5 ps in five cycles, where the model reaches 10.2 ps) and ends 1 to 5 ps past the settling run's settled offset. Cause: not traced. The run's errors are taken against the settling run's settled offset, so a difference between the two runs' own settled offsets counts in full. The faster first correction points at a ring that answers the pump's short vtune pulses more strongly than the slope of its static curve, which the V-to-I compensation could do and which the model does not carry. That is a suspicion we have not simulated. Fix: open, and the row stays listed with these figures.
+ring bench: every point at 125 C paid a whole gmin stepping
+   Symptom: the ring bench took 18.0 CPU-min at ss_hot against 5.6 at tt and 6.2 at ff_cold (clean-clone CI run of commit 69628ef). Cause: at 125 C direct Newton failed even from a point's own converged operating point, so every one of the 80 points started with dynamic gmin stepping (1,500 to 2,000 iterations, about 9 of its 12.4 CPU-s). Adding the self-heating nodes to the nodeset, other iteration limits, true gmin stepping and source stepping did not help. Fix: runs at 125 C start with KLU (6.5 CPU-s a point by hand, the same frequency to 6e-9), and a failed point alone runs again with the next solver setting. The bench took 6.1, 8.9 and 7.1 CPU-min at tt, ss_hot and ff_cold under a machine load of about 11, with every printed figure unchanged at the three corners. KLU at every temperature moved three overlap ratios at ff_cold in the fourth decimal, so the other temperatures keep the default solver first.

@@ -533,6 +533,7 @@ def test_drift_deck_sets_the_temperature_after_the_corner(monkeypatch, tmp_path)
     ("tran simulation(s) aborted", True),
     ("Transient solution failed -", True),
     (" meas tran tlast when vd=0 rise=3 td=8.9E-10 failed!", True),
+    ("Error: Transient op failed, timestep too small", True),
     ("Warning: Dynamic gmin stepping failed", False),
 ])
 def test_run_refuses_a_stopped_point(tmp_path, monkeypatch, line, fails):
@@ -541,19 +542,20 @@ def test_run_refuses_a_stopped_point(tmp_path, monkeypatch, line, fails):
     monkeypatch.setattr(ring, "run_deck", fake_deck)
     if fails:
         with pytest.raises(ring.BenchError):
-            ring.run(tmp_path, "ring_sweep", "")
+            ring.run(tmp_path, "ring_drift", "* deck\n.control\nop\n.endc\n")
     else:
-        ring.run(tmp_path, "ring_sweep", "")
+        ring.run(tmp_path, "ring_drift", "* deck\n.control\nop\n.endc\n")
 
 
 def test_options_go_ahead_of_the_control_section():
     text = "* deck\nr1 a 0 1\n.control\nop\n.endc\n.end\n"
     assert ring.with_options(text, "klu") == "* deck\nr1 a 0 1\n.options klu\n.control\nop\n.endc\n.end\n"
+    assert ring.with_options(text, "") == text
     with pytest.raises(ring.BenchError):
         ring.with_options("* deck\nr1 a 0 1\n.end\n", "klu")
 
 
-def test_fallbacks_in_turn_until_one_passes(tmp_path, monkeypatch):
+def test_solvers_in_turn_until_one_passes(tmp_path, monkeypatch):
     tried = []
 
     def fake_run_once(folder, name, text):
@@ -566,10 +568,206 @@ def test_fallbacks_in_turn_until_one_passes(tmp_path, monkeypatch):
     assert tried == [("deck", 0, 0), ("deck_1", 1, 0), ("deck_2", 0, 1)]
 
 
-def test_every_fallback_failing_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("temp, first", [(125.0, "klu"), (25.0, ""), (-40.0, "")])
+def test_solvers_start_with_klu_only_when_hot(temp, first):
+    settings = ring.solvers(temp)
+    assert settings[0] == first
+    assert sorted(settings) == sorted(ring.SOLVERS)
+
+
+def test_every_solver_failing_fails(tmp_path, monkeypatch):
     def fake_run_once(folder, name, text):
         raise ring.BenchError(f"{name}: Transient op failed")
 
     monkeypatch.setattr(ring, "run_once", fake_run_once)
     with pytest.raises(ring.BenchError, match="deck_2"):
         ring.run(tmp_path, "deck", "* deck\n.control\nop\n.endc\n")
+
+
+# sweep chain
+
+def test_window_by_hand():
+    # 0.25 ns and 1.5 cycles of 2 GHz, then 3.2 cycles more
+    start, stop = ring.window(2e9)
+    assert start == pytest.approx(1.0e-9)
+    assert stop == pytest.approx(2.6e-9)
+
+
+def chirp_run(path, early, late, change, stop, points=64):
+    """A ring record at `early` Hz up to `change` s and at `late` Hz after it, phase continuous."""
+    step = 1 / (points * max(early, late))
+    t = np.arange(int(stop / step) + 2) * step
+    phase = 2 * np.pi * np.where(t < change, early * t, early * change + late * (t - change))
+    half = 0.2 * np.sin(phase - 0.3)
+    write_wrdata(path, t, [VCC - 0.25 + half, VCC - 0.25 - half, VCC, TEMP])
+
+
+def test_handed_on_counts_from_the_start_the_estimate_sets(tmp_path):
+    # 3 GHz up to 0.9 ns and 2.5 GHz after. A 2 GHz estimate opens the window at 1.0 ns, and a
+    # 4 GHz one at 0.625 ns, where the first cycle still runs partly at 3 GHz.
+    path = tmp_path / "run.txt"
+    chirp_run(path, 3.0e9, 2.5e9, 0.9e-9, 3.0e-9)
+    assert ring.handed_on(path, 2.0e9) == pytest.approx(2.5e9, rel=1e-4)
+    assert 2.55e9 < ring.handed_on(path, 4.0e9) < 3.0e9
+
+
+def test_handed_on_takes_the_first_cycles_not_the_last(tmp_path):
+    path = tmp_path / "run.txt"
+    chirp_run(path, 3.0e9, 3.3e9, 2.0e-9, 3.2e-9)
+    assert ring.handed_on(path, 3.0e9) == pytest.approx(3.0e9, rel=1e-4)
+
+
+def test_handed_on_skips_a_crossing_that_straddles_the_start(tmp_path):
+    # Rising crossings at 1000.5 ps and then 300, 320, 340 and 360 ps apart, sampled every
+    # 1 ps. The start falls at 1000.3 ps, after the sample before the first crossing, so
+    # ngspice's meas and the chain both begin at the second: two cycles of 320 and 340 ps.
+    edges = 1000.5e-12 + np.cumsum([-1200e-12, 300e-12, 300e-12, 300e-12, 300e-12,
+                                    300e-12, 320e-12, 340e-12, 360e-12, 380e-12, 400e-12])
+    t = np.arange(2800) * 1e-12
+    half = 0.2 * np.sin(np.interp(t, edges, 2 * np.pi * np.arange(edges.size)))
+    write_wrdata(tmp_path / "run.txt", t, [VCC - 0.25 + half, VCC - 0.25 - half, VCC, TEMP])
+    estimate = ring_post.START_CYCLES / (1000.3e-12 - ring_post.START)
+    assert ring.handed_on(tmp_path / "run.txt", estimate) == pytest.approx(2 / 660e-12, rel=1e-4)
+
+
+@pytest.mark.parametrize("stop", [2.0e-9, 0.9e-9])
+def test_handed_on_rejects_a_short_run(tmp_path, stop):
+    # a 2 GHz estimate needs the run to reach 2.6 ns
+    chirp_run(tmp_path / "run.txt", 3.0e9, 3.0e9, 0.0, stop)
+    with pytest.raises(MeasureError):
+        ring.handed_on(tmp_path / "run.txt", 2.0e9)
+
+
+@pytest.mark.parametrize("name", ["ring_six_vectors.txt", "ring_text_token.txt", "no_such_run.txt"])
+def test_handed_on_rejects_file(name):
+    with pytest.raises(MeasureError):
+        ring.handed_on(CASES / name, 2.0e9)
+
+
+def chain_frequency(band, vt):
+    return 2.0e9 + 100e6 * band + 10e6 * vt
+
+
+def fake_handed_on(calls):
+    def handed_on(path, estimate):
+        band, vt = path.name[6:-4].split("_v")
+        calls.append((int(band), float(vt), estimate))
+        return chain_frequency(int(band), float(vt))
+    return handed_on
+
+
+def test_chain_state_hands_each_band_the_band_below(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(ring, "handed_on", fake_handed_on(calls))
+    points = ring.sweep_points()
+    assert ring.chain_state(tmp_path, []) == (ring.FIRST_GUESS, ring.FIRST_GUESS)
+    assert ring.chain_state(tmp_path, points[:7]) == (chain_frequency(1, 0.9), chain_frequency(1, 0.6))
+    # band 1 at 0.6 V starts from band 0 at 0.6 V, not from band 0 at 1.8 V
+    assert calls[:7] == [(0, 0.6, ring.FIRST_GUESS), (0, 0.9, chain_frequency(0, 0.6)),
+                         (0, 1.2, chain_frequency(0, 0.9)), (0, 1.5, chain_frequency(0, 1.2)),
+                         (0, 1.8, chain_frequency(0, 1.5)), (1, 0.6, chain_frequency(0, 0.6)),
+                         (1, 0.9, chain_frequency(1, 0.6))]
+
+
+def test_sweep_control_picks_up_the_chain():
+    points = [(3, 1.5), (3, 1.8), (4, 0.6)]
+    control = ring.sweep_control(1.2, points, 3.1e9, 2.9e9)
+    assert control[2:4] == ["let flast = 3.100000000e+09", "let fband = 2.900000000e+09"]
+    assert [line for line in control if line.startswith("echo")] == [
+        "echo point 3 1.5", "echo point 3 1.8", "echo point 4 0.6"]
+    # band 3 is set ahead of its first point, band 4 ahead of its own
+    bits = [line for line in control if line.startswith("alter vb")]
+    assert bits == ["alter vb0 dc = 1.2", "alter vb1 dc = 1.2", "alter vb2 dc = 0", "alter vb3 dc = 0",
+                    "alter vb0 dc = 0", "alter vb1 dc = 0", "alter vb2 dc = 1.2", "alter vb3 dc = 0"]
+    assert control.index("let flast = fband") > control.index("echo point 4 0.6")
+    assert "let flast = fband" not in control[:control.index("echo point 4 0.6")]
+
+
+def sweep_output(points, bad=None):
+    lines = ["Circuit: * Kilquad ring bench: every band here"]
+    for band, vt in points:
+        lines += [f"point {band} {vt:.1f}", "No. of Data Rows : 336", "tfirst = 1.0e-09"]
+        if (band, vt) == bad:
+            lines.append(" meas tran tlast when vd=0 rise=3 td=1.0E-09 failed!")
+    return "\n".join(lines) + "\n"
+
+
+def test_passed_stops_at_the_first_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "handed_on", fake_handed_on([]))
+    points = [(2, 0.6), (2, 0.9), (2, 1.2)]
+    assert ring.passed(tmp_path, points, sweep_output(points), 1.5e9, 1.5e9) == 3
+    assert ring.passed(tmp_path, points, sweep_output(points, bad=(2, 0.9)), 1.5e9, 1.5e9) == 1
+    assert ring.passed(tmp_path, points, sweep_output(points[:2]), 1.5e9, 1.5e9) == 2
+    assert ring.passed(tmp_path, points, "Error: no such file\n", 1.5e9, 1.5e9) == 0
+
+
+def test_passed_refuses_a_short_file(tmp_path, monkeypatch):
+    def handed_on(path, estimate):
+        if "v0.9" in path.name:
+            raise MeasureError(f"{path}: ends early")
+        return 3.0e9
+    monkeypatch.setattr(ring, "handed_on", handed_on)
+    points = [(2, 0.6), (2, 0.9), (2, 1.2)]
+    assert ring.passed(tmp_path, points, sweep_output(points), 1.5e9, 1.5e9) == 1
+
+
+def test_sections_refuse_a_point_twice():
+    with pytest.raises(ring.BenchError):
+        ring.sections(sweep_output([(2, 0.6), (2, 0.6)]))
+
+
+class FakeNgspice:
+    """Runs a sweep deck by its echo lines; `fails` maps a point to the solver settings it
+    loses with."""
+
+    def __init__(self, folder, fails):
+        self.folder, self.fails, self.decks = folder, fails, []
+
+    def __call__(self, command, cwd, capture_output, text):
+        deck = (Path(cwd) / command[-1]).read_text()
+        options = ("klu" if ".options klu" in deck else "reltol=1e-4 trtol=1" if "reltol" in deck else "")
+        points = [(int(line.split()[2]), float(line.split()[3])) for line in deck.splitlines()
+                  if line.startswith("echo point")]
+        flast = float(next(line for line in deck.splitlines() if line.startswith("let flast")).split()[-1])
+        self.decks.append((command[-1], options, points[0], len(points), flast))
+        bad = next((key for key in points if options in self.fails.get(key, ())), None)
+        return subprocess.CompletedProcess(command, 0, sweep_output(points, bad), "")
+
+
+def test_run_sweep_reruns_only_the_lost_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "handed_on", fake_handed_on([]))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    fake = FakeNgspice(tmp_path, {(3, 1.2): ("klu",)})
+    monkeypatch.setattr(ring.subprocess, "run", fake)
+    ring.run_sweep(tmp_path, 1.2, None, ring.HOT_SOLVERS)
+    assert fake.decks == [("ring_sweep.sp", "klu", (0, 0.6), 80, ring.FIRST_GUESS),
+                          ("ring_sweep_1.sp", "", (3, 1.2), 1, chain_frequency(3, 0.9)),
+                          ("ring_sweep_2.sp", "klu", (3, 1.5), 62, chain_frequency(3, 1.2))]
+
+
+def test_run_sweep_fails_when_every_solver_loses_a_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "handed_on", fake_handed_on([]))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    fake = FakeNgspice(tmp_path, {(0, 0.6): ring.SOLVERS})
+    monkeypatch.setattr(ring.subprocess, "run", fake)
+    with pytest.raises(ring.BenchError, match="band 0 at 0.6 V"):
+        ring.run_sweep(tmp_path, 1.2, None)
+    assert [deck[1] for deck in fake.decks] == list(ring.SOLVERS)
+
+
+def test_run_sweep_refuses_a_failed_exit(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "handed_on", fake_handed_on([]))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def crashed(command, cwd, capture_output, text):
+        points = ring.sweep_points()
+        return subprocess.CompletedProcess(command, 1, sweep_output(points), "Fatal error\n")
+    monkeypatch.setattr(ring.subprocess, "run", crashed)
+    with pytest.raises(ring.BenchError, match="exited"):
+        ring.run_sweep(tmp_path, 1.2, None)
