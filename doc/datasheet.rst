@@ -102,7 +102,7 @@ The whole transistor loop is kept as ``make loop-whole``.
 
 .. figure:: plots/loop_lock.png
 
-   Settling run at tt from a 0.3 ns phase step, from the clean-clone CI run of commit 69628ef
+   Settling run at tt from a 0.3 ns phase step, from the clean-clone CI run of commit 677a9db
    (schematic transistors, fitted oscillator and dividers). ``make plots`` draws it again from the
    last whole sign-off run.
 
@@ -260,9 +260,11 @@ DN on for the reset pulse's share of the cycle) and the filter resistors come fr
 the parameter set, the ring's sources high-passed and the pump and filter sources through their own
 transfers, and the phase noise at I is integrated from 10 kHz to 62.5 MHz.
 
-The estimate misses the specification's 8 ps at every corner, because the tail bias is noisy (see
-doc/failures.rst, "jitter estimate: random jitter of I misses the 8 ps row"). The figure below shows
-where it comes from.
+The estimate misses the specification's 8 ps at every corner, because the tail bias is noisy (see Design
+failures, "jitter estimate: random jitter of I misses the 8 ps row"). The figure below shows
+where it comes from. Three attempts with a filtered input mirror in kq_ring reached 8.2 to 12.1 ps in
+the same estimate but moved the ring's drift rows at ss_hot, so they are not in the design, and the
+devices after the band DAC alone give up to 9.15 ps.
 
 .. figure:: plots/phase_noise.png
 
@@ -276,7 +278,7 @@ The tables between the markers below are written by ``make results`` (doc/result
 and logs of one whole sign-off run, and name it. Each figure is from a schematic simulation.
 
 .. results:begin
-Written by doc/results.py (make results) from the clean-clone CI run of commit 69628ef: each configuration's spec/values.csv, the worst value of each row at each corner. A bold value misses its limit.
+Written by doc/results.py (make results) from the clean-clone CI run of commit 677a9db (sign-off OPEN on every configuration; its results step stopped on a figure name that doc/results.py has since corrected): each configuration's spec/values.csv, the worst value of each row at each corner. A bold value misses its limit.
 
 Configuration kilquad:
 
@@ -327,9 +329,9 @@ Configuration kilquad:
      - met
    * - static_phase_error
      - at most 40 ps
-     - 12.04
-     - 2.458
-     - 18.05
+     - 12.14
+     - 2.284
+     - 18.12
      - loop bench, settling run, schematic
      - met
    * - power
@@ -341,46 +343,46 @@ Configuration kilquad:
      - met
    * - model_agreement
      - at most 20 %
-     - not measured
-     - not measured
-     - not measured
-     - loop bench, model against both runs
+     - 14.43
+     - **23.59**
+     - **35.45**
+     - loop bench, model against both runs, schematic
      - missed, listed open
    * - reference_spur
      - at most -35 dBc
-     - -70.52
-     - -74.72
-     - -67.84
+     - -70.94
+     - -74.5
+     - -69.77
      - loop bench, transistor run, schematic
      - met
    * - bandwidth
      - 3.0 to 5.0 MHz
-     - not measured
-     - not measured
-     - not measured
-     - model bench
+     - 3.701
+     - 3.722
+     - **2.489**
+     - model bench, model fitted to block runs, schematic
      - missed, listed open
    * - jitter_peaking
      - at most 1.5 dB
-     - not measured
-     - not measured
-     - not measured
-     - model bench
+     - 1.011
+     - 0.883
+     - **1.539**
+     - model bench, model fitted to block runs, schematic
      - missed, listed open
    * - random_jitter
      - at most 8.0 ps
-     - not measured
-     - not measured
-     - not measured
-     - model bench
+     - **25.53**
+     - **23.64**
+     - **22.86**
+     - model bench, estimate from .noise and impulse sensitivity, schematic
      - missed, listed open
    * - lock_time
      - at most 20 us
-     - not measured
-     - not measured
-     - not measured
-     - model bench
-     - stretch, missed
+     - 17.13
+     - 17.13
+     - 18.46
+     - model bench, model fitted to block runs, schematic
+     - met
    * - iq_phase_error
      - at most 3.0 deg
      - not measured
@@ -425,32 +427,32 @@ Configuration kilquad:
      - missed, listed open
    * - logic_bench
      - at most 0
-     - not measured
+     - 0
      -
      -
-     - logic bench
-     - missed, listed open
+     - logic bench, configured
+     - met
    * - logic_unreachable_flag
      - at least 1
-     - not measured
+     - 8
      -
      -
-     - logic bench
-     - missed, listed open
+     - logic bench, configured
+     - met
    * - logic_unreachable_lock
      - at most 0
-     - not measured
+     - 0
      -
      -
-     - logic bench
-     - missed, listed open
+     - logic bench, configured
+     - met
    * - logic_reset
      - at most 0
-     - not measured
+     - 0
      -
      -
-     - logic bench
-     - missed, listed open
+     - logic bench, configured
+     - met
    * - flow_routing
      - at most 0
      - not measured
@@ -561,7 +563,7 @@ Configuration kilquad:
      - 17
      - 23
      - 17
-     - loop bench, its own ring runs, schematic
+     - loop bench, kq_ctrl in the model on its block runs, schematic
      - met
    * - loop_count
      - at least 1
@@ -618,7 +620,7 @@ Configuration kilquad_qdiv:
      - qdiv_cell bench
      - missed, listed open
 
-Figures printed by the benches of the clean-clone CI run of commit 69628ef (schematic), rows or not:
+Figures printed by the benches of the clean-clone CI run of commit 677a9db (sign-off OPEN on every configuration; its results step stopped on a figure name that doc/results.py has since corrected) (schematic), rows or not:
 
 .. list-table::
    :header-rows: 1
@@ -635,33 +637,23 @@ Figures printed by the benches of the clean-clone CI run of commit 69628ef (sche
      - 4
    * - loop
      - vtune_preset_v
-     - 1.059
-     - 1.354
-     - 1.227
+     - 1.056
+     - 1.358
+     - 1.215
    * - loop
-     - kvco_n24_mhz_v
-     - 560.4
-     - 422.8
-     - 454.7
-   * - loop
-     - trim_code_n24
+     - code_n24
      - 17
      - 23
      - 21
    * - loop
-     - kvco_n32_mhz_v
-     - 594.9
-     - 381.7
-     - 773.4
-   * - loop
-     - trim_code_n32
+     - code_n32
      - 22
-     - 34
+     - 33
      - 17
    * - loop
      - pump_code
      - 22
-     - 34
+     - 33
      - 17
    * - loop
      - settling_locked
@@ -669,25 +661,35 @@ Figures printed by the benches of the clean-clone CI run of commit 69628ef (sche
      - 1
      - 1
    * - loop
+     - logic_locked
+     - 1
+     - 1
+     - 1
+   * - loop
+     - logic_lock_ns
+     - 834
+     - 834
+     - 834
+   * - loop
      - settle_ns
-     - 176
-     - 144
-     - 224
+     - 168
+     - 152
+     - 256
    * - loop
      - signed_phase_error_ps
-     - 12.04
-     - -2.458
-     - 18.05
+     - 12.14
+     - -2.284
+     - 18.12
    * - loop
      - drift_ps
-     - -0.264
-     - 0.47
-     - -1.838
+     - 0.055
+     - 0.972
+     - -1.41
    * - loop
      - walk_ps
-     - -0.15
-     - 0.364
-     - 0.78
+     - -0.34
+     - 0.303
+     - 0.032
    * - loop
      - ring_cycles_min
      - 32
@@ -707,27 +709,317 @@ Figures printed by the benches of the clean-clone CI run of commit 69628ef (sche
      - fb_rise_ps
      - 47.9
      - 65.5
-     - 35.2
+     - 35.3
    * - loop
      - power_mw
      - 50.77
-     - 45.66
+     - 45.63
      - 56.81
    * - loop
      - spur_dbc
-     - -70.52
-     - -74.72
-     - -67.84
+     - -70.94
+     - -74.5
+     - -69.77
+   * - loop
+     - model_error_settling_pct
+     - 7.85
+     - 5.53
+     - 15.19
+   * - loop
+     - model_error_transistors_pct
+     - 14.43
+     - 23.59
+     - 35.45
    * - loop
      - run_minutes
+     - 19.4
+     - 24.2
+     - 24.9
+   * - model
+     - r1_kohm
+     - 13.99
+     - 15.66
+     - 12.52
+   * - model
+     - c1_pf
+     - 28.07
+     - 30.88
+     - 25.27
+   * - model
+     - c2_pf
+     - 0.9466
+     - 1.04
+     - 0.8535
+   * - model
+     - pfd_reset_ps
+     - 341.2
+     - 477.5
+     - 245.9
+   * - model
+     - divider_delay_ps
+     - 795.4
+     - 1096
+     - 577.9
+   * - model
+     - pump_offset_fc
+     - -0.157
+     - 0.48
+     - -0.82
+   * - model
+     - preset_tap_ohm
+     - 1803
+     - 1990
+     - 1619
+   * - model
+     - band_n24
+     - 2
+     - 4
+     - 0
+   * - model
+     - code_n24
+     - 17
+     - 23
+     - 21
+   * - model
+     - vtune_n24_v
+     - 1.187
+     - 1.318
+     - 1.202
+   * - model
+     - kvco_n24_low_mhz_v
+     - 521.3
+     - 402.9
+     - 282.7
+   * - model
+     - bandwidth_n24_low_mhz
+     - 3.701
+     - 3.895
+     - 2.489
+   * - model
+     - peaking_n24_low_db
+     - 1.011
+     - 0.856
+     - 1.539
+   * - model
+     - kvco_n24_high_mhz_v
+     - 586.6
+     - 436.8
+     - 595
+   * - model
+     - bandwidth_n24_high_mhz
+     - 4.208
+     - 4.256
+     - 5.315
+   * - model
+     - peaking_n24_high_db
+     - 0.931
+     - 0.809
+     - 0.906
+   * - model
+     - lock_time_n24_low_us
+     - 17.13
+     - 17.13
+     - 18.46
+   * - model
+     - band_n28
+     - 4
+     - 8
+     - 2
+   * - model
+     - code_n28
      - 19
-     - 18.2
-     - 22.9
+     - 28
+     - 17
+   * - model
+     - vtune_n28_v
+     - 1.283
+     - 1.064
+     - 1.268
+   * - model
+     - kvco_n28_low_mhz_v
+     - 591.5
+     - 377.6
+     - 585
+   * - model
+     - bandwidth_n28_low_mhz
+     - 4.061
+     - 3.767
+     - 3.583
+   * - model
+     - peaking_n28_low_db
+     - 0.95
+     - 0.873
+     - 1.202
+   * - model
+     - kvco_n28_high_mhz_v
+     - 597.7
+     - 408.2
+     - 735
+   * - model
+     - bandwidth_n28_high_mhz
+     - 4.106
+     - 4.108
+     - 4.554
+   * - model
+     - peaking_n28_high_db
+     - 0.943
+     - 0.827
+     - 1.022
+   * - model
+     - lock_time_n28_low_us
+     - 17.13
+     - 17.13
+     - 17.13
+   * - model
+     - band_n32
+     - 7
+     - 11
+     - 4
+   * - model
+     - code_n32
+     - 22
+     - 33
+     - 17
+   * - model
+     - vtune_n32_v
+     - 1.055
+     - 1.358
+     - 1.215
+   * - model
+     - kvco_n32_low_mhz_v
+     - 575.6
+     - 361.9
+     - 741.2
+   * - model
+     - bandwidth_n32_low_mhz
+     - 3.953
+     - 3.722
+     - 3.981
+   * - model
+     - peaking_n32_low_db
+     - 0.973
+     - 0.883
+     - 1.136
+   * - model
+     - kvco_n32_high_mhz_v
+     - 607.8
+     - 394.1
+     - 792.7
+   * - model
+     - bandwidth_n32_high_mhz
+     - 4.2
+     - 4.086
+     - 4.253
+   * - model
+     - peaking_n32_high_db
+     - 0.939
+     - 0.832
+     - 1.082
+   * - model
+     - lock_time_n32_low_us
+     - 17.13
+     - 17.13
+     - 17.13
+   * - model
+     - rj_ring_stages_ps_n24
+     - 4.929
+     - 5.103
+     - 4.408
+   * - model
+     - rj_ring_bias_ps_n24
+     - 11.7
+     - 10.66
+     - 7.881
+   * - model
+     - rj_bias_to_ring_ps_n24
+     - 22.15
+     - 20.47
+     - 14.19
+   * - model
+     - rj_pump_ps_n24
+     - 0.28
+     - 0.297
+     - 0.184
+   * - model
+     - rj_filter_ps_n24
+     - 0.334
+     - 0.303
+     - 0.23
+   * - model
+     - rj_ps_n24
+     - 25.53
+     - 23.64
+     - 16.82
+   * - model
+     - rj_ring_stages_ps_n28
+     - 4.755
+     - 4.823
+     - 3.954
+   * - model
+     - rj_ring_bias_ps_n28
+     - 10.89
+     - 9.254
+     - 10.13
+   * - model
+     - rj_bias_to_ring_ps_n28
+     - 21.14
+     - 18.74
+     - 18.84
+   * - model
+     - rj_pump_ps_n28
+     - 0.26
+     - 0.263
+     - 0.215
+   * - model
+     - rj_filter_ps_n28
+     - 0.301
+     - 0.248
+     - 0.285
+   * - model
+     - rj_ps_n28
+     - 24.26
+     - 21.46
+     - 21.76
+   * - model
+     - rj_ring_stages_ps_n32
+     - 3.667
+     - 4.26
+     - 3.822
+   * - model
+     - rj_ring_bias_ps_n32
+     - 9.936
+     - 7.976
+     - 10.4
+   * - model
+     - rj_bias_to_ring_ps_n32
+     - 20
+     - 16.57
+     - 19.99
+   * - model
+     - rj_pump_ps_n32
+     - 0.238
+     - 0.228
+     - 0.214
+   * - model
+     - rj_filter_ps_n32
+     - 0.264
+     - 0.208
+     - 0.284
+   * - model
+     - rj_ps_n32
+     - 22.63
+     - 18.88
+     - 22.86
+   * - model
+     - run_minutes
+     - 6.6
+     - 11.7
+     - 8.1
    * - ring
      - run_minutes
-     - 5.63
-     - 18.03
-     - 6.21
+     - 5.07
+     - 7.32
+     - 5.79
    * - ring
      - curve_band
      - 7

@@ -324,7 +324,7 @@ model bench: a badly damped loop was not settled at its phase step
    Symptom: with the planted fault filter_r1_unit, which leaves R1 at an eighth of its value (1.62 kohm at tt), the model bench stopped with "the loop was not settled before the phase step" instead of printing a bandwidth. Cause: the step came 3 us after lock, and the offset still rang by 120 ps then. Fix: the step comes 10 us after lock and the response runs 10 us, which costs well under a second of Verilator time a run.
 
 jitter estimate: random jitter of I misses the 8 ps row
-   Symptom: the first estimate gave 17 to 26 ps rms from 10 kHz to 62.5 MHz at tt, ss_hot and ff_cold, against the specification's 8 ps, with the ring's stages at 4 to 5 ps (model/jitter.py run by hand on parameter sets made from the clean-clone CI run of commit 69628ef). Cause: noise on the ring's tail bias. kq_bias's ib_ring output gives 15 to 23 ps (its devices xm14, which also carries flicker, xm20, xm21, xrp1, xrp2, xq1 and xq2) and the ring's own band reference and mirrors 8 to 12 ps (RD, RR0, MB1). All of it reaches the tails through the diode node vd, which also carries the fine tuning from the V-to-I, so it acts with the whole fine gain: about 40 to 70 nV/sqrt(Hz) at vd puts the free-running ring near -64 dBc/Hz at 1 MHz from 4.0 GHz, against the -85 dBc/Hz planned. Fix: open. A filter on vd itself would put a pole in the tuning path, so the bias has to be filtered before the V-to-I sum point, or made quieter, and the row stays listed with its best figure.
+   Symptom: the first estimate gave 17 to 26 ps rms from 10 kHz to 62.5 MHz at tt, ss_hot and ff_cold, against the specification's 8 ps, with the ring's stages at 4 to 5 ps (model/jitter.py run by hand on parameter sets made from the clean-clone CI run of commit 69628ef). Cause: noise on the ring's tail bias. kq_bias's ib_ring output gives 15 to 23 ps (its devices xm14, which also carries flicker, xm20, xm21, xrp1, xrp2, xq1 and xq2) and the ring's own band reference and mirrors 8 to 12 ps (RD, RR0, MB1). All of it reaches the tails through the diode node vd, which also carries the fine tuning from the V-to-I, so it acts with the whole fine gain: about 40 to 70 nV/sqrt(Hz) at vd puts the free-running ring near -64 dBc/Hz at 1 MHz from 4.0 GHz, against the -85 dBc/Hz planned. Fix: open. A filter on vd itself would put a pole in the tuning path, so the bias has to be filtered before the V-to-I sum point, or made quieter. Three attempts were made on the branch ring-bias-noise, each checked with the estimate at tt, ss_hot and ff_cold, and none is on main. (1) A new input mirror between kq_ring's ibias pin and its reference, with an RC low-pass on the output gate line at 0.64 MHz, gave 10.9 to 16.3 ps, and vd came up 9.4 mV short 1.3 us after en because the filter capacitor recharged through its resistor. (2) The filter at 0.16 MHz, an en-timed switch (MSW) that shorts its resistor for 1.2 us after en, and the reference doubled to 200 uA gave 7.9 to 12.1 ps, but drift_allowance missed at ff_cold (-0.033 V) because the halved RD read high through its fixed ends. (3) Repeated unit devices in place of halved ones and RFL at 50 kohm with CFL at 20 pF gave 8.2 to 12.1 ps, the ring bench met every row at tt and ff_cold, and retemp_reach and drift_allowance missed at ss_hot (-0.041 V against +0.035 V now), which points at the input mirror's ratio moving with temperature (not traced to the end). Even with everything ahead of the band DAC noiseless, the DAC, MB1, MB2, the tail diode, the V-to-I and the stages give 9.15 ps at tt, N = 24, so a filter ahead of the DAC cannot reach 8 ps. The next attempt must filter after the DAC (MB's gate line, bypassed on band changes, with the fine current on its own band-scaled path) or degenerate the DAC, MB1, MB2 and the tail diode much more.
 
 jitter estimate: kick transients and cycle points lost their operating points
    Symptom: the kick transient stopped with "timestep too small" at tt and ss_hot at N = 24 when the step reached 8.3 ps, and the .noise operating points at points of the cycle failed on a singular base node when the stage outputs were held by ideal sources. Cause: kq_bias's start-up device, as in the ring bench, and the ideal holds. Fix: the time step is capped at 5 ps with a fallback to reltol = 1e-4 and trtol = 1, and the holds go through 10 ohm with a fallback to rshunt = 1e7. No fallback was taken in the final runs.

@@ -320,10 +320,19 @@ def main(argv=None):
 
 # printed figures for the datasheet, by bench
 RUN_FIGURES = {
-    "loop": ["curve_band", "vtune_preset_v", "kvco_n24_mhz_v", "trim_code_n24", "kvco_n32_mhz_v",
-             "trim_code_n32", "pump_code", "settling_locked", "settle_ns", "signed_phase_error_ps",
-             "drift_ps", "walk_ps", "ring_cycles_min", "ring_cycles_max", "ref_rise_ps", "fb_rise_ps",
-             "power_mw", "spur_dbc", "run_minutes"],
+    "loop": ["curve_band", "vtune_preset_v", "code_n24", "code_n32", "pump_code", "settling_locked",
+             "logic_locked", "logic_lock_ns", "settle_ns", "signed_phase_error_ps", "drift_ps", "walk_ps",
+             "ring_cycles_min", "ring_cycles_max", "ref_rise_ps", "fb_rise_ps", "power_mw", "spur_dbc",
+             "model_error_settling_pct", "model_error_transistors_pct", "run_minutes"],
+    "model": ["r1_kohm", "c1_pf", "c2_pf", "pfd_reset_ps", "divider_delay_ps", "pump_offset_fc",
+              "preset_tap_ohm"]
+             + [f"{name}_n{ratio}{tail}" for ratio in (24, 28, 32)
+                for name, tail in (("band", ""), ("code", ""), ("vtune", "_v"), ("kvco", "_low_mhz_v"),
+                                   ("bandwidth", "_low_mhz"), ("peaking", "_low_db"), ("kvco", "_high_mhz_v"),
+                                   ("bandwidth", "_high_mhz"), ("peaking", "_high_db"), ("lock_time", "_low_us"))]
+             + [f"rj_{source}ps_n{ratio}" for ratio in (24, 28, 32)
+                for source in ("ring_stages_", "ring_bias_", "bias_to_ring_", "pump_", "filter_", "")]
+             + ["run_minutes"],
     "ring": ["run_minutes", "curve_band", "step_mhz", "fine_range_steps", "kvco_max_mhz_v", "kvco_n24_mhz_v",
              "trim_code_n24", "kvco_n32_mhz_v", "trim_code_n32", "swing_mv", "duty_error_pct"],
     "charge": ["zero_offset_worst_ps"],

@@ -28,9 +28,9 @@ yet, stand in `signoff/pending` with the reason, and CI prints that list. The da
 the benches print.
 
 <!-- results:begin -->
-Written by doc/results.py (make results) from the clean-clone CI run of commit 69628ef: each configuration's spec/values.csv, the worst value of each row at each corner. A bold value misses its limit.
+Written by doc/results.py (make results) from the clean-clone CI run of commit 677a9db (sign-off OPEN on every configuration; its results step stopped on a figure name that doc/results.py has since corrected): each configuration's spec/values.csv, the worst value of each row at each corner. A bold value misses its limit.
 
-That CI run (.ci/run) took 24.1 minutes on 8 cores and 111.5 CPU-minutes in all.
+That CI run (.ci/run) took 42.9 minutes on 8 cores and 165.7 CPU-minutes in all.
 
 Configuration kilquad:
 
@@ -41,24 +41,24 @@ Configuration kilquad:
 | band_overlap | at least 0.3333 | 1.917 | 1.809 | 2.014 | ring bench, schematic | met |
 | lock_typical | at least 1 | 1 |  |  | loop bench, settling run and transistor run, schematic | met |
 | lock_every_corner | at least 1 | 1 | 1 | 1 | loop bench, settling run and transistor run, schematic | met |
-| static_phase_error | at most 40 ps | 12.04 | 2.458 | 18.05 | loop bench, settling run, schematic | met |
+| static_phase_error | at most 40 ps | 12.14 | 2.284 | 18.12 | loop bench, settling run, schematic | met |
 | power | at most 75 mW | 50.77 |  |  | loop bench, transistor run, schematic | met |
-| model_agreement | at most 20 % | not measured | not measured | not measured | loop bench, model against both runs | missed, listed open |
-| reference_spur | at most -35 dBc | -70.52 | -74.72 | -67.84 | loop bench, transistor run, schematic | met |
-| bandwidth | 3.0 to 5.0 MHz | not measured | not measured | not measured | model bench | missed, listed open |
-| jitter_peaking | at most 1.5 dB | not measured | not measured | not measured | model bench | missed, listed open |
-| random_jitter | at most 8.0 ps | not measured | not measured | not measured | model bench | missed, listed open |
-| lock_time | at most 20 us | not measured | not measured | not measured | model bench | stretch, missed |
+| model_agreement | at most 20 % | 14.43 | **23.59** | **35.45** | loop bench, model against both runs, schematic | missed, listed open |
+| reference_spur | at most -35 dBc | -70.94 | -74.5 | -69.77 | loop bench, transistor run, schematic | met |
+| bandwidth | 3.0 to 5.0 MHz | 3.701 | 3.722 | **2.489** | model bench, model fitted to block runs, schematic | missed, listed open |
+| jitter_peaking | at most 1.5 dB | 1.011 | 0.883 | **1.539** | model bench, model fitted to block runs, schematic | missed, listed open |
+| random_jitter | at most 8.0 ps | **25.53** | **23.64** | **22.86** | model bench, estimate from .noise and impulse sensitivity, schematic | missed, listed open |
+| lock_time | at most 20 us | 17.13 | 17.13 | 18.46 | model bench, model fitted to block runs, schematic | met |
 | iq_phase_error | at most 3.0 deg | not measured | not measured | not measured | qdiv bench | missed, listed open |
 | duty_i | 48.5 to 51.5 % | not measured | not measured | not measured | qdiv bench | missed, listed open |
 | duty_q | 48.5 to 51.5 % | not measured | not measured | not measured | qdiv bench | missed, listed open |
 | selftest_quiet | at most 0 | not measured | not measured | not measured | bist bench | missed, listed open |
 | selftest_quiet_mismatch | at most 0 | not measured | not measured | not measured | bist bench | missed, listed open |
 | selftest_catches | at most 0 | not measured | not measured | not measured | bist bench | missed, listed open |
-| logic_bench | at most 0 | not measured |  |  | logic bench | missed, listed open |
-| logic_unreachable_flag | at least 1 | not measured |  |  | logic bench | missed, listed open |
-| logic_unreachable_lock | at most 0 | not measured |  |  | logic bench | missed, listed open |
-| logic_reset | at most 0 | not measured |  |  | logic bench | missed, listed open |
+| logic_bench | at most 0 | 0 |  |  | logic bench, configured | met |
+| logic_unreachable_flag | at least 1 | 8 |  |  | logic bench, configured | met |
+| logic_unreachable_lock | at most 0 | 0 |  |  | logic bench, configured | met |
+| logic_reset | at most 0 | 0 |  |  | logic bench, configured | met |
 | flow_routing | at most 0 | not measured |  |  | flow bench | missed, listed open |
 | setup_slow | at least 0 ns | not measured |  |  | flow bench | missed, listed open |
 | hold_slow | at least 0 ns | not measured |  |  | flow bench | missed, listed open |
@@ -74,7 +74,7 @@ Configuration kilquad:
 | tspc_speed | at least 1 | 2 | 1.7 | 2.4 | dividers bench, schematic | met |
 | charge_zero_offset | at most 22.5 ps | 9.239 | 17.04 | 7.87 | charge bench, schematic | met |
 | device_stress | at most 1 | **1.657** | **1.563** | **1.748** | stress bench, schematic | missed, listed open |
-| trim_code_range | 16 to 63 | 17 | 23 | 17 | loop bench, its own ring runs, schematic | met |
+| trim_code_range | 16 to 63 | 17 | 23 | 17 | loop bench, kq_ctrl in the model on its block runs, schematic | met |
 | loop_count | at least 1 | 1 | 1 | 1 | loop bench, transistor run, schematic | met |
 | loop_correction | at least 1 | 1 | 1 | 1 | loop bench, transistor run, schematic | met |
 
