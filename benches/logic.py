@@ -44,6 +44,7 @@ class Case:
     vtune_range: tuple = None
     manual: tuple = None
     jump_fref_hz: float = 0.0
+    restart_ratio: int = None
     new_bands: tuple = ()
     phase_jump_s: float = 0.0
     what: str = ""
@@ -121,6 +122,9 @@ def build_cases():
     cases.append(Case("tt_jump", "tt", 32, 125e6, bands=nearer_bands(typical, 32, 125e6),
                       jump_fref_hz=jump, new_bands=nearer_bands(typical, 32, jump),
                       what="reference 12 % up after lock"))
+    cases.append(Case("tt_restart_n32", "tt", 24, 125e6, bands=nearer_bands(typical, 24, 125e6),
+                      restart_ratio=32, new_bands=nearer_bands(typical, 32, 125e6),
+                      what="CTRL restart from N = 24 to 32 after lock"))
     cases.append(Case("tt_phase_jump", "tt", 28, 125e6, bands=nearer_bands(typical, 28, 125e6),
                       phase_jump_s=2e-9, what="reference phase 2 ns late after lock"))
     manual_band = nearer_bands(typical, 32, 125e6)[0]
@@ -138,6 +142,8 @@ def settings(case, params):
         options["manual"] = case.manual
     if case.jump_fref_hz:
         options.update(jump_fref_hz=case.jump_fref_hz, jump_after_lock_s=1e-6, stop_locks=2)
+    if case.restart_ratio:
+        options.update(restart_ratio=case.restart_ratio, restart_after_lock_s=1e-6, stop_locks=2)
     if case.phase_jump_s:
         options.update(phase_step_s=case.phase_jump_s, phase_step_after_lock_s=1e-6, hold_s=4e-6)
     return run_model.settings_for(params, case.ratio, **options)
@@ -154,9 +160,29 @@ def vtune_at(trace, t_ns):
     return trace.ref_vtune[min(index, len(trace.ref_vtune) - 1)]
 
 
+def bypass_misses(trace):
+    """Where the tail filter's bypass broke its rules: open while the ring is off, open as the band
+    moves, or closed as lock is claimed."""
+    # several lines at one instant are one change
+    settled = [entry for entry, after in zip(trace.status, trace.status[1:] + [None])
+               if after is None or after["t_ns"] != entry["t_ns"]]
+    misses = []
+    for before, entry in zip(settled, settled[1:]):
+        if entry["bypass"]:
+            if entry["lock"] and not before["lock"]:
+                misses.append(f"bypass closed at the lock claim at {entry['t_ns']:.0f} ns")
+            continue
+        if not entry["en"]:
+            misses.append(f"bypass open with the ring off at {entry['t_ns']:.0f} ns")
+        if entry["band"] != before["band"]:
+            misses.append(f"band {before['band']} to {entry['band']} with the bypass open "
+                          f"at {entry['t_ns']:.0f} ns")
+    return misses
+
+
 def judge(case, params, trace):
     """Checks of one run; returns (summary, failed checks)."""
-    failed = []
+    failed = bypass_misses(trace)[:3]
     final = trace.final()
     locks = [s for s in trace.status if s["lock"]]
     lock_rises = [s["t_ns"] for before, s in zip(trace.status, trace.status[1:])
@@ -209,7 +235,25 @@ def judge(case, params, trace):
     if not low <= settled <= high:
         failed.append(f"vtune {settled:.3f} V outside {low} to {high} V")
 
-    if case.jump_fref_hz:
+    if case.restart_ratio:
+        if len(lock_rises) < 2:
+            failed.append("no relock after the restart")
+        else:
+            summary["lock_cycle"] = cycles(trace, lock_rises[1])
+            at_relock = [s for s in trace.status if s["t_ns"] <= lock_rises[1]][-1]
+            summary["band"], summary["code"] = at_relock["band"], at_relock["code"]
+            if at_relock["band"] not in case.new_bands:
+                failed.append(f"relock band {at_relock['band']} not in {list(case.new_bands)}")
+            codes = trim_codes(params, case.restart_ratio, case.fref_hz, at_relock["band"])
+            if at_relock["code"] not in codes:
+                failed.append(f"relock code {at_relock['code']} not in {sorted(codes)}")
+            if cycles(trace, lock_rises[1]) - cycles(trace, lock_rises[0]) > LOCK_CYCLES + 200:
+                failed.append("relock too slow")
+        if any(s["loss"] for s in trace.status) or final["restarts"] != 0:
+            failed.append("loss of lock")
+        if not final["lock"]:
+            failed.append("lock not held to the end")
+    elif case.jump_fref_hz:
         losses = [s for s in trace.status if s["loss"]]
         if not losses:
             failed.append("no loss after the jump")

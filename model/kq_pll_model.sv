@@ -12,6 +12,8 @@ module kq_pll_model;
   int   kicks = 0;
   real  jump_fref;
   real  jump_after_lock_ns;
+  int   restart_ratio;
+  real  restart_after_lock_ns;
   real  stop_ns;
   real  hold_ns;
   int   stop_locks;
@@ -38,6 +40,7 @@ module kq_pll_model;
   logic [3:0]  band;
   logic [5:0]  code;
   logic        preset_lo, preset_mid, preset_hi;
+  logic        bypass;
   logic [1:0]  sel;
   logic        lock, band_err, trim_err, busy;
   logic        up, dn;
@@ -72,6 +75,7 @@ module kq_pll_model;
       .preset_lo (preset_lo),
       .preset_mid(preset_mid),
       .preset_hi (preset_hi),
+      .bypass    (bypass),
       .sel       (sel),
       .lock      (lock),
       .band_err  (band_err),
@@ -119,6 +123,7 @@ module kq_pll_model;
       .DIVIDE(4)
   ) ring (
       .en     (en),
+      .bypass (bypass),
       .band   (band),
       .vtune  (vtune),
       .vtune_slope     (vtune_slope),
@@ -148,6 +153,8 @@ module kq_pll_model;
     kick_v                   = kq_model_pkg::value("run_kick");
     jump_fref                = kq_model_pkg::value("run_jump_fref");
     jump_after_lock_ns       = kq_model_pkg::value("run_jump_after_lock") * 1e9;
+    restart_ratio            = kq_model_pkg::count("run_restart_ratio");
+    restart_after_lock_ns    = kq_model_pkg::value("run_restart_after_lock") * 1e9;
     stop_ns                  = kq_model_pkg::value("run_stop") * 1e9;
     hold_ns                  = kq_model_pkg::value("run_hold") * 1e9;
     stop_locks               = kq_model_pkg::count("run_stop_locks");
@@ -226,11 +233,11 @@ module kq_pll_model;
 
   // status on every change
   always @(lock, band_err, trim_err, busy, band, code, en, preset_lo, preset_mid, preset_hi, sel,
-           rdata, rst_n)
+           bypass, rdata, rst_n)
     if (loaded && !done && rst_n === 1'b1 && addr == 3'd1)
-      $fdisplay(trace, "S %0.6f %b %b %b %b %b %0d %0d %0d %b %b%b%b %0d", $realtime, lock, band_err,
+      $fdisplay(trace, "S %0.6f %b %b %b %b %b %0d %0d %0d %b %b%b%b %0d %b", $realtime, lock, band_err,
                 trim_err, busy, rdata[7], rdata[15:8], band, code, en, preset_lo, preset_mid,
-                preset_hi, sel);
+                preset_hi, sel, bypass);
 
   // register writes, set up on the falling edge
   task automatic write_register(input logic [2:0] address, input logic [15:0] data);
@@ -259,6 +266,13 @@ module kq_pll_model;
     @(negedge ref_clk);
     $fdisplay(trace, "W %0.6f", $realtime);
     write_register(3'd0, 16'((ratio << 1) | (manual << 3) | 1));
+
+    // restart by CTRL at another ratio, once, after the first lock
+    if (restart_ratio >= 0) begin
+      wait (first_lock_ns >= 0.0);
+      #(first_lock_ns + restart_after_lock_ns - $realtime);
+      write_register(3'd0, 16'((restart_ratio << 1) | (manual << 3) | 1));
+    end
   end
 
   // Checks. Lock may stay asserted with vtune out of range while the detector counts its way to a

@@ -1,10 +1,15 @@
 `timescale 1ns / 1fs
 
-// Ring oscillator, real-number model with its output divided by DIVIDE
+// Ring oscillator, real-number model with its output divided by DIVIDE. The band's frequency at mid
+// vtune passes the tail filter after the band DAC (1 Mohm and 10 pF, shorted by bypass), while vtune's
+// share of the curve takes the fine path and does not.
 module kq_ring_model #(
-    parameter int DIVIDE = 4
+    parameter int  DIVIDE = 4,
+    parameter real TAIL_TAU_NS = 10000.0,
+    parameter real BYPASS_TAU_NS = 30.0
 ) (
     input  logic       en,
+    input  logic       bypass,
     input  logic [3:0] band,
     input  real        vtune,
     input  real        vtune_slope,
@@ -28,6 +33,15 @@ module kq_ring_model #(
   logic [3:0] line_band;
   real    line_v;
   real    line_f;
+
+  // tail filter state: the filtered share minus its target, as of tail_since_ns
+  localparam real TAIL_REST_HZ = 100.0;
+  real    mid_v;
+  real    tail_target = 0.0;
+  real    tail_error = 0.0;
+  real    tail_since_ns = 0.0;
+  real    tail_tau_ns = BYPASS_TAU_NS;
+  logic   tail_moving = 1'b0;
 
   real    phase;
   real    remaining;
@@ -104,6 +118,8 @@ module kq_ring_model #(
     end
     fit_slopes();
     step_ns = kq_model_pkg::value("step_s") * 1e9;
+    mid_v = kq_model_pkg::value("preset_mid");
+    if (TAIL_TAU_NS <= 0.0 || BYPASS_TAU_NS <= 0.0) $fatal(1, "kq_ring_model: tail time constants must be positive");
     override_slope = kq_model_pkg::value("kvco_override");
     loaded = 1'b1;
   end
@@ -120,6 +136,40 @@ module kq_ring_model #(
 
   always @(negedge pump_on) line_on = 1'b0;
 
+  // tail filter
+  function real tail_at(real t_ns);
+    return tail_error * $exp(-(t_ns - tail_since_ns) / tail_tau_ns);
+  endfunction
+
+  task automatic tail_rebase();
+    tail_error    = tail_at($realtime);
+    tail_since_ns = $realtime;
+    tail_moving   = tail_error > TAIL_REST_HZ || tail_error < -TAIL_REST_HZ;
+  endtask
+
+  // The power-down clamps the tail line, so its target is zero while en is low.
+  always @(band, en) begin
+    real target;
+    if (!loaded) wait (loaded);
+    target = (en === 1'b1 && !$isunknown(band)) ? curve(int'(band), mid_v) : 0.0;
+    tail_rebase();
+    tail_error += tail_target - target;
+    tail_target = target;
+    tail_moving = tail_error > TAIL_REST_HZ || tail_error < -TAIL_REST_HZ;
+  end
+
+  always @(bypass) begin
+    tail_rebase();
+    tail_tau_ns = (bypass === 1'b0) ? TAIL_TAU_NS : BYPASS_TAU_NS;
+  end
+
+  // A ring whose tail line is still low runs slow, never backwards.
+  function real ring_frequency(int b, real v, real t_ns);
+    real f;
+    f = frequency(b, v) + tail_at(t_ns);
+    return (f > 1e6) ? f : 1e6;
+  endfunction
+
   // checks
   always @(band)
     if (en === 1'b1 && $isunknown(band)) begin
@@ -132,8 +182,8 @@ module kq_ring_model #(
     return vtune + vtune_slope * (t_ns - vtune_updated_ns) * 1e-9;
   endfunction
 
-  // Phase integration. While the filter moves, steps are at most step_ns and take the frequency at
-  // their midpoint; otherwise the ring runs straight to its next output edge.
+  // Phase integration. While the filter or the tail line moves, steps are at most step_ns and take
+  // the frequency at their midpoint; otherwise the ring runs straight to its next output edge.
   initial begin
     wait (loaded);
     phase = 0.0;
@@ -144,16 +194,18 @@ module kq_ring_model #(
         @(posedge en);
       end else begin
         remaining = 0.5 * DIVIDE - phase;
-        if (active) begin
-          frequency_now = frequency(int'(band), vtune_at($realtime));
+        if (tail_moving) tail_rebase();
+        if (active || tail_moving) begin
+          frequency_now = ring_frequency(int'(band), vtune_at($realtime), $realtime);
           wait_ns = remaining / frequency_now * 1e9;
           if (wait_ns > step_ns) wait_ns = step_ns;
-          frequency_now = frequency(int'(band), vtune_at($realtime + 0.5 * wait_ns));
+          frequency_now = ring_frequency(int'(band), vtune_at($realtime + 0.5 * wait_ns),
+                                         $realtime + 0.5 * wait_ns);
         end else begin
-          frequency_now = frequency(int'(band), vtune);
+          frequency_now = ring_frequency(int'(band), vtune, $realtime);
         end
         wait_ns = remaining / frequency_now * 1e9;
-        if (active && wait_ns > step_ns) begin
+        if ((active || tail_moving) && wait_ns > step_ns) begin
           #(step_ns);
           phase += frequency_now * step_ns * 1e-9;
         end else begin

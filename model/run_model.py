@@ -150,11 +150,14 @@ def write_run_file(path, params, settings):
 
 def settings_for(params, ratio, fref_hz=None, phase_step_s=0.0, phase_step_after_lock_s=3e-6,
                  phase_step_at_s=-1.0, kvco_override=None, manual=None, window=None,
-                 jump_fref_hz=0.0, jump_after_lock_s=0.0, stop_s=60e-6, hold_s=2e-6,
+                 jump_fref_hz=0.0, jump_after_lock_s=0.0, restart_ratio=None, restart_after_lock_s=0.0,
+                 stop_s=60e-6, hold_s=2e-6,
                  stop_locks=1, step_s=DEFAULT_STEP_S, vtune_init=None, kick_v=0.0):
-    """Run settings; manual is (band, code) or None, window the WINDOW register or None."""
-    if ratio not in RATIOS:
-        raise ModelError(f"ratio {ratio} is not 24, 28 or 32")
+    """Run settings; manual is (band, code) or None, window the WINDOW register or None, and
+    restart_ratio a ratio that CTRL restarts at after the first lock, or None."""
+    for value in (ratio, restart_ratio):
+        if value is not None and value not in RATIOS:
+            raise ModelError(f"ratio {value} is not 24, 28 or 32")
     fref = params["fref_hz"] if fref_hz is None else fref_hz
     if not fref > 0 or not step_s > 0:
         raise ModelError("reference frequency and step must be positive")
@@ -172,6 +175,8 @@ def settings_for(params, ratio, fref_hz=None, phase_step_s=0.0, phase_step_after
         "run_kick": kick_v,
         "run_jump_fref": jump_fref_hz,
         "run_jump_after_lock": jump_after_lock_s,
+        "run_restart_ratio": -1 if restart_ratio is None else RATIOS[restart_ratio],
+        "run_restart_after_lock": restart_after_lock_s,
         "run_stop": stop_s,
         "run_hold": hold_s,
         "run_stop_locks": stop_locks,
@@ -281,12 +286,13 @@ def parse_trace(path):
                 trace.ref_vtune.append(float(fields[2]))
             elif kind == "F" and len(fields) == 2:
                 trace.fb_ns.append(float(fields[1]))
-            elif kind == "S" and len(fields) == 13:
+            elif kind == "S" and len(fields) == 14:
                 trace.status.append({
                     "t_ns": float(fields[1]), "lock": int(fields[2], 2), "band_err": int(fields[3], 2),
                     "trim_err": int(fields[4], 2), "busy": int(fields[5], 2), "loss": int(fields[6], 2),
                     "restarts": int(fields[7]), "band": int(fields[8]), "code": int(fields[9]),
-                    "en": int(fields[10], 2), "preset": fields[11], "sel": int(fields[12])})
+                    "en": int(fields[10], 2), "preset": fields[11], "sel": int(fields[12]),
+                    "bypass": int(fields[13], 2)})
             elif kind == "W" and len(fields) == 2:
                 trace.start_ns = float(fields[1])
             elif kind == "P" and len(fields) == 3:

@@ -22,6 +22,7 @@ module kq_ctrl #(
     output logic        preset_lo,
     output logic        preset_mid,
     output logic        preset_hi,
+    output logic        bypass,
     output logic [1:0]  sel,
     output logic        lock,
     output logic        band_err,
@@ -32,7 +33,6 @@ module kq_ctrl #(
   logic        reset_n;
   logic [1:0]  reset_pipe;
   logic        start;
-  logic [1:0]  ratio;
   logic        manual;
   logic [1:0]  search_window;
   logic [1:0]  trim_window;
@@ -41,8 +41,7 @@ module kq_ctrl #(
   logic        code_write;
   logic [11:0] fb_count;
   logic [11:0] window_count;
-  logic [5:0]  pump_code;
-  logic        pump_on;
+  logic [5:0]  code_register;
   logic        loss;
   logic [7:0]  restarts;
 
@@ -61,7 +60,7 @@ module kq_ctrl #(
       .wdata        (wdata[5:0]),
       .rdata        (rdata),
       .start        (start),
-      .ratio        (ratio),
+      .sel          (sel),
       .manual       (manual),
       .search_window(search_window),
       .trim_window  (trim_window),
@@ -69,7 +68,7 @@ module kq_ctrl #(
       .band_write   (band_write),
       .code_write   (code_write),
       .band         (band),
-      .code         (pump_code),
+      .code         (code_register),
       .lock         (lock),
       .band_err     (band_err),
       .trim_err     (trim_err),
@@ -103,12 +102,13 @@ module kq_ctrl #(
       .code_data    (wdata[5:0]),
       .fb_count     (fb_count),
       .band         (band),
-      .code         (pump_code),
+      .code         (code_register),
+      .pump_code    (code),
       .en           (en),
-      .pump_on      (pump_on),
       .preset_lo    (preset_lo),
       .preset_mid   (preset_mid),
       .preset_hi    (preset_hi),
+      .bypass       (bypass),
       .busy         (busy),
       .lock         (lock),
       .band_err     (band_err),
@@ -117,9 +117,5 @@ module kq_ctrl #(
       .restarts     (restarts),
       .window_count (window_count)
   );
-
-  // ratio 3 is reserved and divides by 8
-  assign sel  = (ratio == 2'd0) ? 2'b00 : (ratio == 2'd1) ? 2'b01 : 2'b10;
-  assign code = pump_on ? pump_code : 6'd0;
 
 endmodule

@@ -9,7 +9,7 @@ module kq_ctrl_regs (
     input  logic [5:0]  wdata,
     output logic [15:0] rdata,
     output logic        start,
-    output logic [1:0]  ratio,
+    output logic [1:0]  sel,
     output logic        manual,
     output logic [1:0]  search_window,
     output logic [1:0]  trim_window,
@@ -34,12 +34,16 @@ module kq_ctrl_regs (
   localparam logic [2:0] COUNT  = 3'd4;
   localparam logic [2:0] WINDOW = 3'd5;
 
-  logic standby;
+  logic [1:0] ratio;
+  logic       standby;
 
   // CTRL and WINDOW
+  // sel is decoded as CTRL is written, so the divider's select leaves a flop; ratio 3 is reserved
+  // and divides by 8.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       ratio         <= 2'd0;
+      sel           <= 2'b00;
       manual        <= 1'b0;
       standby       <= 1'b0;
       search_window <= 2'd1;
@@ -47,6 +51,7 @@ module kq_ctrl_regs (
       lock_window   <= 2'd1;
     end else if (write && addr == CTRL) begin
       ratio   <= wdata[2:1];
+      sel     <= (wdata[2:1] == 2'd0) ? 2'b00 : (wdata[2:1] == 2'd1) ? 2'b01 : 2'b10;
       manual  <= wdata[3];
       standby <= wdata[4];
     end else if (write && addr == WINDOW) begin

@@ -4,7 +4,8 @@
 // against reference windows, trims the pump from the count difference between the lo and hi preset
 // taps, checks that the target lies inside that band's reach, then hands vtune to the pump and runs
 // the lock detector. In manual mode the band and pump code come from the registers and only the lock
-// detector runs.
+// detector runs. Every line to the analog leaves from a flop, and the tail filter's bypass is closed
+// whenever the band can move.
 module kq_ctrl_seq #(
     parameter int TRIM_CONSTANT = 1966
 ) (
@@ -22,11 +23,12 @@ module kq_ctrl_seq #(
     input  logic [11:0] fb_count,
     output logic [3:0]  band,
     output logic [5:0]  code,
+    output logic [5:0]  pump_code,
     output logic        en,
-    output logic        pump_on,
     output logic        preset_lo,
     output logic        preset_mid,
     output logic        preset_hi,
+    output logic        bypass,
     output logic        busy,
     output logic        lock,
     output logic        band_err,
@@ -36,9 +38,12 @@ module kq_ctrl_seq #(
     output logic [11:0] window_count
 );
 
-  // 1 us of start-up and 0.3 us of settling at 125 MHz
+  // 1 us of start-up and 0.3 us of settling at 125 MHz. A new preset tap turns on two cycles after
+  // its state begins (output flop and break cycle), so the settling count carries those two.
   localparam logic [9:0] WARMUP_CYCLES = 10'd125;
-  localparam logic [9:0] SETTLE_CYCLES = 10'd38;
+  localparam logic [9:0] SETTLE_CYCLES = 10'd40;
+  // bypass held closed 0.5 us after power-up, a start or a band write
+  localparam logic [6:0] BYPASS_CYCLES = 7'd64;
   localparam int DIVIDER_WIDTH = 18;
 
   typedef enum logic [3:0] {
@@ -64,6 +69,8 @@ module kq_ctrl_seq #(
   state_t state;
   move_t  last_move;
   logic   calibrating;
+  logic   power_down;
+  logic   band_written;
 
   logic        manual_run;
   logic [9:0]  timer;
@@ -194,7 +201,7 @@ module kq_ctrl_seq #(
       if (timer != 10'd0) timer <= timer - 10'd1;
 
       // host writes to BAND and PUMP wait until calibration is over
-      if (band_write && !calibrating) band <= band_data;
+      if (band_written) band <= band_data;
       if (code_write && !calibrating) code <= code_data;
 
       if (start) begin
@@ -379,28 +386,60 @@ module kq_ctrl_seq #(
     end
 
   // outputs by state
+  logic [2:0] preset_want;
+
   always_comb begin
     calibrating = 1'b0;
-    preset_lo   = 1'b0;
-    preset_mid  = 1'b0;
-    preset_hi   = 1'b0;
+    preset_want = 3'b000;
     case (state)
       WARMUP, SEARCH_SETTLE, SEARCH_COUNT, TRIM_CHECK, TRIM_DIVIDE, HANDOFF: begin
         calibrating = 1'b1;
-        preset_mid  = 1'b1;
+        preset_want = 3'b010;
       end
       TRIM_SETTLE, TRIM_COUNT: begin
         calibrating = 1'b1;
-        preset_lo   = !trim_hi;
-        preset_hi   = trim_hi;
+        preset_want = trim_hi ? 3'b100 : 3'b001;
       end
-      STOPPED: preset_mid = 1'b1;
+      STOPPED: preset_want = 3'b010;
       default: ;
     endcase
   end
 
-  assign en      = state != IDLE;
-  assign pump_on = state == TRACK;
-  assign busy    = calibrating || (state == TRACK && !lock);
+  assign busy = calibrating || (state == TRACK && !lock);
+
+  // power-down, where standby will join
+  assign power_down   = state == IDLE;
+  assign band_written = band_write && !calibrating;
+
+  // lines to the analog
+  // A preset tap turns on only after a cycle with no tap on and the pump off, and the pump only
+  // after a cycle with no tap on, so two taps never short the ladder and the pump never fights it.
+  logic [2:0] preset_line;
+  logic [6:0] bypass_hold;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      en          <= 1'b0;
+      preset_line <= 3'b000;
+      pump_code   <= 6'd0;
+      bypass      <= 1'b1;
+      bypass_hold <= BYPASS_CYCLES;
+    end else begin
+      en <= !power_down;
+
+      if (preset_line != preset_want)
+        preset_line <= (preset_line == 3'b000 && pump_code == 6'd0) ? preset_want : 3'b000;
+
+      pump_code <= (state == TRACK && preset_line == 3'b000) ? code : 6'd0;
+
+      // The write strobe closes the bypass on the same edge as the band moves.
+      if (power_down || start || band_written) bypass_hold <= BYPASS_CYCLES;
+      else if (bypass_hold != 7'd0) bypass_hold <= bypass_hold - 7'd1;
+      bypass <= power_down || start || band_written || state != TRACK || bypass_hold != 7'd0;
+    end
+
+  assign preset_lo  = preset_line[0];
+  assign preset_mid = preset_line[1];
+  assign preset_hi  = preset_line[2];
 
 endmodule

@@ -41,8 +41,8 @@ def write_trace(path, response, step_ns=0.1, before=64, offset_ns=0.012, lock_ns
                 start_ns=100.0, sign=1.0):
     """A trace whose fb edges follow the given per-cycle response to a reference step."""
     lines = ["H fref_hz 1.25e8", f"W {start_ns:.6f}",
-             "S 36.000000 0 0 0 0 0 0 0 0 0 000 2",
-             f"S {lock_ns:.6f} 1 0 0 0 0 0 7 22 1 000 2"]
+             "S 36.000000 0 0 0 0 0 0 0 0 0 000 2 1",
+             f"S {lock_ns:.6f} 1 0 0 0 0 0 7 22 1 000 2 0"]
     first = int(lock_ns / PERIOD_NS) + 10
     total = first + before + len(response)
     edges = []

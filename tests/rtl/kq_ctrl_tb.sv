@@ -31,6 +31,7 @@ module kq_ctrl_tb;
   logic [3:0]  band;
   logic [5:0]  code;
   logic        preset_lo, preset_mid, preset_hi;
+  logic        bypass;
   logic [1:0]  sel;
   logic        lock, band_err, trim_err, busy;
 
