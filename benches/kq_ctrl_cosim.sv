@@ -4,11 +4,8 @@
 // code and ratio in manual mode with 32-cycle lock windows, and started within the first reference
 // cycles, and it prints its lock flag and outputs as they change.
 module kq_ctrl_cosim (
-    input  logic       ref_clk,
-    input  logic       fb,
-    output logic       lock,
-    output logic [3:0] band,
-    output logic [5:0] code
+    input  logic [1:0]  inputs,
+    output logic [11:0] outputs
 );
 
   `include "kq_ctrl_cosim_params.svh"
@@ -18,13 +15,21 @@ module kq_ctrl_cosim (
   logic        write = 1'b0;
   logic [15:0] wdata = 16'd0;
   logic [15:0] rdata;
+  logic        ref_clk, fb, lock, bypass;
+  logic [3:0]  band;
+  logic [5:0]  code;
   logic        en, preset_lo, preset_mid, preset_hi, band_err, trim_err, busy;
   logic [1:0]  sel;
+
+  // One vector each way. ivlng takes the deck's node lists most significant bit first.
+  assign ref_clk = inputs[1];
+  assign fb      = inputs[0];
+  assign outputs = {lock, band, code, bypass};
 
   kq_ctrl ctrl (
       .clk(ref_clk), .rst_n(rst_n), .fb(fb), .addr(addr), .write(write), .wdata(wdata),
       .rdata(rdata), .en(en), .band(band), .code(code), .preset_lo(preset_lo),
-      .preset_mid(preset_mid), .preset_hi(preset_hi), .sel(sel), .lock(lock),
+      .preset_mid(preset_mid), .preset_hi(preset_hi), .bypass(bypass), .sel(sel), .lock(lock),
       .band_err(band_err), .trim_err(trim_err), .busy(busy)
   );
 

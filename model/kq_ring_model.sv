@@ -147,21 +147,26 @@ module kq_ring_model #(
     tail_moving   = tail_error > TAIL_REST_HZ || tail_error < -TAIL_REST_HZ;
   endtask
 
-  // The power-down clamps the tail line, so its target is zero while en is low.
-  always @(band, en) begin
+  // The ring applies band, en and bypass changes at its own next step, so that both simulators
+  // see them in the same order. The power-down clamps the tail line, so its target is zero while en
+  // is low.
+  logic       tail_en = 1'b0;
+  logic [3:0] tail_band = 4'd0;
+  logic       tail_bypass = 1'b1;
+
+  task automatic tail_update();
     real target;
-    if (!loaded) wait (loaded);
-    target = (en === 1'b1 && !$isunknown(band)) ? curve(int'(band), mid_v) : 0.0;
+    if (en === tail_en && band === tail_band && bypass === tail_bypass) return;
     tail_rebase();
+    target = (en === 1'b1 && !$isunknown(band)) ? curve(int'(band), mid_v) : 0.0;
     tail_error += tail_target - target;
     tail_target = target;
-    tail_moving = tail_error > TAIL_REST_HZ || tail_error < -TAIL_REST_HZ;
-  end
-
-  always @(bypass) begin
-    tail_rebase();
     tail_tau_ns = (bypass === 1'b0) ? TAIL_TAU_NS : BYPASS_TAU_NS;
-  end
+    tail_en     = en;
+    tail_band   = band;
+    tail_bypass = bypass;
+    tail_moving = tail_error > TAIL_REST_HZ || tail_error < -TAIL_REST_HZ;
+  endtask
 
   // A ring whose tail line is still low runs slow, never backwards.
   function real ring_frequency(int b, real v, real t_ns);
@@ -188,6 +193,7 @@ module kq_ring_model #(
     wait (loaded);
     phase = 0.0;
     forever begin
+      tail_update();
       if (en !== 1'b1) begin
         out   = 1'b0;
         phase = 0.0;
