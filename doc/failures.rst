@@ -336,3 +336,9 @@ loop bench: the model misses the run on transistors alone at ss_hot and ff_cold
    Symptom: the replay of the run on transistors alone differs by 23.59 % of its start at ss_hot and 35.45 % at ff_cold, against the 20 % of the specification, while the settling runs agree within 5.53 and 15.19 %, and tt gives 14.43 and 7.85 % (clean-clone CI run of commit 66c9c14, schematic and model). At every corner the run corrects faster in its first cycles than the model (at ff_cold from 21.6 to 3.5 ps in five cycles, where the model reaches 10.2 ps) and ends 1 to 5 ps past the settling run's settled offset. Cause: not traced. The run's errors are taken against the settling run's settled offset, so a difference between the two runs' own settled offsets counts in full. The faster first correction points at a ring that answers the pump's short vtune pulses more strongly than the slope of its static curve, which the V-to-I compensation could do and which the model does not carry. That is a suspicion we have not simulated. Fix: open, and the row stays listed with these figures.
 ring bench: every point at 125 C paid a whole gmin stepping
    Symptom: the ring bench took 18.0 CPU-min at ss_hot against 5.6 at tt and 6.2 at ff_cold (clean-clone CI run of commit 69628ef). Cause: at 125 C direct Newton failed even from a point's own converged operating point, so every one of the 80 points started with dynamic gmin stepping (1,500 to 2,000 iterations, about 9 of its 12.4 CPU-s). Adding the self-heating nodes to the nodeset, other iteration limits, true gmin stepping and source stepping did not help. Fix: runs at 125 C start with KLU (6.5 CPU-s a point by hand, the same frequency to 6e-9), and a failed point alone runs again with the next solver setting. The bench took 6.1, 8.9 and 7.1 CPU-min at tt, ss_hot and ff_cold under a machine load of about 11, with every printed figure unchanged at the three corners. KLU at every temperature moved three overlap ratios at ff_cold in the fourth decimal, so the other temperatures keep the default solver first.
+
+kq_ctrl: lines to the analog decoded from the state register
+   Symptom: en, the three preset lines and the pump's on state were gates on the binary state, so a state change such as WARMUP to SEARCH_SETTLE (0001 to 0010) could pass through IDLE and pulse en low, and the trim's lo to hi change switched two taps on the same edge. Cause: combinational output decode and no break between taps. Fix: every line to the analog leaves a flop, a tap turns on only after a cycle with no tap and the pump off, and the settling count grew from 38 to 40 cycles to keep 0.3 us on the new tap. tests/test_flop_outputs.py checks the flops in Yosys's netlist, and tests/test_kq_ctrl_lines.py the transitions in Icarus.
+
+model: Verilator and Icarus chose trim codes one apart once the ring carried the tail filter
+   Symptom: in the logic bench tt_n28, tt_phase_jump and floor_step1 read code 20 against 19 and 48 against 49. Cause: the tail filter's state followed band and en in an always block of its own, and the two simulators ran it before or after the ring's integration loop on the same edge, so the ring started at a different phase. Fix: the ring loop applies band, en and bypass changes itself at its next step. All 22 cases agree again.
