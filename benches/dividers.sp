@@ -46,9 +46,6 @@ Cb6 ib_outq 0 15f
 Cb7 ib_c2c 0 12f
 Cb8 iref_cp 0 10f
 Cb9 iref_pre 0 10f
-* The operating point of the bias core with these loads fails at some corners when it starts
-* from zero, so it starts near the working point.
-.nodeset v(xbias.gp)={vcc-0.9} v(xbias.gc)={vcc-0.95} v(xbias.vcasp)={vcc-1.4} v(xbias.nb)=0.8
 
 * kq_qdiv with the loop's loads, route loads as in kq_pll
 Cckp ckp 0 4f

@@ -68,8 +68,7 @@ N 340 -180 340 -160 {lab=enhb}
 C {devices/lab_pin.sym} 340 -100 0 0 {name=l14 sig_type=std_logic lab=vss}
 N 340 -180 400 -180 {lab=enhb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -450 0 0 {name=M12 l=10e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 -150 0 0 {name=M67 l=1e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 900 50 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -150 0 0 {name=M67 l=2e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1020 -250 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -150 0 1 {name=M9 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -250 0 0 {name=M13 l=1e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -77,7 +76,6 @@ C {devices/lab_pin.sym} 920 -450 0 1 {name=l15 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 -250 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 50 0 1 {name=l19 sig_type=std_logic lab=vss}
 N 920 -480 920 -700 {lab=vcc}
 C {devices/lab_pin.sym} 880 -450 0 0 {name=l20 sig_type=std_logic lab=enhb}
 N 920 -420 920 -320 {lab=nsu}
@@ -92,25 +90,18 @@ N 780 -320 780 -180 {lab=nsu}
 C {devices/lab_pin.sym} 820 -150 0 1 {name=l21 sig_type=std_logic lab=enb}
 N 780 -120 780 800 {lab=vss}
 N 1020 -220 1020 800 {lab=vss}
-N 920 -120 920 20 {lab=nc5}
-C {devices/lab_pin.sym} 880 -150 0 0 {name=l22 sig_type=std_logic lab=vcn}
-N 920 80 920 800 {lab=vss}
-C {devices/lab_pin.sym} 880 50 0 0 {name=l23 sig_type=std_logic lab=nb}
+N 920 -120 920 800 {lab=vss}
+C {devices/lab_pin.sym} 880 -150 0 0 {name=l22 sig_type=std_logic lab=ns}
 N 1160 -220 1160 800 {lab=vss}
 N 1160 -280 1160 -330 {lab=gp}
 C {devices/lab_pin.sym} 1160 -330 0 1 {name=l24 sig_type=std_logic lab=gp}
-T {M12: 0.5u/10u, about 2 uA, so Q5 wins once the core runs} 940 -520 0 0 0.2 0.2 {}
-T {M67: keeps Q5 under 1.4 V} 940 -160 0 0 0.2 0.2 {}
+T {M12: 0.5u/10u, about 2 uA, so M67 wins once the core runs} 940 -520 0 0 0.2 0.2 {}
+T {M67: 4u/2u, sinks 4x the copy, beats M12} 940 -160 0 0 0.2 0.2 {}
 T {C2: 0.1 pF, ends the kick cleanly} 1040 -200 0 0 0.2 0.2 {}
 T {M13: kick, pulls gp while nsu is high} 1180 -220 0 0 0.2 0.2 {}
-T {Q5: senses the core current} 940 80 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1000 -270 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 N 1000 -320 1000 -300 {lab=nsu}
 C {devices/lab_pin.sym} 1000 -240 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 940 -50 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-N 940 -100 940 -80 {lab=nc5}
-C {devices/lab_pin.sym} 940 -20 0 0 {name=l26 sig_type=std_logic lab=vss}
-N 920 -100 940 -100 {lab=nc5}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -500 0 1 {name=M14 l=2e-6 w=40e-6 ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -500 0 0 {name=M15 l=2e-6 w=40e-6 ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1360 -500 0 0 {name=M7 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -187,7 +178,7 @@ N 1960 -20 1960 0 {lab=nb}
 C {devices/lab_pin.sym} 1960 60 0 0 {name=l43 sig_type=std_logic lab=vss}
 N 1900 -20 1960 -20 {lab=nb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -450 0 0 {name=M61 l=10e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 -250 0 1 {name=M62 l=2e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 -250 0 1 {name=M62 l=8e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 2240 -30 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2340 -250 0 0 {name=M63 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -450 0 1 {name=l44 sig_type=std_logic lab=vcc}
@@ -213,9 +204,9 @@ N 2220 0 2220 800 {lab=vss}
 C {devices/lab_pin.sym} 2320 -250 0 0 {name=l50 sig_type=std_logic lab=enb}
 N 2360 -220 2360 800 {lab=vss}
 T {M61: 0.5u/10u, a few uA} 2240 -520 0 0 0.2 0.2 {}
-T {M62: 1u/2u, sets vcn a Vgs above} 2040 -180 0 0 0.2 0.2 {}
-T {Q6, low enough that an idle cascode} 2040 -155 0 0 0.2 0.2 {}
-T {leaves its npn under 1.4 V at start-up} 2040 -130 0 0 0.2 0.2 {}
+T {M62: 0.5u/8u, sets vcn a large Vgs above} 2040 -180 0 0 0.2 0.2 {}
+T {Q6, so the core npns sit near 0.6 V Vce hot} 2040 -155 0 0 0.2 0.2 {}
+T {and under 1.4 V cold} 2040 -130 0 0 0.2 0.2 {}
 T {Q6: one Vbe under M62} 2300 0 0 0 0.2 0.2 {}
 T {M63: off state} 2380 -220 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2420 -290 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
@@ -665,3 +656,35 @@ C {devices/opin.sym} 5100 -200 0 0 {name=p10 lab=iref_pre}
 T {Each output sums a PTAT pMOS on gp and a flat pMOS on gc, then a cascode on vcasp.} 3720 -130 0 0 0.2 0.2 {}
 T {ib outputs: 12 PTAT and 6 flat units, 100 uA at 25 C. iref_cp: 2 and 3 units, 25 uA.} 3720 -100 0 0 0.2 0.2 {}
 T {iref_pre: 5 and 11 units, 100 uA. L=2u sources for matching, L=1u cascodes for headroom.} 3720 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1250 300 0 0 {name=M68 l=2e-6 w=4e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1270 300 0 1 {name=l170 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1230 300 0 0 {name=l171 sig_type=std_logic lab=gp}
+N 1270 270 1270 230 {lab=vcc}
+C {devices/lab_pin.sym} 1270 230 0 1 {name=l172 sig_type=std_logic lab=vcc}
+N 1270 330 1270 420 {lab=ns}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1250 450 0 0 {name=M69 l=2e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1270 450 0 1 {name=l173 sig_type=std_logic lab=vss}
+N 1230 450 1190 450 {lab=ns}
+N 1190 450 1190 380 {lab=ns}
+N 1190 380 1270 380 {lab=ns}
+C {devices/lab_pin.sym} 1190 380 0 0 {name=l174 sig_type=std_logic lab=ns}
+N 1270 480 1270 800 {lab=vss}
+C {devices/capa.sym} 1330 430 0 0 {name=Cw49 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+N 1270 380 1330 380 {lab=ns}
+N 1330 380 1330 400 {lab=ns}
+C {devices/lab_pin.sym} 1330 460 0 0 {name=l175 sig_type=std_logic lab=vss}
+T {M68: 4u/2u copy of M14, about 2 uA once the core runs} 1290 280 0 0 0.2 0.2 {}
+T {M69: 1u/2u diode, M67 mirrors it; no device of} 1350 480 0 0 0.2 0.2 {}
+T {the start-up sense can saturate} 1350 505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2660 50 0 1 {name=M70 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2640 -50 2640 20 {lab=nx}
+N 2640 80 2640 800 {lab=vss}
+C {devices/lab_pin.sym} 2640 50 0 0 {name=l176 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2680 50 0 1 {name=l177 sig_type=std_logic lab=enb}
+T {M70: off state, holds Q4's base} 2560 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -60 0 0 {name=M71 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 2100 -90 2160 -90 {lab=ncd}
+N 2100 -30 2100 800 {lab=vss}
+C {devices/lab_pin.sym} 2100 -60 0 1 {name=l178 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2060 -60 0 0 {name=l179 sig_type=std_logic lab=enb}
+T {M71: off state, holds Q6} 1960 20 0 0 0.2 0.2 {}
