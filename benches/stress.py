@@ -42,8 +42,8 @@ GROUND = {"0", "gnd"}
 SUPPLIES = {"vdd", "vcc"}
 
 # Switching pairs whose base is driven from a low impedance, with the emitter followers that drive
-# it. They may reach 2.0 V only at instants when the followers' 1/gm, from their own emitter
-# current in the run, is at most LOW_IMPEDANCE_MAX. Before the bias starts the followers carry
+# it. They may reach 2.0 V only at instants when their own current times the followers' 1/gm,
+# both from the run, is at most LOW_IMPEDANCE_DROP. Before the bias starts the followers carry
 # nothing, so the base is high impedance there and the pair is held to 1.4 V.
 LOW_IMPEDANCE = {
     **{("kq_outbuf", f"xqa{k}"): ("xqf1", "xqf2", "xqf3", "xqf4") for k in range(1, 5)},
@@ -55,11 +55,10 @@ LOW_IMPEDANCE = {
     **{("kq_div2", name): ("xqf1",) for name in ("xqm5", "xqs6")},
     **{("kq_div2", name): ("xqf2",) for name in ("xqm6", "xqs5")},
 }
-# The 1 kohm limit is this bench's own and is looser than the 2.0 to 1.4 V ratio. In the kit's
-# npn13G2 model at 1 mA (hbt_bcs, -40 C) the collector current doubles at 1.83 V with the base
-# current held, at 2.31 V through 1 kohm and at 2.61 V through 100 ohm. Only about 0.1 V of
-# collector current times base resistance gives the full 1.43 ratio.
-LOW_IMPEDANCE_MAX = 1000.0
+# In the kit's npn13G2 model at 1 mA (hbt_bcs, -40 C) the collector current doubles at 1.83 V
+# with the base current held, at 2.31 V through 1 kohm and at 2.61 V through 100 ohm, so the
+# 2.0 V allowance holds only while Ic times the base source resistance stays under 0.1 V.
+LOW_IMPEDANCE_DROP = 0.1
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 # The charge cases start from zero like the power-up case, because their operating point fails
@@ -324,6 +323,7 @@ class Stress:
     volts: float
     limit: float
     base_ohm: float = None
+    base_drop: float = None
 
 
 def thermal_voltage(celsius):
@@ -345,9 +345,10 @@ def time_average(t, wave):
     return float(np.sum(0.5 * (wave[1:] + wave[:-1]) * np.diff(t)) / (t[-1] - t[0]))
 
 
-def device_stress(kind, volts, base_ohm=None):
+def device_stress(kind, volts, base_ohm=None, collector_amps=None):
     """Worst terminal pair of one device; volts maps terminal letters to waveforms. base_ohm, for a
-    listed pair, is its base source resistance (one value or one per sample)."""
+    listed pair, is its base source resistance and collector_amps its own current (each one value
+    or one per sample)."""
     def peak(a, b):
         return float(np.max(volts[a] - volts[b]))
 
@@ -356,6 +357,7 @@ def device_stress(kind, volts, base_ohm=None):
 
     checks = []
     base_at_peak = None
+    drop_at_peak = None
     if kind == "lv":
         checks.append(("vds", both("d", "s"), LV_VDS))
         for i, a in enumerate(TERMINALS["lv"]):
@@ -370,16 +372,27 @@ def device_stress(kind, volts, base_ohm=None):
         if base_ohm is None:
             checks.append(("vce", float(np.max(vce)), NPN_VCE))
         else:
+            if collector_amps is None:
+                raise StressError("a listed pair needs its own current to be judged")
             ohms = np.broadcast_to(np.asarray(base_ohm, dtype=float), vce.shape)
-            limits = np.where(ohms <= LOW_IMPEDANCE_MAX, NPN_VCE_LOW_IMPEDANCE, NPN_VCE)
+            amps = np.abs(np.broadcast_to(np.asarray(collector_amps, dtype=float), vce.shape))
+            if not np.all(np.isfinite(amps)):
+                raise StressError("a listed pair's current is not a number")
+            with np.errstate(invalid="ignore"):
+                drops = np.where(amps > 0, ohms * amps, 0.0)
+            drops = np.where(np.isnan(drops), np.inf, drops)
+            limits = np.where(drops <= LOW_IMPEDANCE_DROP, NPN_VCE_LOW_IMPEDANCE, NPN_VCE)
             at = int(np.argmax(vce / limits))
             checks.append(("vce", float(vce[at]), float(limits[at])))
             base_at_peak = float(ohms[at])
+            drop_at_peak = float(drops[at])
         checks.append(("veb", peak("e", "b"), NPN_VEB))
     else:
         raise StressError(f"no rating for device kind {kind}")
     name, value, limit = max(checks, key=lambda check: check[1] / check[2])
-    return Stress(value / limit, name, value, limit, base_at_peak if name == "vce" else None)
+    if name != "vce":
+        base_at_peak = drop_at_peak = None
+    return Stress(value / limit, name, value, limit, base_at_peak, drop_at_peak)
 
 
 def judge(devices, waves, t, low_impedance, celsius=25.0, per_sample=True):
@@ -389,13 +402,15 @@ def judge(devices, waves, t, low_impedance, celsius=25.0, per_sample=True):
     result = {}
     for device in devices:
         volts = {terminal: node_wave(waves, node, t.size) for terminal, node in device.nodes.items()}
-        ohms = None
+        ohms = amps = None
         if device.path in low_impedance:
             currents = [node_wave(waves, name, t.size) for name in low_impedance[device.path]]
+            amps = node_wave(waves, current_name(device), t.size)
             if not per_sample:
                 currents = [np.full(t.size, time_average(t, current)) for current in currents]
+                amps = np.full(t.size, time_average(t, amps))
             ohms = base_resistance(currents, celsius)
-        result[device.path] = device_stress(device.kind, volts, ohms)
+        result[device.path] = device_stress(device.kind, volts, ohms, amps)
     return result
 
 
@@ -426,7 +441,10 @@ BIAS = ("xbias en ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq ib_c2c iref_cp
         "vdd vcc 0 kq_bias")
 CHARGE = ("xcharge ref fb_pfd code0 code1 code2 code3 code4 code5 lo mid hi iref_cp iref_pre vtune "
           "vdd vcc 0 kq_charge")
-CLOCK = ("xclock vtune b0 b1 b2 b3 ring_en s0 s1 ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq "
+# Set once kq_clock carries kq_ring's bypass port after en; the bench holds the bypass open.
+CLOCK_HAS_BYPASS = False
+CLOCK = ("xclock vtune b0 b1 b2 b3 ring_en " + ("0 " if CLOCK_HAS_BYPASS else "")
+         + "s0 s1 ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq "
          "ib_c2c fb outip outin outqp outqn vdd vcc 0 kq_clock")
 SAMPLERS = [f"xsampler_{side} out{side}p out{side}n ib_sampler_{side} vcc 0 kq_sampler_in" for side in "iq"]
 
@@ -578,7 +596,7 @@ def ring_case(band, vtune):
               "ikick 0 xclock.ckp pulse(0 100u 0.6n 10p 10p 90p 1)"]
     levels = [("xbias.nb", 0.0, 0.5, None)]
     swings = [("xclock.ckp", "xclock.ckn", 2e-9, 3.9e-9, 0.1)]
-    # 2.5 ps, because at 5 ps the step collapses in kq_bias's XQ5 as the ring starts at band 15 at
+    # 2.5 ps, because at 5 ps the step collapses in kq_bias's start-up sense as the ring starts at band 15 at
     # ff_cold
     return Case(f"band{band}", "clock", lines, 4.6e-9, 2.5e-12, 6000, levels=levels, swings=swings)
 
@@ -753,8 +771,9 @@ def describe_base(device, stress, driven, base_ohms):
     if not is_bipolar(device) or stress.pair != "vce":
         return "base n/a"
     if stress.base_ohm is not None:
-        side = "low" if stress.base_ohm <= LOW_IMPEDANCE_MAX else "high"
-        return f"base {side} impedance, {stress.base_ohm:.0f} ohm at the peak (listed)"
+        side = "low" if stress.base_drop <= LOW_IMPEDANCE_DROP else "high"
+        return (f"base {side} impedance, {stress.base_ohm:.0f} ohm and Ic x R {stress.base_drop:.3f} V "
+                f"at the peak (listed)")
     drivers = driven.get(device.nodes["b"])
     if not drivers:
         return "base high impedance (no follower on it)"
@@ -797,6 +816,7 @@ def main():
                  | {node for node, *_ in case.moves})
         paths = {device.path for device in group_devices}
         probes = {current_name(by_path[path]) for drivers in driven.values() for path in drivers if path in paths}
+        probes |= {current_name(by_path[path]) for path in listed if path in paths}
         saves = {f"v({node})" for node in nodes | extra} | probes
         label = f"{case.name}_{case.group}"
         start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -862,6 +882,7 @@ def main():
     print(f"worst device: {by_path[path].block} {path} {stress.pair} {stress.volts:.3f} V "
           f"against {stress.limit} V in case {case}")
     print(f"cpu_seconds = {total:.1f}")
+    print(f"cpu_min = {total / 60:.2f}")
     print(f"devices_judged = {len(worst_by_device)}")
     print(f"devices_over = {len(over)}")
     print(f"worst_ratio = {stress.ratio:.4f}")

@@ -91,7 +91,7 @@ def test_hv_gate_source_against_3v():
 def test_npn_vce_high_impedance_and_listed():
     volts = waves(c=[0.5, 1.4], b=[0.8, 0.8], e=[0, 0], sub=[0, 0])
     assert stress.device_stress("npn", volts).ratio == pytest.approx(1.0)
-    listed = stress.device_stress("npn", volts, base_ohm=60.0)
+    listed = stress.device_stress("npn", volts, base_ohm=60.0, collector_amps=1e-3)
     assert listed.ratio == pytest.approx(0.7)
     assert listed.base_ohm == pytest.approx(60.0)
     assert stress.device_stress("npnv", volts).ratio == pytest.approx(1.4 / 2.2)
@@ -101,12 +101,13 @@ def test_npn_vce_high_impedance_and_listed():
     ([60.0, 60.0], 1.8 / 2.0, 2.0),
     ([60.0, np.inf], 1.8 / 1.4, 1.4),
     ([np.inf, 60.0], 1.8 / 1.4, 1.4),
-    ([1000.0, 1000.0], 1.8 / 2.0, 2.0),
-    ([1001.0, 1001.0], 1.8 / 1.4, 1.4),
+    ([100.0, 100.0], 1.8 / 2.0, 2.0),
+    ([101.0, 101.0], 1.8 / 1.4, 1.4),
 ])
 def test_listed_pair_is_held_to_1v4_where_its_follower_is_off(ohms, ratio, limit):
+    # at 1 mA the 0.1 V bound falls at exactly 100 ohm
     volts = waves(c=[1.8, 1.8], b=[0.8, 0.8], e=[0, 0], sub=[0, 0])
-    result = stress.device_stress("npn", volts, base_ohm=np.array(ohms))
+    result = stress.device_stress("npn", volts, base_ohm=np.array(ohms), collector_amps=1e-3)
     assert result.ratio == pytest.approx(ratio)
     assert result.limit == limit
 
@@ -114,7 +115,7 @@ def test_listed_pair_is_held_to_1v4_where_its_follower_is_off(ohms, ratio, limit
 def test_listed_pair_takes_the_worst_sample_not_the_highest_voltage():
     # 1.9 V while driven is 0.95 of 2.0 V, 1.5 V while the follower is off is 1.07 of 1.4 V
     volts = waves(c=[1.9, 1.5], b=[0.8, 0.8], e=[0, 0], sub=[0, 0])
-    result = stress.device_stress("npn", volts, base_ohm=np.array([40.0, np.inf]))
+    result = stress.device_stress("npn", volts, base_ohm=np.array([40.0, np.inf]), collector_amps=1e-3)
     assert result.volts == pytest.approx(1.5)
     assert result.ratio == pytest.approx(1.5 / 1.4)
     assert result.base_ohm == np.inf
@@ -222,6 +223,28 @@ def test_listed_pair_gets_its_followers(monkeypatch):
         "x1.xqa": ["@q.x1.xqf1.qnpn13g2[ie]", "@q.x1.xqf2.qnpn13g2[ie]"]}
 
 
+@pytest.mark.parametrize("ohms, amps, limit", [
+    ([40.0, 40.0], [3e-3, 2e-3], 1.4),
+    ([40.0, 40.0], [2e-3, 3e-3], 1.4),
+    ([40.0, 40.0], [2e-3, 2e-3], 2.0),
+    ([1000.0, 1000.0], [-5e-5, -5e-5], 2.0),
+    ([1000.0, 1000.0], [2e-4, 2e-4], 1.4),
+])
+def test_listed_pair_allowance_is_current_times_base_resistance(ohms, amps, limit):
+    # 40 ohm at 3 mA is 0.12 V and loses the allowance, 2 mA is 0.08 V and keeps it, in either sample
+    volts = waves(c=[1.8, 1.8], b=[0.8, 0.8], e=[0, 0], sub=[0, 0])
+    result = stress.device_stress("npn", volts, base_ohm=np.array(ohms), collector_amps=np.array(amps))
+    assert result.limit == limit
+    assert result.ratio == pytest.approx(1.8 / limit)
+
+
+@pytest.mark.parametrize("amps", [None, np.array([np.nan, 1e-3])])
+def test_listed_pair_without_a_current_fails(amps):
+    volts = waves(c=[1.8, 1.8], b=[0.8, 0.8], e=[0, 0], sub=[0, 0])
+    with pytest.raises(StressError, match="current"):
+        stress.device_stress("npn", volts, base_ohm=np.array([40.0, 40.0]), collector_amps=amps)
+
+
 @pytest.mark.parametrize("listing, message", [
     ({("kq_pair", "xqa"): ("xqb",)}, "not a follower"),
     ({("kq_pair", "xqb"): ("xqf1",)}, "not a follower"),
@@ -239,8 +262,10 @@ def test_judge_listed_pair_from_saved_follower_current():
     pair = devices["x1.xqa"]
     t = np.array([0.0, 1e-9, 2e-9])
     first, second = (stress.current_name(devices[path]) for path in ("x1.xqf1", "x1.xqf2"))
+    own = stress.current_name(pair)
     data = {"out": np.array([1.9, 1.9, 1.9]), "x1.fp": np.full(3, 0.8), "x1.tail": np.zeros(3),
-            first: np.array([-5e-4, -5e-4, 0.0]), second: np.array([-5e-4, -5e-4, 0.0])}
+            first: np.array([-5e-4, -5e-4, 0.0]), second: np.array([-5e-4, -5e-4, 0.0]),
+            own: np.array([-1e-3, -1e-3, -1e-3])}
     listed = {"x1.xqa": [first, second]}
     each = stress.judge([pair], data, t, listed, 25.0, per_sample=True)["x1.xqa"]
     assert each.limit == 1.4 and each.ratio == pytest.approx(1.9 / 1.4)
@@ -249,6 +274,10 @@ def test_judge_listed_pair_from_saved_follower_current():
     assert mean.base_ohm == pytest.approx(25.69 / 0.75, rel=1e-3)
     del data[second]
     with pytest.raises(StressError, match="xqf2"):
+        stress.judge([pair], data, t, listed, 25.0)
+    data[second] = data[first]
+    del data[own]
+    with pytest.raises(StressError, match="xqa"):
         stress.judge([pair], data, t, listed, 25.0)
 
 
@@ -267,8 +296,10 @@ def test_time_average_weights_by_time():
 def test_describe_base():
     devices = {device.path: device for device in pair_devices()}
     driven = stress.followers(list(devices.values()))
-    listed = stress.Stress(0.9, "vce", 1.8, 2.0, 40.0)
-    assert "low impedance, 40 ohm" in stress.describe_base(devices["x1.xqa"], listed, driven, {})
+    listed = stress.Stress(0.9, "vce", 1.8, 2.0, 40.0, 0.08)
+    assert "low impedance, 40 ohm and Ic x R 0.080 V" in stress.describe_base(devices["x1.xqa"], listed, driven, {})
+    heavy = stress.Stress(1.29, "vce", 1.8, 1.4, 40.0, 0.12)
+    assert "high impedance, 40 ohm" in stress.describe_base(devices["x1.xqa"], heavy, driven, {})
     unlisted = stress.Stress(1.2, "vce", 1.7, 1.4)
     text = stress.describe_base(devices["x1.xqa"], unlisted, driven, {"x1.fp": 51.0})
     assert "follower x1.xqf1 x1.xqf2" in text and "51 ohm" in text
