@@ -656,9 +656,9 @@ C {devices/opin.sym} 5100 -200 0 0 {name=p10 lab=iref_pre}
 T {Each output sums a PTAT pMOS on gp and a flat pMOS on gc, then a cascode on vcasp.} 3720 -130 0 0 0.2 0.2 {}
 T {ib outputs: 12 PTAT and 6 flat units, 100 uA at 25 C. iref_cp: 2 and 3 units, 25 uA.} 3720 -100 0 0 0.2 0.2 {}
 T {iref_pre: 5 and 11 units, 100 uA. L=2u sources for matching, L=1u cascodes for headroom.} 3720 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1250 300 0 0 {name=M68 l=2e-6 w=4e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1250 300 0 0 {name=M68 l=4e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1270 300 0 1 {name=l170 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1230 300 0 0 {name=l171 sig_type=std_logic lab=gp}
+C {devices/lab_pin.sym} 1230 300 0 0 {name=l171 sig_type=std_logic lab=vcasp}
 N 1270 270 1270 230 {lab=vcc}
 C {devices/lab_pin.sym} 1270 230 0 1 {name=l172 sig_type=std_logic lab=vcc}
 N 1270 330 1270 420 {lab=ns}
@@ -673,7 +673,7 @@ C {devices/capa.sym} 1330 430 0 0 {name=Cw49 m=1 value=2f footprint=1206 device=
 N 1270 380 1330 380 {lab=ns}
 N 1330 380 1330 400 {lab=ns}
 C {devices/lab_pin.sym} 1330 460 0 0 {name=l175 sig_type=std_logic lab=vss}
-T {M68: 4u/2u copy of M14, about 2 uA once the core runs} 1290 280 0 0 0.2 0.2 {}
+T {M68: 1u/4u copy of M19, about 3 uA once Q3 runs} 1290 280 0 0 0.2 0.2 {}
 T {M69: 1u/2u diode, M67 mirrors it; no device of} 1350 480 0 0 0.2 0.2 {}
 T {the start-up sense can saturate} 1350 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2660 50 0 1 {name=M70 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
