@@ -336,3 +336,12 @@ loop bench: the model misses the run on transistors alone at ss_hot and ff_cold
    Symptom: the replay of the run on transistors alone differs by 23.59 % of its start at ss_hot and 35.45 % at ff_cold, against the 20 % of the specification, while the settling runs agree within 5.53 and 15.19 %, and tt gives 14.43 and 7.85 % (clean-clone CI run of commit 66c9c14, schematic and model). At every corner the run corrects faster in its first cycles than the model (at ff_cold from 21.6 to 3.5 ps in five cycles, where the model reaches 10.2 ps) and ends 1 to 5 ps past the settling run's settled offset. Cause: not traced. The run's errors are taken against the settling run's settled offset, so a difference between the two runs' own settled offsets counts in full. The faster first correction points at a ring that answers the pump's short vtune pulses more strongly than the slope of its static curve, which the V-to-I compensation could do and which the model does not carry. That is a suspicion we have not simulated. Fix: open, and the row stays listed with these figures.
 ring bench: every point at 125 C paid a whole gmin stepping
    Symptom: the ring bench took 18.0 CPU-min at ss_hot against 5.6 at tt and 6.2 at ff_cold (clean-clone CI run of commit 69628ef). Cause: at 125 C direct Newton failed even from a point's own converged operating point, so every one of the 80 points started with dynamic gmin stepping (1,500 to 2,000 iterations, about 9 of its 12.4 CPU-s). Adding the self-heating nodes to the nodeset, other iteration limits, true gmin stepping and source stepping did not help. Fix: runs at 125 C start with KLU (6.5 CPU-s a point by hand, the same frequency to 6e-9), and a failed point alone runs again with the next solver setting. The bench took 6.1, 8.9 and 7.1 CPU-min at tt, ss_hot and ff_cold under a machine load of about 11, with every printed figure unchanged at the three corners. KLU at every temperature moved three overlap ratios at ff_cold in the fourth decimal, so the other temperatures keep the default solver first.
+
+kq_bias: start-up sense in saturation
+   Symptom: Q5, the npn13G2 that sensed the core current on nb and pulled the kick gate nsu low, sat at a Vce of 7 to 11 mV at every corner, and transients that lost their step did so there. Cause: Q5 mirrored Q1's 22 uA against the 2 uA of M12, so once the core ran it could only saturate. Fix: a pMOS copy of the core current (M68) feeds an hv nMOS diode (M69), and M67 mirrors it against M12 and pulls nsu low in its triode region. No device of the start-up sense is bipolar now. A first copy on gp released the kick too early, because gp is the node that the kick itself pulls, and benches/bias_block.sp saw the ring line fall from 96 to 79 uA after the kick released at tt and cross 90 % a second time. The copy now sits on vcasp, whose current comes from Q3 on nb, and bias_block passes its start-up check at tt, ss_hot and ff_cold (schematic).
+
+kq_bias: core collectors near saturation at ss_hot
+   Symptom: Q2 ran at a Vce of 0.32 V and Q4 at 0.40 V at ss_hot (op at the end of the bias_startup ramp, schematic). Cause: vcn was one Vgs of a 1u/2u M62 above Q6's Vbe, and the cascodes' own Vgs took nearly all of it back. Fix: M62 is 0.5u/8u, which raises vcn by about 0.4 V. Q2, Q4 and Q3 now sit at 0.63, 0.71 and 0.53 V at ss_hot and 1.07, 1.11 and 1.14 V at ff_cold, under the 1.4 V rating. A whole extra Vbe would have put them near 1.6 V at ff_cold.
+
+dividers bench: no operating point at slow and cold without the nodeset on kq_bias
+   Symptom: with the .nodeset on kq_bias removed and the first start-up copy on gp, benches/dividers.sp lost its operating point at ss_hot and -40 C (gmin and source stepping failed, then "timestep too small" in kq_bias's XQ2). More iterations (itl1 = 1000, 200 source steps) did not help. Cause: with the copy on gp, the start-up loop (gp, M68, M69, M67, nsu, M13, gp) closes on the core's own input node and gives the solver a second way round the core. Fix: the copy moved to vcasp, as in the entry above, and the bench then converged with no nodeset and met its three rows there (div2 2.80, cml2cmos 2.00, tspc 1.70, schematic). The cause is inferred from that change alone.
