@@ -338,10 +338,10 @@ ring bench: every point at 125 C paid a whole gmin stepping
    Symptom: the ring bench took 18.0 CPU-min at ss_hot against 5.6 at tt and 6.2 at ff_cold (clean-clone CI run of commit 69628ef). Cause: at 125 C direct Newton failed even from a point's own converged operating point, so every one of the 80 points started with dynamic gmin stepping (1,500 to 2,000 iterations, about 9 of its 12.4 CPU-s). Adding the self-heating nodes to the nodeset, other iteration limits, true gmin stepping and source stepping did not help. Fix: runs at 125 C start with KLU (6.5 CPU-s a point by hand, the same frequency to 6e-9), and a failed point alone runs again with the next solver setting. The bench took 6.1, 8.9 and 7.1 CPU-min at tt, ss_hot and ff_cold under a machine load of about 11, with every printed figure unchanged at the three corners. KLU at every temperature moved three overlap ratios at ff_cold in the fourth decimal, so the other temperatures keep the default solver first.
 
 kq_bias: start-up sense in saturation
-   Symptom: Q5, the npn13G2 that sensed the core current on nb and pulled the kick gate nsu low, sat at a Vce of 7 to 11 mV at every corner, and transients that lost their step did so there. Cause: Q5 mirrored Q1's 22 uA against the 2 uA of M12, so once the core ran it could only saturate. Fix: a pMOS copy of the core current (M68) feeds an hv nMOS diode (M69), and M67 mirrors it against M12 and pulls nsu low in its triode region. No device of the start-up sense is bipolar now. A first copy on gp released the kick too early, because gp is the node that the kick itself pulls, and benches/bias_block.sp saw the ring line fall from 96 to 79 uA after the kick released at tt and cross 90 % a second time. The copy now sits on vcasp, whose current comes from Q3 on nb, and bias_block passes its start-up check at tt, ss_hot and ff_cold (schematic).
+   Symptom: Q5, the npn13G2 that sensed the core current on nb and pulled the kick gate nsu low, sat at a Vce of 7 to 11 mV at every corner, and transients that lost their step did so there. Cause: Q5 mirrored Q1's 22 uA against the 2 uA of M12, so once the core ran it could only saturate. Fix: a pMOS copy of the core current (M68) feeds an hv nMOS diode (M69), and M67 mirrors it against M12 and pulls nsu low in its triode region. No device of the start-up sense is bipolar now. A first copy on gp released the kick too early, because gp is the node that the kick itself pulls, and benches/bias_block.sp saw the ring line fall from 96 to 79 uA after the kick released at tt and cross 90 % a second time. The copy now sits on vcasp, whose current comes from Q3 on nb, and bias_block passes its start-up check at tt, ss_hot and ff_cold (schematic). The core now starts earlier in bias_block's 1 us ramp (759 against 900 ns at tt, 667 against 787 ns at ff_cold). The stress bench at ff_cold, though, puts 2.297 V across kq_outbuf's pairs XQA1 to XQB4 and 1.596 V across its followers, and 1.297 V across the followers XQF1 of kq_cml2cmos and kq_div2, all in the power-up case, where the old kq_bias gave 1.943 V (band 15) on the pairs. The worst ratio is unchanged (kq_ring XQTR, 1.743). Not traced yet.
 
 kq_bias: core collectors near saturation at ss_hot
-   Symptom: Q2 ran at a Vce of 0.32 V and Q4 at 0.40 V at ss_hot (op at the end of the bias_startup ramp, schematic). Cause: vcn was one Vgs of a 1u/2u M62 above Q6's Vbe, and the cascodes' own Vgs took nearly all of it back. Fix: M62 is 0.5u/8u, which raises vcn by about 0.4 V. Q2, Q4 and Q3 now sit at 0.63, 0.71 and 0.53 V at ss_hot and 1.07, 1.11 and 1.14 V at ff_cold, under the 1.4 V rating. A whole extra Vbe would have put them near 1.6 V at ff_cold.
+   Symptom: Q2 runs at a Vce of 0.32 V and Q4 at 0.39 V at ss_hot (op at the end of the bias_startup ramp, schematic). Cause: vcn is one Vgs of a 1u/2u M62 above Q6's Vbe, and the cascodes' own Vgs take nearly all of it back. Tried: M62 at 0.5u/8u raised vcn by about 0.4 V and put Q2, Q4 and Q3 at 0.63, 0.71 and 0.53 V at ss_hot and 1.07, 1.11 and 1.14 V at ff_cold. The stress bench then found 1.512 V across Q2 at ff_cold in the power-up case, because the cascode sources float up to vcn less a threshold before the core carries current, as in the entry on M62 above. Fix: open, and M62 is back at 1u/2u (Q2 1.331 V in the same case). Raising vcn needs the cascode sources held down until the core runs.
 
 dividers bench: no operating point at slow and cold without the nodeset on kq_bias
    Symptom: with the .nodeset on kq_bias removed and the first start-up copy on gp, benches/dividers.sp lost its operating point at ss_hot and -40 C (gmin and source stepping failed, then "timestep too small" in kq_bias's XQ2). More iterations (itl1 = 1000, 200 source steps) did not help. Cause: with the copy on gp, the start-up loop (gp, M68, M69, M67, nsu, M13, gp) closes on the core's own input node and gives the solver a second way round the core. Fix: the copy moved to vcasp, as in the entry above, and the bench then converged with no nodeset and met its three rows there (div2 2.80, cml2cmos 2.00, tspc 1.70, schematic). The cause is inferred from that change alone.

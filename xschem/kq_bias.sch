@@ -178,7 +178,7 @@ N 1960 -20 1960 0 {lab=nb}
 C {devices/lab_pin.sym} 1960 60 0 0 {name=l43 sig_type=std_logic lab=vss}
 N 1900 -20 1960 -20 {lab=nb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -450 0 0 {name=M61 l=10e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 -250 0 1 {name=M62 l=8e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 -250 0 1 {name=M62 l=2e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 2240 -30 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2340 -250 0 0 {name=M63 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -450 0 1 {name=l44 sig_type=std_logic lab=vcc}
@@ -204,9 +204,9 @@ N 2220 0 2220 800 {lab=vss}
 C {devices/lab_pin.sym} 2320 -250 0 0 {name=l50 sig_type=std_logic lab=enb}
 N 2360 -220 2360 800 {lab=vss}
 T {M61: 0.5u/10u, a few uA} 2240 -520 0 0 0.2 0.2 {}
-T {M62: 0.5u/8u, sets vcn a large Vgs above} 2040 -180 0 0 0.2 0.2 {}
-T {Q6, so the core npns sit near 0.6 V Vce hot} 2040 -155 0 0 0.2 0.2 {}
-T {and under 1.4 V cold} 2040 -130 0 0 0.2 0.2 {}
+T {M62: 1u/2u, sets vcn a Vgs above} 2040 -180 0 0 0.2 0.2 {}
+T {Q6, low enough that an idle cascode} 2040 -155 0 0 0.2 0.2 {}
+T {leaves its npn under 1.4 V at start-up} 2040 -130 0 0 0.2 0.2 {}
 T {Q6: one Vbe under M62} 2300 0 0 0 0.2 0.2 {}
 T {M63: off state} 2380 -220 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2420 -290 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
