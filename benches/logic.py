@@ -301,6 +301,7 @@ def main():
     children = os.times()
     print(f"# {len(cases)} cases in each simulator, "
           f"{(cpu + children.children_user + children.children_system) / 60:.2f} CPU minutes")
+    print(f"cpu_min = {(cpu + children.children_user + children.children_system) / 60:.2f}")
     print(f"failures = {failures}")
     print(f"unreachable_flagged = {unreachable_flagged}")
     print(f"unreachable_locks = {unreachable_locks}")

@@ -114,6 +114,12 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def cpu_minutes():
+    """CPU time of this process and of every child it has waited for, ngspice runs included."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return (usage.ru_utime + usage.ru_stime + child_seconds()) / 60
+
+
 def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -887,6 +893,7 @@ def main():
     for name, seconds in bench.seconds.items():
         print(f"# {name}: {seconds / 60:.2f} CPU minutes")
     print(f"run_minutes = {sum(bench.seconds.values()) / 60:.1f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

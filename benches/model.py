@@ -252,6 +252,7 @@ def main():
     if not arguments.loop:
         model_part(folder)
         print(f"run_minutes = {(loop.child_seconds() - before) / 60:.1f}")
+        print(f"cpu_min = {loop.cpu_minutes():.2f}")
         return
 
     # KQ_LOOP_WHOLE=1 runs the whole transistor loop instead, which takes hours (make loop-whole)
@@ -274,6 +275,7 @@ def main():
         print(f"# {name}: {seconds / 60:.2f} CPU minutes")
     compare(params, built, folder / "model", runs)
     print(f"run_minutes = {(loop.child_seconds() - before) / 60:.1f}")
+    print(f"cpu_min = {loop.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ring_post  # noqa: E402
-from loop import BenchError, child_seconds, env, run_deck, write_kit_cells, write_spiceinit  # noqa: E402
+from loop import BenchError, child_seconds, cpu_minutes, env, run_deck, write_kit_cells, write_spiceinit  # noqa: E402
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 ROOT = Path.cwd()
@@ -363,6 +363,7 @@ def main():
     for name, value in seconds.items():
         print(f"# {name}: {value / 60:.2f} CPU minutes")
     print(f"run_minutes = {sum(seconds.values()) / 60:.2f}")
+    print(f"cpu_min = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ BANDS = range(16)
 VTUNES = (0.6, 0.9, 1.2, 1.5, 1.8)
 VTUNES_DRIFT = (0.6, 1.8)
 SEGMENTS = ((0.9, 1.2), (1.2, 1.5))     # the local fine gain, inside 0.77 to 1.63 V
+SETTLING_RANGE = (0.77, 1.63)
 TARGETS = (3.0e9, 3.5e9, 4.0e9)
 TRIM_TARGETS = ((24, 3.0e9), (32, 4.0e9))
 TRIM_CONSTANT = 1.25e3          # Icp * Kvco / N in A/(V s)
@@ -105,6 +106,23 @@ def slopes(runs):
         found[band] = [secant(runs, band)]
         found[band] += [(runs[band, hi]["f"] - runs[band, lo]["f"]) / (hi - lo) for lo, hi in SEGMENTS]
     return found
+
+
+def slope_ratios(volts, freqs, low=SETTLING_RANGE[0], high=SETTLING_RANGE[1]):
+    """Smallest and largest local gain over the secant from low to high, on the piecewise linear
+    curve through a band's points: each segment that reaches into low to high against the secant."""
+    volts = np.asarray(volts, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if volts.size < 2 or volts.size != freqs.size or np.any(np.diff(volts) <= 0):
+        raise MeasureError(f"points must rise in vtune: {volts.tolist()}")
+    if not volts[0] <= low < high <= volts[-1]:
+        raise MeasureError(f"{low} to {high} V lies outside the points {volts.tolist()}")
+    secant = (np.interp(high, volts, freqs) - np.interp(low, volts, freqs)) / (high - low)
+    if not secant > 0:
+        raise MeasureError(f"the secant from {low} to {high} V is not positive")
+    gains = np.diff(freqs) / np.diff(volts)
+    inside = (volts[1:] > low) & (volts[:-1] < high)
+    return float(np.min(gains[inside]) / secant), float(np.max(gains[inside]) / secant)
 
 
 def nearest_band(mid, target):
@@ -213,6 +231,13 @@ def report(folder, temp_c, vcc, runs=None):
     print(f"# smallest fine gain in band {weakest}")
     print(f"kvco_min_mhz_v = {min(every) / 1e6:.1f}")
     print(f"kvco_max_mhz_v = {max(every) / 1e6:.1f}")
+    ratios = {band: slope_ratios(VTUNES, [runs[band, vt]["f"] for vt in VTUNES]) for band in BANDS}
+    flattest = min(BANDS, key=lambda b: ratios[b][0])
+    steepest = max(BANDS, key=lambda b: ratios[b][1])
+    print(f"# local fine gain over the {SETTLING_RANGE[0]} to {SETTLING_RANGE[1]} V secant: lowest in "
+          f"band {flattest}, highest in band {steepest}")
+    print(f"kvco_slope_ratio_min = {ratios[flattest][0]:.4f}")
+    print(f"kvco_slope_ratio_max = {ratios[steepest][1]:.4f}")
     print(f"step_mhz = {fig['step'] / 1e6:.1f}")
     print(f"fine_range_steps = {fig['fine_steps']:.3f}")
 

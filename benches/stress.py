@@ -862,6 +862,8 @@ def main():
     print(f"worst device: {by_path[path].block} {path} {stress.pair} {stress.volts:.3f} V "
           f"against {stress.limit} V in case {case}")
     print(f"cpu_seconds = {total:.1f}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_min = {sum(u.ru_utime + u.ru_stime for u in usage) / 60:.2f}")
     print(f"devices_judged = {len(worst_by_device)}")
     print(f"devices_over = {len(over)}")
     print(f"worst_ratio = {stress.ratio:.4f}")

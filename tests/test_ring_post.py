@@ -771,3 +771,31 @@ def test_run_sweep_refuses_a_failed_exit(tmp_path, monkeypatch):
     monkeypatch.setattr(ring.subprocess, "run", crashed)
     with pytest.raises(ring.BenchError, match="exited"):
         ring.run_sweep(tmp_path, 1.2, None)
+
+
+# Local gain over the settling range's secant
+
+def test_slope_ratios_known_curve_either_way_up():
+    volts = ring_post.VTUNES
+    rising = np.cumsum([0.0, 60e6, 90e6, 120e6, 150e6])       # 200, 300, 400, 500 MHz/V
+    falling = np.cumsum([0.0, 150e6, 120e6, 90e6, 60e6])      # 500, 400, 300, 200 MHz/V
+    for freqs in (rising, falling):
+        low, high = ring_post.slope_ratios(volts, 3e9 + freqs)
+        assert low == pytest.approx(200 / 350, rel=1e-6)
+        assert high == pytest.approx(500 / 350, rel=1e-6)
+
+
+def test_slope_ratios_straight_line():
+    volts = np.array(ring_post.VTUNES)
+    assert ring_post.slope_ratios(volts, 3e9 + 400e6 * volts) == pytest.approx((1.0, 1.0))
+
+
+@pytest.mark.parametrize("volts, freqs", [
+    ((0.6, 0.9, 0.9, 1.5, 1.8), (1, 2, 3, 4, 5)),
+    ((0.9, 1.2, 1.5), (1, 2, 3)),
+    ((0.6, 0.9, 1.2, 1.5, 1.8), (5, 4, 3, 2, 1)),
+    ((0.6, 1.8), (1.0,)),
+])
+def test_slope_ratios_refuses_bad_points(volts, freqs):
+    with pytest.raises(MeasureError):
+        ring_post.slope_ratios(volts, freqs)
