@@ -338,4 +338,4 @@ ring bench: every point at 125 C paid a whole gmin stepping
    Symptom: the ring bench took 18.0 CPU-min at ss_hot against 5.6 at tt and 6.2 at ff_cold (clean-clone CI run of commit 69628ef). Cause: at 125 C direct Newton failed even from a point's own converged operating point, so every one of the 80 points started with dynamic gmin stepping (1,500 to 2,000 iterations, about 9 of its 12.4 CPU-s). Adding the self-heating nodes to the nodeset, other iteration limits, true gmin stepping and source stepping did not help. Fix: runs at 125 C start with KLU (6.5 CPU-s a point by hand, the same frequency to 6e-9), and a failed point alone runs again with the next solver setting. The bench took 6.1, 8.9 and 7.1 CPU-min at tt, ss_hot and ff_cold under a machine load of about 11, with every printed figure unchanged at the three corners. KLU at every temperature moved three overlap ratios at ff_cold in the fourth decimal, so the other temperatures keep the default solver first.
 
 ring bench: a swept vtune does not give the static curve within the bench's budget
-   Symptom: a trial of the ring bench with one transient a band, vtune held at 0.55 V for 1.25 ns, swept to 1.85 V in 2.5 ns, held 0.5 ns and swept back in 2.5 ns (7.25 ns a band), took about 10 CPU-s a band at tt, but the ring never came near its static curve. Band 0 reached 2.402 GHz against 2.892 GHz held at 1.8 V, band 7 3.843 against 4.437 GHz, and the first cycles at 0.55 V read 0.4 to 1.3 % under the static 0.6 V points (working tree, tt, schematic, compared with the five-point bench of the same tree). Cause: the frequency follows a fast vtune ramp far more slowly than the V-to-I's small-signal pole (114 MHz at tt) suggests. A single pole fitted to the whole record through the static curve needs 30 to 35 ns on bands 0, 3, 7, 12 and 15 and still misses by 13 to 42 MHz rms, so the large-signal response is slower and not of one pole. Averaging an up and a down sweep only cancels a lag that has settled into a constant offset, which at about 30 ns needs several times that at each end of the sweep, or some 200 ns a band against 2.5 CPU-s a point for today's five points. Fix: none within the budget. The bench keeps its points, each from its own operating point, and the swept curve stays open on the pending list. We have not run a slower sweep to tell slewing from a slow small-signal tail.
+   Symptom: a trial of the ring bench with one transient a band, vtune held at 0.55 V for 1.25 ns, swept to 1.85 V in 2.5 ns, held 0.5 ns and swept back in 2.5 ns (7.25 ns a band), took about 10 CPU-s a band at tt, but the ring never came near its static curve. Band 0 reached 2.402 GHz against 2.892 GHz held at 1.8 V, and band 7 3.843 against 4.437 GHz (working tree, tt, schematic, compared with the five-point bench of the same tree). Cause: the frequency follows a fast vtune ramp far more slowly than the V-to-I's small-signal pole (114 MHz at tt) suggests. A single pole fitted to the whole record through the static curve needs 30 to 35 ns on bands 0, 3, 7, 12 and 15 and still misses by 13 to 42 MHz rms, so the large-signal response is slower and not of one pole. Averaging an up and a down sweep only cancels a lag that has settled into a constant offset, which at about 30 ns needs several times that at each end of the sweep, or some 200 ns a band against 2.5 CPU-s a point for today's five points. Fix: none within the budget. The bench keeps its points, each from its own operating point, and the swept curve stays open on the pending list. We have not run a slower sweep to tell slewing from a slow small-signal tail.
