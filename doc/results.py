@@ -323,7 +323,7 @@ RUN_FIGURES = {
     "loop": ["curve_band", "vtune_preset_v", "code_n24", "code_n32", "pump_code", "settling_locked",
              "logic_locked", "logic_lock_ns", "settle_ns", "signed_phase_error_ps", "drift_ps", "walk_ps",
              "ring_cycles_min", "ring_cycles_max", "ref_rise_ps", "fb_rise_ps", "power_mw", "spur_dbc",
-             "model_error_settling_pct", "model_error_transistors_pct", "run_minutes"],
+             "model_error_settling_pct", "model_error_transistors_pct", "run_minutes", "cpu_min"],
     "model": ["r1_kohm", "c1_pf", "c2_pf", "pfd_reset_ps", "divider_delay_ps", "pump_offset_fc",
               "preset_tap_ohm"]
              + [f"{name}_n{ratio}{tail}" for ratio in (24, 28, 32)
@@ -332,14 +332,15 @@ RUN_FIGURES = {
                                    ("bandwidth", "_high_mhz"), ("peaking", "_high_db"), ("lock_time", "_low_us"))]
              + [f"rj_{source}ps_n{ratio}" for ratio in (24, 28, 32)
                 for source in ("ring_stages_", "ring_bias_", "bias_to_ring_", "pump_", "filter_", "")]
-             + ["run_minutes"],
-    "ring": ["run_minutes", "curve_band", "step_mhz", "fine_range_steps", "kvco_max_mhz_v", "kvco_n24_mhz_v",
+             + ["run_minutes", "cpu_min"],
+    "ring": ["run_minutes", "cpu_min", "curve_band", "step_mhz", "fine_range_steps", "kvco_max_mhz_v",
+             "kvco_slope_ratio_min", "kvco_slope_ratio_max", "kvco_n24_mhz_v",
              "trim_code_n24", "kvco_n32_mhz_v", "trim_code_n32", "swing_mv", "duty_error_pct"],
     "charge": ["zero_offset_worst_ps"],
     "band_dac": ["step_ua", "step_error_pct"],
     "vpreset": ["dv_error_pct", "settle_ns"],
     "dividers": ["f_top_ghz", "fmax_div2_ghz", "fmax_cml2cmos_ghz", "fmax_tspc_ghz"],
-    "stress": ["worst_ratio", "devices_over"],
+    "stress": ["worst_ratio", "devices_over", "cpu_min"],
 }
 
 # printed figures of the block benches, by bench, for the datasheet's block table
