@@ -127,7 +127,8 @@ Other targets:
 | `make loop-whole` | the whole transistor loop at typical, which takes hours |
 | `make plots` | the tuning-curve, lock and phase-noise plots in doc/plots from the last typical runs |
 
-CI runs `.ci/run`, which installs what it uses (Verilator and Icarus Verilog too, where missing), calls `make test`, prints its wall and CPU time and
+CI runs `.ci/run`, which installs what it uses (Verilator and Icarus Verilog too, where missing), calls `make test`, prints each bench run's CPU minutes by corner
+(doc/cpu_table.py, from the `cpu_min` that the benches print), prints its wall and CPU time and
 writes the results tables from its own run.
 
 ## Repository
