@@ -351,3 +351,6 @@ kq_bias: core collectors near saturation at ss_hot
 
 dividers bench: no operating point at slow and cold without the nodeset on kq_bias
    Symptom: with the .nodeset on kq_bias removed and the first start-up copy on gp, benches/dividers.sp lost its operating point at ss_hot and -40 C (gmin and source stepping failed, then "timestep too small" in kq_bias's XQ2). More iterations (itl1 = 1000, 200 source steps) did not help. Cause: with the copy on gp, the start-up loop (gp, M68, M69, M67, nsu, M13, gp) closes on the core's own input node and gives the solver a second way round the core. Fix: the copy moved to vcasp, as in the entry above, and the bench then converged with no nodeset and met its three rows there (div2 2.80, cml2cmos 2.00, tspc 1.70, schematic). The cause is inferred from that change alone.
+
+ring bench: a swept vtune does not give the static curve within the bench's budget
+   Symptom: a trial of the ring bench with one transient a band, vtune held at 0.55 V for 1.25 ns, swept to 1.85 V in 2.5 ns, held 0.5 ns and swept back in 2.5 ns (7.25 ns a band), took about 10 CPU-s a band at tt, but the ring never came near its static curve. Band 0 reached 2.402 GHz against 2.892 GHz held at 1.8 V, and band 7 3.843 against 4.437 GHz (working tree, tt, schematic, compared with the five-point bench of the same tree). Cause: the frequency follows a fast vtune ramp far more slowly than the V-to-I's small-signal pole (114 MHz at tt) suggests. A single pole fitted to the whole record through the static curve needs 30 to 35 ns on bands 0, 3, 7, 12 and 15 and still misses by 13 to 42 MHz rms, so the large-signal response is slower and not of one pole. Averaging an up and a down sweep only cancels a lag that has settled into a constant offset, which at about 30 ns needs several times that at each end of the sweep, or some 200 ns a band against 2.5 CPU-s a point for today's five points. Fix: none within the budget. The bench keeps its points, each from its own operating point, and the swept curve stays open on the pending list. We have not run a slower sweep to tell slewing from a slow small-signal tail.
