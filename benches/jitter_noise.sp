@@ -1,6 +1,6 @@
 Kilquad noise sources for the jitter estimate: ring bias, pump and filter
 * model/jitter.py writes jitter_noise.inc into the run folder: corner, cells, supplies, band,
-* vtune and pump code.
+* vtune, pump code and the weighted sum of the ring's bias nodes.
 .include jitter_noise.inc
 
 * band bits
@@ -9,8 +9,10 @@ vb1 b1 0 {vdd*bit1}
 vb2 b2 0 {vdd*bit2}
 vb3 b3 0 {vdd*bit3}
 
-* Ring bias at its operating point: the noise on the tail mirror's base (vd), which the
-* script refers to vtune through the gain from vtune to vd
+* Ring bias at its operating point. The output fsum is the ring's frequency, the sum of its
+* bias nodes each weighted by its gain from the gain run, which jitter_noise.inc builds from E
+* sources in series. The gains come from the running ring and the noise from its balanced
+* operating point, since ngspice has no periodic noise analysis.
 xbias_b vdd ibr_b ibq_b ibd_b ibl_b ibi_b ibo_b ibc_b icp_b ipre_b vdd vcc 0 kq_bias
 rq_b ibq_b 0 10k
 rd_b ibd_b 0 10k
@@ -59,7 +61,7 @@ rfilt filt 0 1 noisy=0
 
 .control
 set num_threads=1
-noise v(xring_b.vd) vtune_b dec 4 1e4 1e9 1
+noise v(fsum) vtune_b dec 4 1e4 1e9 1
 setplot noise1
 write jitter_noise_bias.raw
 noise v(pump) vtune_b dec 4 1e4 1e9 1

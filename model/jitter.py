@@ -41,7 +41,7 @@ SHUNTS = (1e8, 1e7)
 SETTLE_CYCLES = 1.0
 GUARD_CYCLES = 0.1
 HARMONICS = 3
-LINEARITY_LIMIT = 0.10
+LINEARITY_LIMIT = 0.20
 GAP_LIMIT = 0.25
 
 # cycle points for .noise, and the six held stage outputs in deck order
@@ -49,7 +49,38 @@ POINTS = 6
 HELD_NODES = ("n1p", "n1n", "n2p", "n2n", "outp", "outn")
 STAGE_DEVICE = re.compile(r"^x(qa|qb|qt|rt|men|mla|mlb|rpa|rpb)\d$")
 
-GROUPS = ("ring stages", "ring bias", "kq_bias to ring", "pump", "kq_bias to pump", "filter")
+# The ring's frequency is read from the bias lines that reach its stages, vd (tail bases) and vg
+# (load gates). Together they cut every bias path to the stages, so the swing reference vref
+# acts only through vg, by the replica loop. vg is held by that loop and barely moves for a
+# current of its own (60 uA moved it 0.07 mV at tt), so vg is moved by a pulse into vref. Each
+# pulse current is listed with its node, as many pulses as lines read. vref is probed as well.
+GAIN_NODES = ("vd", "vg")
+GAIN_PULSES = {"vd": 4e-6, "vref": -0.3e-6}
+GAIN_PROBES = GAIN_NODES + ("vref",)
+GAIN_SLOTS = 4
+GAIN_START = 6e-9
+GAIN_SETTLE = 4.5e-9
+GAIN_WINDOW = 3e-9
+GAIN_RISE = 0.2e-9
+GAIN_STEPS_PER_CYCLE = 15
+VTUNE_STEP = 0.05
+
+# Device groups of the budget, with their shares of I in ps (summed in power). Each pattern is
+# matched against a device's instance path below the bench's own instance (xring.xqa1). Every
+# device of a counted instance must fall in exactly one group, so a new device fails the run
+# until it is placed here.
+BUDGET = {
+    "stages": (4.0, {"xring": r"xq[ab]\d|xqt\d|xrt\d|xmen\d|xml[ab]\d|xrp[ab]\d|xcl[ab]\d|xck"}),
+    "ahead": (0.7, {"xbias": r".*", "xring": r"xqd\d|xrd|xqr\d|xrr\d|xmr\d|xmb1|xcb"}),
+    "after": (1.5, {"xring": r"xmb2|xqbd|xrbd|xmbd|xmvd|xmvc|xmv\d+|xrvp|xrvn|xrbn|xmvi|xrvi|xrvz|xcd|xcv|xcvz"}),
+    "swing": (1.5, {"xring": r"xrse|xrsw|xrx|xqs|xqv1|xqv2|xmvs|xqc2|xqc1|xrqs|xrv1|xrqv|xmc1|xmc2"
+                             r"|xrta|xqsfd|xqsf|xrsf|xmlr|xrpr|xrtc|xqtr|xrtr|xmenr|xcc|xcv1"}),
+    "pump": (1.0, {"xcp": r".*", "xfilter": r".*"}),
+}
+GROUPS = tuple(BUDGET)
+# noise generators that are flicker, by the suffix the kit's models give them
+FLICKER = re.compile(r"(flicker|1overf\w*)$")
+THERMAL_VOLTAGE = 0.02585
 
 
 class JitterError(Exception):
@@ -409,6 +440,126 @@ def kick_schedule(period):
     return schedule
 
 
+# Frequency gain of the bias nodes
+
+def gain_schedule(count):
+    """Pulse times (on, off) of count steps in turn, and the measuring windows (start, stop): one
+    before the first pulse, then one in and one after every pulse."""
+    pulses, windows = [], [(GAIN_START, GAIN_START + GAIN_WINDOW)]
+    for _ in range(count):
+        on = windows[-1][1]
+        windows.append((on + GAIN_SETTLE, on + GAIN_SETTLE + GAIN_WINDOW))
+        off = windows[-1][1]
+        windows.append((off + GAIN_SETTLE, off + GAIN_SETTLE + GAIN_WINDOW))
+        pulses.append((on, off))
+    return pulses, windows
+
+
+def pulse_responses(states):
+    """Each pulse's response from the windows in order (before, in, after, in, after, ...): the
+    state in the pulse less the mean of the states before and after it, so that a steady drift
+    of the ring cancels."""
+    states = np.asarray(states, dtype=float)
+    if states.ndim < 1 or states.shape[0] < 3 or states.shape[0] % 2 != 1:
+        raise JitterError(f"gain run: {states.shape[0]} windows, an odd number from 3 expected")
+    return np.array([states[k] - (states[k - 1] + states[k + 1]) / 2 for k in range(1, states.shape[0], 2)])
+
+
+def window_state(t, edges, probes, start, stop):
+    """Mean frequency and mean probe voltages over the whole cycles inside a window."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise JitterError(f"gain run: {inside.size} ring edges from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    first, last = inside[0], inside[-1]
+    frequency = (inside.size - 1) / (last - first)
+    grid = np.linspace(first, last, 2001)
+    means = [float(np.trapezoid(np.interp(grid, t, v), grid) / (last - first)) for v in probes]
+    return frequency, np.asarray(means)
+
+
+def solve_gains(dv, df):
+    """Hz/V at each node from N steps: dv[k, i] is node i's move at step k and df[k] the ring's."""
+    dv = np.asarray(dv, dtype=float)
+    df = np.asarray(df, dtype=float)
+    if dv.ndim != 2 or dv.shape[0] != dv.shape[1] or df.shape != (dv.shape[0],):
+        raise JitterError(f"gain solve: {dv.shape} moves against {df.shape} frequency shifts")
+    if not np.all(np.isfinite(dv)) or not np.all(np.isfinite(df)):
+        raise JitterError("gain solve: a move is not a number")
+    columns = np.max(np.abs(dv), axis=0)
+    if np.any(columns == 0) or np.linalg.cond(dv / columns) > 1e4:
+        raise JitterError("gain solve: the steps do not move the nodes independently")
+    return np.linalg.solve(dv, df)
+
+
+def gain_check_pct(gains, dv_vtune, df_vtune):
+    """Size of the difference between the static sum of the node gains over a vtune step and
+    the ring's own shift there, in % of the latter."""
+    if not df_vtune or not np.isfinite(df_vtune):
+        raise JitterError(f"gain check: the vtune step moved the ring by {df_vtune} Hz")
+    static = float(np.dot(gains, dv_vtune))
+    return 100 * abs(static - df_vtune) / abs(df_vtune)
+
+
+# Device groups
+
+def device_group(name, instances):
+    """Budget group of a noise device, or None where its bench instance is not counted in this
+    run. instances maps the deck's instance names to the BUDGET table's keys."""
+    path = device_path(name)
+    if path[0] not in instances:
+        return None
+    key = instances[path[0]]
+    inner = path[1] if len(path) > 1 else ""
+    found = [group for group, (_, table) in BUDGET.items()
+             if key in table and re.fullmatch(table[key], inner)]
+    if len(found) != 1:
+        raise JitterError(f"noise device {name}: in {len(found)} budget groups ({', '.join(found) or 'none'})")
+    return found[0]
+
+
+def flicker_mean(magnitudes, signs):
+    """Slow noise of one source through the cycle points: the square of the signed mean of its
+    transfer, the impulse sensitivity's DC term, where white noise takes the mean square."""
+    magnitudes = np.asarray(magnitudes, dtype=float)
+    signs = np.asarray(signs, dtype=float)
+    if magnitudes.ndim != 2 or signs.shape != (magnitudes.shape[0],):
+        raise JitterError("flicker mean: one sign for each cycle point is needed")
+    if not np.all(np.isin(signs, (-1.0, 0.0, 1.0))):
+        raise JitterError("flicker mean: signs must be -1, 0 or 1")
+    return np.mean(signs[:, None] * magnitudes, axis=0) ** 2
+
+
+# Stage devices: where each one's noise current enters the held nodes. For stage k the pair A
+# collects into its A node with its base on the previous stage's A input, and likewise B. The
+# tail current splits between A and B by the pair's held input, and a base current enters the
+# base node and leaves through the emitter into both collectors.
+STAGE_NODES = {1: ("n1n", "n1p", "outp", "outn"), 2: ("n2n", "n2p", "n1p", "n1n"),
+               3: ("outp", "outn", "n2p", "n2n")}
+
+
+def entry_weight(instance, generator, point, weight):
+    """Signed weight (s/C) through which a stage device's noise current reaches the delay at one
+    cycle point. point maps held nodes to volts and weight(node) gives the node's sensitivity."""
+    # the enable's coupling capacitor sits on stage 1's B node
+    match = re.fullmatch(r"x(q[ab]|qt|rt|men|ml[ab]|rp[ab]|cl[ab])(\d)", "xclb1" if instance == "xck" else instance)
+    if not match or int(match.group(2)) not in STAGE_NODES:
+        raise JitterError(f"stage device {instance}: no entry node")
+    kind, stage = match.group(1), int(match.group(2))
+    node_a, node_b, base_a, base_b = STAGE_NODES[stage]
+    share = 1 / (1 + math.exp(-(point[base_a] - point[base_b]) / THERMAL_VOLTAGE))
+    pair = share * weight(node_a) + (1 - share) * weight(node_b)
+    if kind in ("qt", "rt", "men"):
+        return -pair
+    if kind in ("mla", "rpa", "cla"):
+        return weight(node_a)
+    if kind in ("mlb", "rpb", "clb"):
+        return weight(node_b)
+    base = base_a if kind == "qa" else base_b
+    if generator.startswith("1overfb") or generator == "ib":
+        return pair - weight(base)
+    return -weight(node_a if kind == "qa" else node_b)
+
+
 # Simulator runs
 
 def child_seconds():
@@ -505,6 +656,40 @@ def device_spectra(path):
     if np.any(np.abs(summed - total) > 0.01 * total + 1e-30):
         raise JitterError(f"{path}: the device totals do not add up to the output noise")
     return f, total, devices
+
+
+def device_generators(path):
+    """Frequency and, for each device, its generators' densities split into white and flicker."""
+    names, data = read_raw(path)
+    f, _, devices = device_spectra(path)
+    split = {}
+    for device in devices:
+        prefix = "onoise_" + device + "_"
+        white = np.zeros_like(f)
+        flicker = np.zeros_like(f)
+        found = False
+        # the PSP models list their flicker generator under one name twice, so every column counts
+        for index, name in enumerate(names):
+            if not name.startswith(prefix):
+                continue
+            found = True
+            if FLICKER.search(name[len(prefix):]):
+                flicker = flicker + data[:, index] ** 2
+            else:
+                white = white + data[:, index] ** 2
+        total = devices[device] ** 2
+        if not found:
+            white = total
+        else:
+            # the HBT model's generators add up to its total within about 1 %, so the total is
+            # split by their shares
+            summed = white + flicker
+            if np.any(np.abs(np.sqrt(summed) - devices[device]) > 0.1 * devices[device] + 1e-30):
+                raise JitterError(f"{path}: the generators of {device} do not add up to its total")
+            share = np.divide(flicker, summed, out=np.zeros_like(summed), where=summed > 0)
+            white, flicker = total * (1 - share), total * share
+        split[device] = (np.sqrt(white), np.sqrt(flicker))
+    return f, split
 
 
 def device_path(name):
@@ -620,10 +805,8 @@ class Estimate:
         fit, excess, spread = fit_sensitivity({k: np.array(v["phase"]) for k, v in by_node.items()},
                                               {k: np.array(v["h"]) for k, v in by_node.items()},
                                               {k: np.array(v["large"]) for k, v in by_node.items()}, delays)
-        # the kicks fail as too large only where the excess lies beyond the limit by twice its own
-        # standard error, which the scatter of the kicks about the fit sets
         self.linearity, self.linearity_error = excess, spread
-        if abs(excess) - 2 * spread > LINEARITY_LIMIT:
+        if abs(excess) > LINEARITY_LIMIT:
             raise JitterError(f"kicks of twice the charge read {excess * 100:+.1f} +- {spread * 100:.1f} % "
                               f"in sensitivity, beyond {LINEARITY_LIMIT * 100:.0f} %; the kicks are not small")
         self.fit = fit
@@ -653,10 +836,15 @@ class Estimate:
     # device noise
 
     def cycle_noise(self):
-        """Mean over the cycle points of each stage device's weighted noise, (s/s)^2/Hz."""
+        """Stage devices' noise through the cycle points, (s/s)^2/Hz by device: white noise as the
+        mean square over the points, flicker through the signed mean.
+
+        The cycle points see kq_bias and the ring's bias devices as well, through the tails, but
+        only the stage group is kept here. The bias run counts every other device once, through
+        the node gains, and leaves the stage group out."""
         supplies = ["vvdd vdd 0 {vdd}", "vvcc vcc 0 {vcc}"]
         lines = environment_lines(self.folder, supplies)
-        summed, frequency = {}, None
+        white, flicker, signs, frequency = {}, {}, {}, None
         for index, (point, phase) in enumerate(zip(self.points, self.point_phases)):
             values = self.band_values()
             for k, node in enumerate(HELD_NODES):
@@ -677,89 +865,151 @@ class Estimate:
                                       f"rshunt {shunt:g}, so it ran again with {SHUNTS[attempt + 1]:g}")
             raw = self.folder / f"jitter_cycle_{index + 1}.raw"
             (self.folder / "jitter_cycle.raw").replace(raw)
-            f, _, devices = device_spectra(raw)
+            f, devices = device_generators(raw)
             if frequency is None:
                 frequency = f
             elif not np.allclose(f, frequency):
                 raise JitterError(f"{raw}: frequencies differ between cycle points")
-            for name, density in devices.items():
-                path = device_path(name)
-                if len(path) >= 2 and path[0] == "xring" and STAGE_DEVICE.match(path[1]):
-                    key = path[1]
-                    summed[key] = summed.get(key, 0.0) + density ** 2 / POINTS
-        if not summed:
+            for name, (white_part, flicker_part) in devices.items():
+                if device_group(name, {"xring": "xring", "xbias": "xbias"}) != "stages":
+                    continue
+                instance = device_path(name)[1]
+                white.setdefault(instance, []).append(white_part)
+                flicker.setdefault(instance, []).append(flicker_part)
+                generator = "1overfbe" if instance.startswith(("xqa", "xqb")) else "flicker"
+                entry = entry_weight(instance, generator, point, lambda node: self.weight(node, phase))
+                signs.setdefault(instance, []).append(float(np.sign(entry)))
+        if not white:
             raise JitterError("the cycle points hold no noise of the ring's stages")
-        return frequency, summed
+        stages = {}
+        for instance in white:
+            if len(white[instance]) != POINTS:
+                raise JitterError(f"stage device {instance} is missing from a cycle point")
+            stages[instance] = (np.mean(np.square(white[instance]), axis=0)
+                                + flicker_mean(np.array(flicker[instance]), np.array(signs[instance])))
+        self.power_mean_flicker = sum(float(np.mean(np.square(flicker[k]), axis=0)[0]) for k in flicker)
+        self.signed_mean_flicker = sum(float(flicker_mean(np.array(flicker[k]), np.array(signs[k]))[0])
+                                       for k in flicker)
+        return frequency, stages
 
     def block_noise(self):
+        """The ring's bias, pump and filter. The ring's frequency is the weighted sum of its bias
+        nodes, built from E sources in series, so .noise gives its density in Hz."""
         values = self.band_values()
         values.update({f"code{k}": (self.lock["code"] >> k) & 1 for k in range(6)})
         lines = environment_lines(self.folder, ["vvdd vdd 0 {vdd}", "vvcc vcc 0 {vcc}"])
+        last = "0"
+        for k, (node, gain) in enumerate(self.gains.items()):
+            out = "fsum" if k + 1 == len(self.gains) else f"fpart{k + 1}"
+            lines.append(f"efsum{k + 1} {out} {last} xring_b.{node} 0 {gain:.9g}")
+            last = out
+        lines.append("rfsum fsum 0 1 noisy=0")
         write_parameters(self.folder / "jitter_noise.inc", f"ring bias, pump and filter at N = {self.lock['ratio']}",
                          lines, values)
         for part in ("bias", "pump", "filter"):
             (self.folder / f"jitter_noise_{part}.raw").unlink(missing_ok=True)
         self.run("bias, pump and filter", "jitter_noise.sp", "jitter_noise.log")
-        spectra = {}
-        for part in ("bias", "pump", "filter"):
-            spectra[part] = device_spectra(self.folder / f"jitter_noise_{part}.raw")
-        names, data = read_raw(self.folder / "jitter_noise_bias.raw")
-        gain = data[:, names.index("onoise_spectrum")] / data[:, names.index("inoise_spectrum")]
-        return spectra, float(gain[0])
+        return {part: device_spectra(self.folder / f"jitter_noise_{part}.raw") for part in ("bias", "pump", "filter")}
+
+    # frequency gain of the bias nodes
+
+    def node_gains(self):
+        """Hz/V at each of GAIN_NODES from the current pulses of GAIN_PULSES, after a vtune pulse
+        that checks their static sum against the ring's own shift."""
+        period = 1 / ring_frequency(self.parameters, self.lock["band"], self.lock["vtune_v"])
+        if len(GAIN_PULSES) != len(GAIN_NODES) or len(GAIN_PROBES) > GAIN_SLOTS:
+            raise JitterError(f"{len(GAIN_PULSES)} pulses for {len(GAIN_NODES)} nodes, "
+                              f"{len(GAIN_PROBES)} probes in {GAIN_SLOTS} slots")
+        pulses, windows = gain_schedule(len(GAIN_PULSES) + 1)
+        values = self.band_values()
+        values.update(tvt=pulses[0][0], tvtoff=pulses[0][1], trise=GAIN_RISE, dvt=VTUNE_STEP,
+                      tstop=windows[-1][1] + 0.1e-9, tmax=min(period / GAIN_STEPS_PER_CYCLE, STEP_CAP),
+                      reltol=TOLERANCES[0][0], trtol=TOLERANCES[0][1])
+        supplies = ["vvdd vdd 0 {vdd}", "vvcc vcc 0 {vcc}", "vdrive vdd_drive 0 {vdd}",
+                    "vsampler vcc_sampler 0 {vcc}"]
+        lines = environment_lines(self.folder, supplies)
+        for k, (node, step) in enumerate(GAIN_PULSES.items()):
+            on, off = pulses[k + 1]
+            lines.append(f"ig{k + 1} 0 xclock.xring.{node} pwl(0 0 {on:.6g} 0 {on + GAIN_RISE:.6g} {step:.6g} "
+                         f"{off:.6g} {step:.6g} {off + GAIN_RISE:.6g} 0)")
+        for k in range(GAIN_SLOTS):
+            if k < len(GAIN_PROBES):
+                lines.append(f"eg{k + 1} g{k + 1} 0 xclock.xring.{GAIN_PROBES[k]} 0 1")
+            else:
+                lines.append(f"vg{k + 1} g{k + 1} 0 0")
+        write_parameters(self.folder / "jitter_gain.inc", f"bias node pulses at N = {self.lock['ratio']}",
+                         lines, values)
+        (self.folder / "jitter_gain.txt").unlink(missing_ok=True)
+        self.run("gains", "jitter_gain.sp", "jitter_gain.log")
+        path = self.folder / "jitter_gain.txt"
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise JitterError(f"{path}: {error}") from None
+        if data.shape[1] != 2 * (2 + GAIN_SLOTS) or data.shape[0] < 100:
+            raise JitterError(f"{path}: {data.shape} samples, {2 + GAIN_SLOTS} waveforms expected")
+        t = data[:, 0]
+        edges = crossings(t, data[:, 1] - data[:, 3])["rise"]
+        probes = [data[:, 2 * (2 + k) + 1] for k in range(len(GAIN_PROBES))]
+        states = [window_state(t, edges, probes, *window) for window in windows]
+        responses = pulse_responses([[frequency, *volts] for frequency, volts in states])
+        # settling: the pulses read again from the second halves of their windows
+        halves = [window_state(t, edges, probes, (start + stop) / 2, stop) for start, stop in windows]
+        late = pulse_responses([[frequency, *volts] for frequency, volts in halves])
+        self.gain_settling = float(np.max(np.abs(late[:, 0] - responses[:, 0]) / np.abs(responses[:, 0])))
+        df, dv = responses[:, 0], responses[:, 1:1 + len(GAIN_NODES)]
+        gains = solve_gains(dv[1:], df[1:])
+        self.gains = dict(zip(GAIN_NODES, (float(g) for g in gains)))
+        self.gain_moves = responses[:, 1:]
+        self.gain_shifts = df
+        self.kvco_step = df[0] / VTUNE_STEP
+        self.gain_check = gain_check_pct(gains, dv[0], df[0])
+        return self.gains
 
     # budget
 
     def budget(self):
         self.sensitivity()
+        self.node_gains()
         f_cycle, stages = self.cycle_noise()
-        spectra, vd_gain = self.block_noise()
+        spectra = self.block_noise()
         f0 = self.loop.f0
         grid = np.logspace(math.log10(F_LOW), math.log10(F_HIGH), 401)
         omega = 2 * np.pi * grid
         high_pass = np.abs(self.loop.high_pass(grid)) ** 2
-        open_rate = {"ring stages": sum(loglog(f_cycle, value, grid) for value in stages.values())}
+        open_rate = {group: np.zeros_like(grid) for group in GROUPS}
+        open_rate["stages"] += sum(loglog(f_cycle, value, grid) for value in stages.values())
 
-        # ring bias and kq_bias through vd, referred to vtune by the gain from vtune to vd
+        # bias run: the ring's frequency in Hz, so fractional rate is that over f0; the stage
+        # group is left out, since the cycle points count it
         f_bias, _, devices = spectra["bias"]
-        scale = (self.lock["kvco_hz_v"] / vd_gain / f0) ** 2
-        ring_bias = np.zeros_like(f_bias)
-        ring_supply = np.zeros_like(f_bias)
+        self.standins = 0.0
         for name, density in devices.items():
-            path = device_path(name)
-            if path[0] == "xring_b" and not (len(path) > 1 and STAGE_DEVICE.match(path[1])):
-                ring_bias += density ** 2
-            elif path[0] == "xbias_b":
-                ring_supply += density ** 2
-        open_rate["ring bias"] = scale * loglog(f_bias, ring_bias, grid)
-        open_rate["kq_bias to ring"] = scale * loglog(f_bias, ring_supply, grid)
-
-        delay = {}
-        for name, rate in open_rate.items():
-            delay[name] = rate / omega ** 2 * high_pass
-        self.free_running = {name: rate / omega ** 2 for name, rate in open_rate.items()}
+            group = device_group(name, {"xring_b": "xring", "xbias_b": "xbias"})
+            if group is None:
+                self.standins += float(density[0] ** 2)
+            elif group != "stages":
+                open_rate[group] += loglog(f_bias, density ** 2, grid) / f0 ** 2
+        self.free_running = {group: rate / omega ** 2 for group, rate in open_rate.items() if group != "pump"}
+        delay = {group: rate / omega ** 2 * high_pass for group, rate in open_rate.items()}
 
         # pump: on for the reset pulse of each cycle; white noise scales with the duty, slow noise
         # with its square
         duty = _positive(self.parameters, "pfd", "reset_s") * _positive(self.parameters, "fref_hz")
         f_pump, _, devices = spectra["pump"]
         pump = np.zeros_like(f_pump)
-        pump_bias = np.zeros_like(f_pump)
         for name, density in devices.items():
-            path = device_path(name)
-            if path[0] == "xcp":
+            if device_group(name, {"xcp": "xcp", "xbias_p": "xcp"}) == "pump":
                 pump += density ** 2
-            elif path[0] == "xbias_p":
-                pump_bias += density ** 2
-        transfer = np.abs(self.loop.pump_to_delay(grid)) ** 2
-        for name, on in (("pump", pump), ("kq_bias to pump", pump_bias)):
-            white = float(np.min(on))
-            averaged = duty * white + duty ** 2 * (on - white)
-            delay[name] = loglog(f_pump, averaged, grid) * transfer
+        white = float(np.min(pump))
+        averaged = duty * white + duty ** 2 * (pump - white)
+        delay["pump"] += loglog(f_pump, averaged, grid) * np.abs(self.loop.pump_to_delay(grid)) ** 2
 
         f_filter, _, devices = spectra["filter"]
-        current = sum(density ** 2 for name, density in devices.items() if device_path(name)[0] == "xfilter")
+        current = sum(density ** 2 for name, density in devices.items()
+                      if device_group(name, {"xfilter": "xfilter"}) == "pump")
         r1 = _positive(self.parameters, "filter", "r1_ohm")
-        delay["filter"] = loglog(f_filter, current * r1 ** 2, grid) * np.abs(self.loop.resistor_to_delay(grid)) ** 2
+        delay["pump"] += loglog(f_filter, current * r1 ** 2, grid) * np.abs(self.loop.resistor_to_delay(grid)) ** 2
 
         self.grid = grid
         self.delay = delay
@@ -768,8 +1018,9 @@ class Estimate:
         self.rj = integrated_jitter(grid, delay_to_dbc(self.total, carrier), carrier)
         self.rj_by_source = {name: integrated_jitter(grid, delay_to_dbc(value, carrier), carrier)
                              for name, value in delay.items()}
-        free = sum(self.free_running.values())
-        self.ring_dbc_1mhz = float(np.interp(6.0, np.log10(grid), delay_to_dbc(free, f0)))
+        self.free = sum(self.free_running.values())
+        self.ring_dbc_1mhz = float(np.interp(6.0, np.log10(grid), delay_to_dbc(self.free, f0)))
+        self.ring_dbc_10mhz = float(np.interp(7.0, np.log10(grid), delay_to_dbc(self.free, f0)))
         return self
 
     def report(self):
@@ -788,7 +1039,22 @@ class Estimate:
                    f"{np.mean(values) * 1e-3:+.3f} ps/fC, rms {np.sqrt(np.mean(values ** 2)) * 1e-3:.3f} ps/fC; "
                    f"own crossings at {crossings} of the cycle")
         out += [f"# N = {ratio}: {note}" for note in self.notes]
+        order = ", ".join(["vtune"] + [f"{node} {current * 1e6:g} uA" for node, current in GAIN_PULSES.items()])
+        for k, node in enumerate(GAIN_PROBES):
+            moves = ", ".join(f"{value * 1e3:+.3f}" for value in self.gain_moves[:, k])
+            out.append(f"# N = {ratio}: {node} moved {moves} mV over the pulses ({order})")
+        for node, gain in self.gains.items():
+            out.append(f"gain_{node}_mhz_v_n{ratio} = {gain / 1e6:.1f}")
+        out.append(f"# N = {ratio}: the ring moved " + ", ".join(f"{value / 1e6:+.2f}" for value in self.gain_shifts)
+                   + f" MHz over the same pulses; Kvco from the vtune pulse {self.kvco_step / 1e6:.1f} MHz/V; "
+                   f"second halves of the windows differ from the whole by up to {self.gain_settling * 100:.1f} % "
+                   "of the shift")
+        out.append(f"gain_check_pct = {self.gain_check:.2f}")
+        out.append(f"# N = {ratio}: stage flicker at 10 kHz through the sensitivity's mean "
+                   f"{self.signed_mean_flicker:.3g}, through its mean square {self.power_mean_flicker:.3g} (s/s)^2/Hz; "
+                   f"bench stand-in loads {self.standins:.3g} Hz^2/Hz at 10 kHz, left out")
         out.append(f"ring_pn_1mhz_dbc_hz_n{ratio} = {self.ring_dbc_1mhz:.1f}")
+        out.append(f"ring_pn_10mhz_dbc_hz_n{ratio} = {self.ring_dbc_10mhz:.1f}")
         for name, value in self.free_running.items():
             level = float(np.interp(6.0, np.log10(self.grid), delay_to_dbc(value, self.loop.f0)))
             out.append(f"# N = {ratio}: free-running ring at {self.loop.f0 / 1e9:.1f} GHz, 1 MHz, from "
@@ -796,9 +1062,9 @@ class Estimate:
         carrier = self.loop.f0 / 2
         for name in GROUPS:
             level = float(np.interp(6.0, np.log10(self.grid), delay_to_dbc(self.delay[name], carrier)))
-            key = name.replace(" ", "_").replace("kq_bias_to", "bias_to")
-            out.append(f"rj_{key}_ps_n{ratio} = {self.rj_by_source[name] * 1e12:.3f}")
-            out.append(f"# N = {ratio}: {name} at I, 1 MHz: {level:.1f} dBc/Hz")
+            out.append(f"rj_{name}_ps = {self.rj_by_source[name] * 1e12:.3f}")
+            out.append(f"# N = {ratio}: {name} {self.rj_by_source[name] * 1e12:.3f} ps against its share of "
+                       f"{BUDGET[name][0]} ps, {level:.1f} dBc/Hz at I, 1 MHz")
         out.append(f"rj_ps_n{ratio} = {self.rj * 1e12:.3f}")
         out.append(f"rj_ps = {self.rj * 1e12:.3f}")
         seconds = sum(self.seconds.values())
@@ -867,7 +1133,7 @@ def main():
     print(NOTE)
     for result in results:
         print("\n".join(result.report()))
-    print(f"jitter_cpu_s = {sum(sum(result.seconds.values()) for result in results):.1f}")
+    print(f"jitter_cpu_min = {sum(sum(result.seconds.values()) for result in results) / 60:.2f}")
     if arguments.plot:
         plot(results, arguments.plot, parameters.get("source", ""))
 

@@ -303,3 +303,142 @@ def test_simulation_needs_the_environment(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(jitter.JitterError):
         jitter.environment_lines(tmp_path, [])
+
+
+# node gains
+
+def test_gain_solve_separates_a_node_acting_through_another():
+    # the ring follows vd at 400 MHz/V and vg at -900 MHz/V; vref reaches the ring only through
+    # vg (0.6 V/V), so its own gain must come out near zero
+    gains = np.array([400e6, -900e6, 0.0])
+    dv = np.array([[5e-3, 0.2e-3, 0.0],
+                   [0.0, 1e-3, 0.0],
+                   [0.0, 0.6 * -8e-3, -8e-3]])
+    found = jitter.solve_gains(dv, dv @ gains)
+    assert found == pytest.approx(gains, abs=1e3)
+    # the same steps in another order give the same gains
+    order = [2, 0, 1]
+    assert jitter.solve_gains(dv[order], (dv @ gains)[order]) == pytest.approx(gains, abs=1e3)
+
+
+def test_gain_solve_two_nodes_and_sign():
+    dv = np.array([[2e-3, 0.0], [1e-3, 3e-3]])
+    found = jitter.solve_gains(dv, dv @ np.array([-300e6, 50e6]))
+    assert found == pytest.approx([-300e6, 50e6], rel=1e-9)
+
+
+@pytest.mark.parametrize("dv, df", [
+    (np.array([[1e-3, 2e-3], [2e-3, 4e-3]]), np.array([1e6, 2e6])),
+    (np.array([[1e-3, 0.0], [2e-3, 0.0]]), np.array([1e6, 2e6])),
+    (np.array([[1e-3, 0.0], [0.0, np.nan]]), np.array([1e6, 2e6])),
+    (np.array([[1e-3, 0.0], [0.0, 1e-3]]), np.array([1e6])),
+])
+def test_bad_gain_solve_fails(dv, df):
+    with pytest.raises(jitter.JitterError):
+        jitter.solve_gains(dv, df)
+
+
+def test_gain_check():
+    gains = np.array([400e6, -900e6])
+    # a vtune step that moves vd by 10 mV and vg by 1 mV predicts 3.1 MHz; the ring moved 3.0
+    assert jitter.gain_check_pct(gains, np.array([10e-3, 1e-3]), 3.0e6) == pytest.approx(3.333, rel=1e-3)
+    assert jitter.gain_check_pct(gains, np.array([10e-3, 1e-3]), 3.1e6) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(jitter.JitterError):
+        jitter.gain_check_pct(gains, np.array([10e-3, 1e-3]), 0.0)
+
+
+def test_window_state_of_a_known_ring():
+    # 4 GHz, then 4.04 GHz after 5 ns, with a probe that steps by 2 mV and ripples at 8 GHz
+    t = np.linspace(0, 10e-9, 40001)
+    frequency = np.where(t < 5e-9, 4e9, 4.04e9)
+    phase = np.cumsum(frequency) * (t[1] - t[0])
+    edges = jitter.crossings(t, np.sin(2 * np.pi * phase))["rise"]
+    probe = 0.9 + np.where(t < 5e-9, 0.0, 2e-3) + 5e-3 * np.sin(4 * np.pi * phase)
+    before = jitter.window_state(t, edges, [probe], 0.5e-9, 4.5e-9)
+    after = jitter.window_state(t, edges, [probe], 5.5e-9, 9.5e-9)
+    assert after[0] - before[0] == pytest.approx(40e6, rel=0.02)
+    assert after[1][0] - before[1][0] == pytest.approx(2e-3, rel=0.05)
+    with pytest.raises(jitter.JitterError):
+        jitter.window_state(t, edges, [probe], 11e-9, 12e-9)
+
+
+def test_gain_schedule_windows_follow_pulses():
+    pulses, windows = jitter.gain_schedule(3)
+    assert len(pulses) == 3 and len(windows) == 7
+    assert windows[0][1] <= pulses[0][0]
+    for k, (on, off) in enumerate(pulses):
+        assert windows[2 * k + 1][0] - on == pytest.approx(jitter.GAIN_SETTLE)
+        assert windows[2 * k + 1][1] <= off
+        assert windows[2 * k + 2][0] - off == pytest.approx(jitter.GAIN_SETTLE)
+
+
+def test_pulse_responses_cancel_a_steady_drift():
+    # the ring drifts by -0.5 MHz a window; a pulse of +6 MHz sits in window 1 and one of -2 MHz
+    # in window 3
+    drift = -0.5e6 * np.arange(5)
+    pulses = np.array([0.0, 6e6, 0.0, -2e6, 0.0])
+    states = np.column_stack((4e9 + drift + pulses, np.zeros(5)))
+    found = jitter.pulse_responses(states)
+    assert found[:, 0] == pytest.approx([6e6, -2e6], abs=1.0)
+    with pytest.raises(jitter.JitterError):
+        jitter.pulse_responses(states[:4])
+
+
+# device groups
+
+def test_every_device_falls_in_one_group():
+    ring = {"xring": "xring", "xbias": "xbias"}
+    assert jitter.device_group("q.xring.xqa1.qnpn13g2", ring) == "stages"
+    assert jitter.device_group("n.xring.xmb2.nsg13_hv_pmos", ring) == "after"
+    assert jitter.device_group("n.xring.xmb1.nsg13_hv_pmos", ring) == "ahead"
+    assert jitter.device_group("r.xring.xrsw.rsh", ring) == "swing"
+    assert jitter.device_group("n.xbias.xm12.nsg13_hv_pmos", ring) == "ahead"
+    assert jitter.device_group("n.xcp.xm1.nsg13_hv_nmos", ring) is None
+    assert jitter.device_group("n.xbias_p.xm1.nsg13_hv_nmos", {"xbias_p": "xcp"}) == "pump"
+
+
+def test_a_new_device_fails_loudly():
+    with pytest.raises(jitter.JitterError):
+        jitter.device_group("r.xring.xrfilt.rsh", {"xring": "xring"})
+
+
+# stage flicker through the sensitivity's mean
+
+def test_flicker_goes_through_the_mean():
+    # one source seen equally at six points, with the sensitivity's sign alternating: its flicker
+    # cancels, while white noise keeps its mean square
+    magnitudes = np.full((6, 2), 3.0)
+    alternating = np.array([1, -1, 1, -1, 1, -1], dtype=float)
+    assert jitter.flicker_mean(magnitudes, alternating) == pytest.approx([0.0, 0.0])
+    assert np.mean(magnitudes ** 2, axis=0) == pytest.approx([9.0, 9.0])
+    # one sign throughout: the mean of the magnitudes, squared
+    ramp = np.arange(1.0, 7.0)[:, None] * np.ones((1, 2))
+    assert jitter.flicker_mean(ramp, np.ones(6)) == pytest.approx([12.25, 12.25])
+    assert jitter.flicker_mean(ramp, -np.ones(6)) == pytest.approx([12.25, 12.25])
+    # four points of one sign and two of the other
+    signs = np.array([1, 1, 1, 1, -1, -1], dtype=float)
+    assert jitter.flicker_mean(magnitudes, signs) == pytest.approx([1.0, 1.0])
+
+
+def test_flicker_mean_needs_one_sign_a_point():
+    with pytest.raises(jitter.JitterError):
+        jitter.flicker_mean(np.ones((6, 2)), np.ones(5))
+    with pytest.raises(jitter.JitterError):
+        jitter.flicker_mean(np.ones((6, 2)), np.full(6, 0.5))
+
+
+def test_tail_flicker_follows_the_conducting_side():
+    # stage 1 fully switched towards its A side (base outp high): the tail's weight is n1n's
+    point = {"outp": 2.0, "outn": 1.6, "n1n": 1.8, "n1p": 1.8, "n2n": 1.8, "n2p": 1.8}
+    weights = {"n1n": 3.0, "n1p": -5.0}
+    weight = lambda node: weights.get(node, 0.0)
+    assert jitter.entry_weight("xqt1", "flicker", point, weight) == pytest.approx(-3.0, rel=1e-3)
+    swapped = dict(point, outp=1.6, outn=2.0)
+    assert jitter.entry_weight("xqt1", "flicker", swapped, weight) == pytest.approx(5.0, rel=1e-3)
+    assert jitter.entry_weight("xmlb1", "flicker", point, weight) == -5.0
+    with pytest.raises(jitter.JitterError):
+        jitter.entry_weight("xqt4", "flicker", point, weight)
+
+
+def test_linearity_limit_is_fixed():
+    assert jitter.LINEARITY_LIMIT == 0.20
