@@ -169,6 +169,7 @@ def model_part(folder, with_jitter=True):
         for result in results:
             print("\n".join(result.report()))
             write_phase_noise(result, folder / "jitter" / f"phase_noise_n{result.lock['ratio']}.csv")
+        print(f"jitter_cpu_min = {sum(sum(result.seconds.values()) for result in results) / 60:.2f}")
     return params, built, locks
 
 

@@ -336,3 +336,9 @@ loop bench: the model misses the run on transistors alone at ss_hot and ff_cold
    Symptom: the replay of the run on transistors alone differs by 23.59 % of its start at ss_hot and 35.45 % at ff_cold, against the 20 % of the specification, while the settling runs agree within 5.53 and 15.19 %, and tt gives 14.43 and 7.85 % (clean-clone CI run of commit 66c9c14, schematic and model). At every corner the run corrects faster in its first cycles than the model (at ff_cold from 21.6 to 3.5 ps in five cycles, where the model reaches 10.2 ps) and ends 1 to 5 ps past the settling run's settled offset. Cause: not traced. The run's errors are taken against the settling run's settled offset, so a difference between the two runs' own settled offsets counts in full. The faster first correction points at a ring that answers the pump's short vtune pulses more strongly than the slope of its static curve, which the V-to-I compensation could do and which the model does not carry. That is a suspicion we have not simulated. Fix: open, and the row stays listed with these figures.
 ring bench: every point at 125 C paid a whole gmin stepping
    Symptom: the ring bench took 18.0 CPU-min at ss_hot against 5.6 at tt and 6.2 at ff_cold (clean-clone CI run of commit 69628ef). Cause: at 125 C direct Newton failed even from a point's own converged operating point, so every one of the 80 points started with dynamic gmin stepping (1,500 to 2,000 iterations, about 9 of its 12.4 CPU-s). Adding the self-heating nodes to the nodeset, other iteration limits, true gmin stepping and source stepping did not help. Fix: runs at 125 C start with KLU (6.5 CPU-s a point by hand, the same frequency to 6e-9), and a failed point alone runs again with the next solver setting. The bench took 6.1, 8.9 and 7.1 CPU-min at tt, ss_hot and ff_cold under a machine load of about 11, with every printed figure unchanged at the three corners. KLU at every temperature moved three overlap ratios at ff_cold in the fourth decimal, so the other temperatures keep the default solver first.
+
+jitter estimate: bias noise referred to frequency through vd alone
+   Symptom: 1 uA into ib_ring moved vd by 2.43 mV, the swing reference by -4.70 mV and the ring by 37.6 MHz, where the estimate's conversion predicted 55.7 MHz, and -0.3 uA into the swing reference moved the ring by -54.6 MHz with vd unchanged, which the estimate could not see. Cause: the estimate took the ring's frequency as Kvco over the gain from vtune to vd, while the load gate line vg, set by the replica loop from the swing reference, moves the frequency as well. Fix: the frequency is read from vd and vg, which together cut every bias path to the stages, each weighted by its own Hz/V from current pulses into vd and into the swing reference (vref) in one transient at the locked band and vtune. A pulse into vg itself is no use, since the replica loop holds vg (60 uA moved it 0.07 mV). At tt, N = 32 (schematic, run by hand) the gains are -11.3 GHz/V at vd and -7.64 GHz/V at vg, their static sum over a 50 mV vtune pulse agrees with the ring's own shift within 3.73 %, and the estimate gives 19.18 ps where the old conversion gave 22.6 ps.
+
+jitter estimate: generators of the PSP models listed twice
+   Symptom: split into white and flicker, the noise of kq_ring's load pMOS came out at a tenth of its total. Cause: ngspice lists the PSP models' flicker generator twice under one name, the first column zero. Fix: every column of a device counts, and the split must add up to the device's total within 10 % or the run fails (the HBT model's generators add up within about 1 %).

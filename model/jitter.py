@@ -874,19 +874,20 @@ class Estimate:
                 if device_group(name, {"xring": "xring", "xbias": "xbias"}) != "stages":
                     continue
                 instance = device_path(name)[1]
-                white.setdefault(instance, []).append(white_part)
-                flicker.setdefault(instance, []).append(flicker_part)
-                generator = "1overfbe" if instance.startswith(("xqa", "xqb")) else "flicker"
+                white.setdefault(name, []).append(white_part)
+                flicker.setdefault(name, []).append(flicker_part)
+                # an HBT's own flicker sits at its base, while its inner resistors' sits in series
+                generator = "1overfbe" if name.startswith("q.") and instance.startswith(("xqa", "xqb")) else "flicker"
                 entry = entry_weight(instance, generator, point, lambda node: self.weight(node, phase))
-                signs.setdefault(instance, []).append(float(np.sign(entry)))
+                signs.setdefault(name, []).append(float(np.sign(entry)))
         if not white:
             raise JitterError("the cycle points hold no noise of the ring's stages")
         stages = {}
-        for instance in white:
-            if len(white[instance]) != POINTS:
-                raise JitterError(f"stage device {instance} is missing from a cycle point")
-            stages[instance] = (np.mean(np.square(white[instance]), axis=0)
-                                + flicker_mean(np.array(flicker[instance]), np.array(signs[instance])))
+        for name in white:
+            if len(white[name]) != POINTS:
+                raise JitterError(f"stage device {name} is missing from a cycle point")
+            stages[name] = (np.mean(np.square(white[name]), axis=0)
+                            + flicker_mean(np.array(flicker[name]), np.array(signs[name])))
         self.power_mean_flicker = sum(float(np.mean(np.square(flicker[k]), axis=0)[0]) for k in flicker)
         self.signed_mean_flicker = sum(float(flicker_mean(np.array(flicker[k]), np.array(signs[k]))[0])
                                        for k in flicker)
