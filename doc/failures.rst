@@ -354,3 +354,9 @@ dividers bench: no operating point at slow and cold without the nodeset on kq_bi
 
 ring bench: a swept vtune does not give the static curve within the bench's budget
    Symptom: a trial of the ring bench with one transient a band, vtune held at 0.55 V for 1.25 ns, swept to 1.85 V in 2.5 ns, held 0.5 ns and swept back in 2.5 ns (7.25 ns a band), took about 10 CPU-s a band at tt, but the ring never came near its static curve. Band 0 reached 2.402 GHz against 2.892 GHz held at 1.8 V, and band 7 3.843 against 4.437 GHz (working tree, tt, schematic, compared with the five-point bench of the same tree). Cause: the frequency follows a fast vtune ramp far more slowly than the V-to-I's small-signal pole (114 MHz at tt) suggests. A single pole fitted to the whole record through the static curve needs 30 to 35 ns on bands 0, 3, 7, 12 and 15 and still misses by 13 to 42 MHz rms, so the large-signal response is slower and not of one pole. Averaging an up and a down sweep only cancels a lag that has settled into a constant offset, which at about 30 ns needs several times that at each end of the sweep, or some 200 ns a band against 2.5 CPU-s a point for today's five points. Fix: none within the budget. The bench keeps its points, each from its own operating point, and the swept curve stays open on the pending list. We have not run a slower sweep to tell slewing from a slow small-signal tail.
+
+jitter estimate: bias noise referred to frequency through vd alone
+   Symptom: 1 uA into ib_ring moved vd by 2.43 mV, the swing reference by -4.70 mV and the ring by 37.6 MHz, where the estimate's conversion predicted 55.7 MHz, and -0.3 uA into the swing reference moved the ring by -54.6 MHz with vd unchanged, which the estimate could not see. Cause: the estimate took the ring's frequency as Kvco over the gain from vtune to vd, while the load gate line vg, set by the replica loop from the swing reference, moves the frequency as well. Fix: the frequency is read from vd and vg, which together cut every bias path to the stages, each weighted by its own Hz/V from current pulses into vd and into the swing reference (vref) in one transient at the locked band and vtune. A pulse into vg itself is no use, since the replica loop holds vg (60 uA moved it 0.07 mV). At tt, N = 32 (schematic, run by hand) the gains are -11.3 GHz/V at vd and -7.64 GHz/V at vg, their static sum over a 50 mV vtune pulse agrees with the ring's own shift within 3.73 %, and the estimate gives 19.18 ps where the old conversion gave 22.6 ps.
+
+jitter estimate: generators of the PSP models listed twice
+   Symptom: split into white and flicker, the noise of kq_ring's load pMOS came out at a tenth of its total. Cause: ngspice lists the PSP models' flicker generator twice under one name, the first column zero. Fix: every column of a device counts, and the split must add up to the device's total within 10 % or the run fails (the HBT model's generators add up within about 1 %).
