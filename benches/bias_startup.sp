@@ -39,11 +39,18 @@ xr e vss vss rppd w=0.5e-6 l=2.65e-6 b=0
 cw e vss 2f
 .ends
 .subckt cp_in p vss
-xm p p vss vss sg13_hv_nmos w=4e-6 l=4e-6 ng=1 m=8
+xm1 p p vss vss sg13_hv_nmos w=4e-6 l=4e-6 ng=1
+xm2 p p vss vss sg13_hv_nmos w=4e-6 l=4e-6 ng=1
+xm3 p p vss vss sg13_hv_nmos w=4e-6 l=4e-6 ng=1
+xm4 p p vss vss sg13_hv_nmos w=4e-6 l=4e-6 ng=1
+xm5 p p vss vss sg13_hv_nmos w=4e-6 l=4e-6 ng=1
+xm6 p p vss vss sg13_hv_nmos w=4e-6 l=4e-6 ng=1
+xm7 p p vss vss sg13_hv_nmos w=4e-6 l=4e-6 ng=1
+xm8 p p vss vss sg13_hv_nmos w=4e-6 l=4e-6 ng=1
 .ends
 .subckt pre_in p vdd vss
-xm1 p vdd n vss sg13_hv_nmos w=40e-6 l=0.5e-6 ng=4 m=1
-xm2 n p vss vss sg13_hv_nmos w=80e-6 l=2e-6 ng=8 m=1
+xm1 p vdd n vss sg13_hv_nmos w=40e-6 l=0.5e-6 ng=4
+xm2 n p vss vss sg13_hv_nmos w=80e-6 l=2e-6 ng=8
 cw n vss 2f
 .ends
 
