@@ -180,6 +180,17 @@ def bypass_misses(trace):
     return misses
 
 
+def relock_state(trace, case, rise_ns, summary, failed):
+    """Status at the second lock's rise, its cycle, band and code in the summary, and a miss when
+    the band is not one of the case's new bands."""
+    summary["lock_cycle"] = cycles(trace, rise_ns)
+    at_relock = [s for s in trace.status if s["t_ns"] <= rise_ns][-1]
+    summary["band"], summary["code"] = at_relock["band"], at_relock["code"]
+    if at_relock["band"] not in case.new_bands:
+        failed.append(f"relock band {at_relock['band']} not in {list(case.new_bands)}")
+    return at_relock
+
+
 def judge(case, params, trace):
     """Checks of one run; returns (summary, failed checks)."""
     failed = bypass_misses(trace)[:3]
@@ -239,11 +250,7 @@ def judge(case, params, trace):
         if len(lock_rises) < 2:
             failed.append("no relock after the restart")
         else:
-            summary["lock_cycle"] = cycles(trace, lock_rises[1])
-            at_relock = [s for s in trace.status if s["t_ns"] <= lock_rises[1]][-1]
-            summary["band"], summary["code"] = at_relock["band"], at_relock["code"]
-            if at_relock["band"] not in case.new_bands:
-                failed.append(f"relock band {at_relock['band']} not in {list(case.new_bands)}")
+            at_relock = relock_state(trace, case, lock_rises[1], summary, failed)
             codes = trim_codes(params, case.restart_ratio, case.fref_hz, at_relock["band"])
             if at_relock["code"] not in codes:
                 failed.append(f"relock code {at_relock['code']} not in {sorted(codes)}")
@@ -262,11 +269,7 @@ def judge(case, params, trace):
         if len(lock_rises) < 2:
             failed.append("no relock")
         else:
-            summary["lock_cycle"] = cycles(trace, lock_rises[1])
-            at_relock = [s for s in trace.status if s["t_ns"] <= lock_rises[1]][-1]
-            summary["band"], summary["code"] = at_relock["band"], at_relock["code"]
-            if at_relock["band"] not in case.new_bands:
-                failed.append(f"relock band {at_relock['band']} not in {list(case.new_bands)}")
+            at_relock = relock_state(trace, case, lock_rises[1], summary, failed)
             if cycles(trace, lock_rises[1]) - cycles(trace, trace.jump[0]) > LOCK_CYCLES + 200:
                 failed.append("relock too slow")
             if not at_relock["loss"] or at_relock["restarts"] < 1:

@@ -63,7 +63,8 @@ def outcome(output):
 
 def icarus(folder, rtl):
     image = folder / "kq_ctrl_tb.vvp"
-    run(["iverilog", "-g2012", "-o", str(image), *map(str, sorted(rtl.glob("*.sv"))), str(TESTBENCH)], folder)
+    sources = [*map(str, sorted(rtl.glob("*.sv"))), str(TESTBENCH)]
+    run(["iverilog", "-g2012", "-I", str(TESTBENCH.parent), "-o", str(image), *sources], folder)
     return run(["vvp", "-n", str(image)], folder)
 
 
@@ -96,6 +97,7 @@ def test_search_picks_nearer_band(icarus_output):
 def test_verilator_agrees(icarus_output, tmp_path):
     sources = [*map(str, sorted((ROOT / "rtl").glob("*.sv"))), str(TESTBENCH)]
     run(["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module", "kq_ctrl_tb",
+         f"-I{TESTBENCH.parent}",
          "-Mdir", str(tmp_path / "obj"), "-o", "kq_ctrl_tb", *sources], tmp_path)
     output = run([str(tmp_path / "obj" / "kq_ctrl_tb")], tmp_path)
     assert results(output) == results(icarus_output)

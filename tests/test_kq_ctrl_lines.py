@@ -20,7 +20,8 @@ def run(command, cwd):
 
 def figures(rtl, folder):
     image = folder / "lines.vvp"
-    run(["iverilog", "-g2012", "-o", str(image), *map(str, sorted(rtl.glob("*.sv"))), str(TESTBENCH)], folder)
+    sources = [*map(str, sorted(rtl.glob("*.sv"))), str(TESTBENCH)]
+    run(["iverilog", "-g2012", "-I", str(TESTBENCH.parent), "-o", str(image), *sources], folder)
     output = run(["vvp", "-n", str(image)], folder)
     values = {}
     for name in FIGURES:

@@ -8,24 +8,10 @@ module kq_ctrl_lines_tb;
   localparam real STEP = 160.0e6;
   localparam real KV = 300.0e6;
 
-  logic        clk = 1'b0;
   logic        rst_n = 1'b1;
-  logic        fb = 1'b0;
   logic [2:0]  addr = 3'd1;
-  logic        write = 1'b0;
-  logic [15:0] wdata = 16'd0;
-  logic [15:0] rdata;
-  logic        en;
-  logic [3:0]  band;
-  logic [5:0]  code;
-  logic        preset_lo, preset_mid, preset_hi;
-  logic        bypass;
-  logic [1:0]  sel;
-  logic        lock, band_err, trim_err, busy;
 
-  kq_ctrl dut (.*);
-
-  always #4 clk = ~clk;
+  `include "kq_ctrl_dut.svh"
 
   // ring and loop
   real offset = 0.0;

@@ -20,24 +20,10 @@ module kq_ctrl_tb;
   localparam logic [2:0] COUNT = 3'd4;
   localparam logic [2:0] WINDOW = 3'd5;
 
-  logic        clk = 1'b0;
   logic        rst_n = 1'b0;
-  logic        fb = 1'b0;
   logic [2:0]  addr = 3'd0;
-  logic        write = 1'b0;
-  logic [15:0] wdata = 16'd0;
-  logic [15:0] rdata;
-  logic        en;
-  logic [3:0]  band;
-  logic [5:0]  code;
-  logic        preset_lo, preset_mid, preset_hi;
-  logic        bypass;
-  logic [1:0]  sel;
-  logic        lock, band_err, trim_err, busy;
 
-  kq_ctrl dut (.*);
-
-  always #4 clk = ~clk;
+  `include "kq_ctrl_dut.svh"
 
   // ring model
   real band_mid[16];
