@@ -1,4 +1,5 @@
-// Signals and clock around kq_ctrl, shared by its testbenches; each declares rst_n and addr itself
+// kq_ctrl with its signals, clock and register write, shared by its testbenches
+// The including testbench declares rst_n and addr first, with its own start values.
 logic        clk = 1'b0;
 logic        fb = 1'b0;
 logic        write = 1'b0;
@@ -15,3 +16,13 @@ logic        lock, band_err, trim_err, busy;
 kq_ctrl dut (.*);
 
 always #4 clk = ~clk;
+
+task automatic reg_write(logic [2:0] a, logic [15:0] d);
+  @(negedge clk);
+  addr  = a;
+  wdata = d;
+  write = 1'b1;
+  @(negedge clk);
+  write = 1'b0;
+  wdata = 16'd0;
+endtask

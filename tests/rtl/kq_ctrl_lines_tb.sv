@@ -123,13 +123,8 @@ module kq_ctrl_lines_tb;
   end
 
   task automatic put(logic [2:0] address, logic [15:0] data);
-    @(negedge clk);
-    addr  = address;
-    wdata = data;
-    write = 1'b1;
-    @(negedge clk);
-    write = 1'b0;
-    addr  = 3'd1;
+    reg_write(address, data);
+    addr = 3'd1;
   endtask
 
   task automatic wait_lock(int cycles);

@@ -117,16 +117,6 @@ module kq_ctrl_tb;
   end
 
   // register access
-  task automatic reg_write(logic [2:0] a, logic [15:0] d);
-    @(negedge clk);
-    addr  = a;
-    wdata = d;
-    write = 1'b1;
-    @(negedge clk);
-    write = 1'b0;
-    wdata = 16'd0;
-  endtask
-
   task automatic reg_read(logic [2:0] a, output logic [15:0] d);
     @(negedge clk);
     addr = a;
