@@ -356,3 +356,136 @@ The minor findings are covered as follows. The shifters hold their outputs low f
 start-up (ring_post refuses an earlier window). The Makefile defines each target once, and the
 behavioural loop deck is a make target of its own. The current that en leaves on in the ring belongs to
 standby, which comes later and is listed.
+
+Review of the logic and model on the loop
+-----------------------------------------
+
+The landed logic, models, jitter estimate and circuits were read again with short runs of their own
+(.noise, .ac and .op runs of kq_bias with kq_ring, injection transients of the ring, the logic bench and its
+planted fault). Its findings MR-1 to MR-10, and PR-6 to PR-10 from the reading of the rules that followed,
+are below with the test or run that covers each in this design. Where the fix has only been tried on a
+trial ring that is not part of this design, the row says so and gives the trial's figures, all from the
+schematic and run by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - MR-1
+     - The tail bias reaches the tails unfiltered, and kq_bias's and the band DAC's noise set the random
+       jitter (16.8 to 25.5 ps against 8 ps).
+     - high
+     - A low-pass on the mirror gate line after the band DAC with a bypass switch, the fine current
+       joined after it through a copy of the DAC's switches.
+     - Not in this design yet. A trial ring with the filter (270 kohm rhigh, 34 pF) brought the group
+       ahead of the filter to 0.68 to 1.23 ps and the whole estimate to 6.70 to 8.04 ps at tt and
+       ss_hot, but missed retemp_reach and drift_allowance at ss_hot (-0.64 V). Row random_jitter stays
+       open.
+   * - MR-2
+     - The estimate referred bias noise through vd alone, while the swing reference also sets the
+       frequency.
+     - high
+     - Each bias node is referred through its own injected gain (vd and the load gate line), and the
+       static sum is checked against the ring's own shift.
+     - Model bench row estimate_gain_check (5.26 % at tt, N = 24, open) and the groups printed against
+       their shares. The noisy-ring check (make target outside CI) is not in this design yet. The
+       swing reference is not yet filtered.
+   * - MR-3
+     - HBTs and lv switches pass their ratings in idle and power-up states (QTR at Vce 2.19 to 2.45 V,
+       MEN1 to MEN3, MENR and MBD at 1.8 to 2.0 V with vcc before vdd, kq_qdiv QF1 to QF8 at 1.52 V,
+       kq_pfd's reset NAND at 1.552 V).
+     - high
+     - One power-down in the vcc domain, clamps on every bias and tail line, hv cascodes over the lv
+       switches, npn13G2V for DC-only devices.
+     - Stress bench row device_stress at every corner, open (1.658, 1.564 and 1.748). Trials not in this
+       design: a vcc-domain power-down in kq_ring brought tt and ss_hot to 1.077 and 1.023, and
+       kq_bias's own power-down with collector resistors on QF1 to QF8 and a delayed NAND input left
+       nothing over outside kq_ring at the three corners.
+   * - MR-4
+     - kq_bias's start-up sense sits in saturation, its core has little headroom, and a bench needed a
+       .nodeset to start it.
+     - high
+     - A start-up sense copied into an hv nMOS that never saturates, and no .nodeset on kq_bias in any
+       bench.
+     - Row bias_startup (vcc ramped from 0 V with no .nodeset and no .ic) at every corner, run by hand at
+       the crossings. The headroom of Q2 and Q4 is listed open (bias_core_headroom).
+   * - MR-5
+     - model_agreement judges the transistor run against the settling run's zero.
+     - high
+     - Each track against its own zero through per-cycle corrections.
+     - Not built yet.
+   * - MR-6
+     - The ring model maps vtune to frequency statically while the V-to-I lags 2 to 7 degrees at 4 MHz.
+     - high
+     - A pole and a delay fitted at each corner.
+     - Not built yet.
+   * - MR-7
+     - Static phase error is printed whether the settling run locked or not.
+     - medium
+     - The figure only when locked.
+     - Not built yet.
+   * - MR-8
+     - The settling run ends 66 ns after kq_ctrl's claim, so it cannot show lock held.
+     - medium
+     - One lock window past the claim, failing on any loss.
+     - Not built yet.
+   * - MR-9
+     - The settling run's preset uses the nominal filter and pump.
+     - medium
+     - The corner's measured values.
+     - Not built yet.
+   * - MR-10
+     - kq_ctrl decodes its lines to the analog from a binary state, so a state change can glitch en or
+       overlap two preset lines.
+     - high
+     - Every line to the analog comes from a flop, with break-before-make taps.
+     - tests/test_flop_outputs.py (Yosys, each line driven by a flop), tests/test_kq_ctrl_lines.py
+       (Icarus, transitions counted over a calibration and restarts, with two planted patches), and the
+       logic bench's bypass check.
+   * - PR-6
+     - The bias share of the budget fails even with the planned filter, since devices after it add
+       their own noise.
+     - high
+     - Shares by group (ahead 0.7 ps, after 1.5 ps, swing reference 1.5 ps, stages 4 ps, pump and
+       filter 1 ps), printed from .noise.
+     - Model bench, estimate groups printed against the shares. On the trial ring the group after the
+       filter read 2.75 to 4.86 ps and the swing reference and replica loop 3.29 to 4.69 ps, about three
+       times their shares.
+   * - PR-7
+     - The filter's memory breaks standby exit and the bypass opening.
+     - high
+     - The bypass closed at power-up, with en low and for 64 cycles after, and at every band change,
+       opened before the pump starts.
+     - kq_ctrl's bypass line with the logic bench's bypass_misses check and the Icarus line test. The
+       bypass step row lives with the filter, which is not in this design yet (trial: 0.0055 to
+       0.0184 %).
+   * - PR-8
+     - An hv cascode gated at vcc leaves the lv switch under it over 1.5 V.
+     - high
+     - A cascode gate of at most 1.4 V derived from vcc.
+     - Not in this design yet. On the trial ring a divider gate at 0.52 of vcc (1.366 V at ff_cold) held
+       every lv switch at 1.27 V or less in an unpowered case (vcc up, vdd at 0).
+   * - PR-9
+     - Clamped bases with the npn13G2V rule break the range and the drift margin.
+     - high
+     - Collector nodes held as well, held-off HBTs allowed vcc and listed by name, npn13G2V only for
+       conducting high-impedance-base devices.
+     - Not in this design yet. On the trial ring the stress bench listed the held-off devices by case.
+       The replica's pair half could not be built there, since its base-collector junction is forward
+       biased by the replica's 1 V drop.
+   * - PR-10
+     - CI could not close its 110 CPU-minute budget as first drafted.
+     - medium
+     - Budgets a bench and corner, each bench printing its CPU minutes, and CI printing the table.
+     - doc/cpu_table.py in CI with its tests. The budgets are missed and listed open (ring_cpu, loop_cpu,
+       jitter_cpu, ci_time). A swept ring curve was tried and costs more than the points.
+
+One further case came up while the filter was tried. ngspice's rshunt of 100 Mohm in the ring bench
+pulled about 60 nA out of the filter node through its 1 Mohm resistor, 51 mV at ff_cold, so the ring and
+loop benches (1 Gohm) saw band currents some 16 % apart. Any deck that holds the filter must use 10 Gohm,
+and the filter resistor was cut to 270 kohm.
