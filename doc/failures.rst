@@ -360,3 +360,9 @@ jitter estimate: bias noise referred to frequency through vd alone
 
 jitter estimate: generators of the PSP models listed twice
    Symptom: split into white and flicker, the noise of kq_ring's load pMOS came out at a tenth of its total. Cause: ngspice lists the PSP models' flicker generator twice under one name, the first column zero. Fix: every column of a device counts, and the split must add up to the device's total within 10 % or the run fails (the HBT model's generators add up within about 1 %).
+
+kq_bias: operating points lost at the cold and hot ends since the start-up sense moved to vcasp
+   Symptom: in the clean-clone CI run of commit 55afd7f the ring bench at ss_hot ran out of its 45 minutes, because the run of band 4 at 1.8 V at the other end (-40 C, vdd 1.26 V, vcc 2.625 V) lost its operating point with both solvers ("timestep too small" in kq_bias's XQ1) and its last retry at reltol 1e-4 ran for over 28 minutes. In the same run the model bench at ff_cold lost the operating point of the jitter estimate's gain run in kq_bias's XQ2. Cause: not traced. The ring bench passed at ss_hot in the clean-clone CI run of commit 677a9db, before the start-up sense was copied from vcasp, and the same failed deck reached its operating point in 2.4 CPU-s with rshunt at 10 Mohm (by hand), so the core still offers the solver a hard path at these ends. Fix: open. A later kq_bias with the sense on gp and a weaker kick, tried with the tail filter but not in this design, is the first thing to check; a bench-side retry with a lower rshunt would move the measured figure and is not taken.
+
+jitter estimate: the kicks started before the ring had settled
+   Symptom: in the same CI run the model bench at tt stopped with kicks of twice the charge reading +20.4 +- 9.3 % in sensitivity, over the fixed 20 % limit. Cause: the first kick came at 1.2 ns plus two cycles, while the ring's start-up drift lasts about 5 ns, so the drift read as a change of sensitivity (+21.0 +- 9.6 % on a trial ring, where the same change cleared it). Fix: the first kick at 6 ns.

@@ -30,7 +30,8 @@ KICK_RISE = 4e-12
 KICK_WIDTH = 4e-12
 KICK_SMALL = 125e-6
 KICK_LARGE = 250e-6
-START_TIME = 1.2e-9
+# the first kick comes once the ring's start-up drift is over (about 5 ns)
+START_TIME = 6e-9
 START_CYCLES = 2
 STEPS_PER_CYCLE = 40
 STEP_CAP = 5e-12
