@@ -120,9 +120,10 @@ its own bits. Each leaf is one xschem schematic, and spice/kq_pll.sp joins them.
      - in s0 s1 out vdd vss
      - divide by 6, 7 or 8 (s1 s0 = 00, 01, 1x)
    * - kq_bias
-     - vcc, vdd
+     - vcc (the vdd pin has nothing on it inside)
      - en ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq ib_c2c iref_cp iref_pre vdd vcc vss
-     - PTAT plus constant, with start-up
+     - PTAT plus constant, with start-up. Its power-down is made from en on vcc, so it holds
+       with vdd absent
 
 CML signals between blocks are differential at collector level, with loads to vcc, 300 to 400 mV
 single-ended swing and the top level within 0.1 V of vcc. A block that needs lower levels shifts them with

@@ -362,7 +362,22 @@ jitter estimate: generators of the PSP models listed twice
    Symptom: split into white and flicker, the noise of kq_ring's load pMOS came out at a tenth of its total. Cause: ngspice lists the PSP models' flicker generator twice under one name, the first column zero. Fix: every column of a device counts, and the split must add up to the device's total within 10 % or the run fails (the HBT model's generators add up within about 1 %).
 
 kq_bias: operating points lost at the cold and hot ends since the start-up sense moved to vcasp
-   Symptom: in the clean-clone CI run of commit 55afd7f the ring bench at ss_hot ran out of its 45 minutes, because the run of band 4 at 1.8 V at the other end (-40 C, vdd 1.26 V, vcc 2.625 V) lost its operating point with both solvers ("timestep too small" in kq_bias's XQ1) and its last retry at reltol 1e-4 ran for over 28 minutes. In the same run the model bench at ff_cold lost the operating point of the jitter estimate's gain run in kq_bias's XQ2. Cause: not traced. The ring bench passed at ss_hot in the clean-clone CI run of commit 677a9db, before the start-up sense was copied from vcasp, and the same failed deck reached its operating point in 2.4 CPU-s with rshunt at 10 Mohm (by hand), so the core still offers the solver a hard path at these ends. Fix: open. A later kq_bias with the sense on gp and a weaker kick, tried with the tail filter but not in this design, is the first thing to check; a bench-side retry with a lower rshunt would move the measured figure and is not taken.
+   Symptom: in the clean-clone CI run of commit 55afd7f the ring bench at ss_hot ran out of its 45 minutes, because the run of band 4 at 1.8 V at the other end (-40 C, vdd 1.26 V, vcc 2.625 V) lost its operating point with both solvers ("timestep too small" in kq_bias's XQ1) and its last retry at reltol 1e-4 ran for over 28 minutes. In the same run the model bench at ff_cold lost the operating point of the jitter estimate's gain run in kq_bias's XQ2. Cause: not traced. The ring bench passed at ss_hot in the clean-clone CI run of commit 677a9db, before the start-up sense was copied from vcasp, and the same failed deck reached its operating point in 2.4 CPU-s with rshunt at 10 Mohm (by hand), so the core still offers the solver a hard path at these ends. Fix: kq_bias's start-up sense copies gp, with a weaker kick (entry on its restart overshoot below). With it the failed deck reaches its operating point in 2.2 CPU-s at rshunt 100 Mohm, and the ring bench at ss_hot runs through in 9.75 CPU-min and meets every ring row (retemp_reach and drift_allowance 0.0274 V), by hand on the schematic. A bench-side retry with a lower rshunt would move the measured figure and was not taken.
 
 jitter estimate: the kicks started before the ring had settled
    Symptom: in the same CI run the model bench at tt stopped with kicks of twice the charge reading +20.4 +- 9.3 % in sensitivity, over the fixed 20 % limit. Cause: the first kick came at 1.2 ns plus two cycles, while the ring's start-up drift lasts about 5 ns, so the drift read as a change of sensitivity (+21.0 +- 9.6 % on a trial ring, where the same change cleared it). Fix: the first kick at 6 ns.
+
+kq_bias: outputs overshot seven times at restart and overstressed kq_outbuf
+   Symptom: in the stress bench's power-up case at ff_cold, 80 ns after en returned, kq_outbuf's pairs saw 2.297 V and its followers 1.596 V, and the followers XQF1 of kq_cml2cmos and kq_div2 saw 1.297 V. A deck of kq_bias alone on the bias_startup stand-in loads, with the same supply ramp and en pulse, showed ib_ring at 759 uA against 99 uA settled. Cause: the kick M13 (2u/1u) pulled gp down to 1.09 V (1.735 V settled), and the start-up sense copied vcasp, which carries about 6 pF of cascode gates and moved only once Q3 ran, so the kick stayed on for about 30 ns past the point where the core could run alone. Every output then ran at several times its current, ib_qdiv rose to 1.6 V, kq_qdiv's outputs fell to 1.88 V, and kq_outbuf's tail pulled its emitters to 0.15 V under a pair whose base sat at 1.04 V. Fix: the sense M68 copies gp (4u/2u, a tenth of M14), so the kick ends once the core draws about a quarter of its current, and M13 is 1u/3u. The restart peak on the same deck is 1.19 times the settled current at ff_cold, and the stress bench now gives 1.937 V on kq_outbuf's pairs (band 15, listed, low base impedance) and 1.239 V on kq_qdiv's followers at ff_cold. The cost is a slower restart to 90 % in bias_block (296, 454 and 138 ns at tt, ss_hot and ff_cold, against 110, 179 and 70 ns), while the time to settle within 1 % on the stand-in deck hardly moved (390, 533 and 346 ns against 384, 474 and 328 ns).
+
+kq_bias: clamps held by nothing with vdd absent
+   Symptom: read from the netlist, the clamps M7 to M11, M60, M63, M70 and M71 took enb from an inverter on vdd and enh from a shifter fed by that inverter, so with vcc up and vdd at 0 the shifter's latch could rest either way and no base line of the core was held. Cause: the power-down was derived in the vdd domain. Fix: MPD (hv nMOS, gate on en) pulls pd low against RPD (500 kohm rhigh) only while en is high, so pd sits at vcc with en low or vdd absent, and an hv inverter gives pdb for the pMOS clamps. The vdd pin stays on the symbol with nothing on it inside. With en low bias_block reads 4.73, 1.55 and 0.54 uA from vcc at tt, ss_hot and ff_cold (off_ua), against 2.98, 0.11 and 23.6 uA before. An operating point of the same deck with en low draws 10 pA at tt, so these figures are mostly a decay that has not ended 0.9 us after en falls, which was not traced. With vdd held at 0 and vcc ramped, kq_bias alone keeps every output under 0.3 uA and every base line under 0.16 V at the three corners.
+
+kq_bias: Q2 and Q4 at 0.32 and 0.39 V of Vce at ss_hot
+   Symptom: the cascode gate vcn sat one Vgs and one Vbe above vss, which left Q2 and Q4 at 0.32 and 0.39 V of Vce at ss_hot, and a vcn one diode higher had put 1.51 V on Q2 at ff_cold in the stress bench's power-up case, because M61 fed vcn from the first moment while the core was still off. Cause: vcn had its own fixed feed, not tied to the core's current. Fix: M61 is a 10u/2u pMOS on gp, a quarter of M14, so vcn carries the core's PTAT current and rises only as the kick or the core pulls gp. M62's Vgs grows with the hotter, larger current. On kq_bias alone with the stand-in loads, Q2 and Q4 now sit at 0.67 and 0.75 V at ss_hot and at 0.82 and 0.87 V at ff_cold, and their start-up peaks at ff_cold are 1.32 V (Q4) and 0.92 V (Q2).
+
+kq_qdiv: clock followers QF1 to QF8 at 1.52 V
+   Symptom: the stress bench's band 0 case at ff_cold put 1.525 V across QF1 to QF8, whose bases see the ring's collectors. Cause: the followers' collectors sat on vcc while the ring's low level is near 2.0 V at band 0 and ff_cold. Fix: RFC1 and RFC2 (500 ohm rppd) between vcc and each side's collectors drop 0.3 V at the 0.6 mA sink. Without a bypass they slowed the ring, which loads on these bases, by 2.5 % at band 0 and 4.2 % at band 15 (ring bench at tt, ring_bottom 2.828 to 2.758 GHz, ring_top 6.118 to 5.859 GHz), so CFC1 and CFC2 (0.6 pF cap_cmim) return the collectors to vcc. With them the ring bench at tt gives 2.825 and 6.112 GHz, kvco_floor 408.4 MHz/V (410.1 before) and drift_allowance 0.200 V (0.218 V before, with the kq_bias change in the same run), and the stress bench gives 1.239 V across QF1 to QF8 at ff_cold.
+
+kq_pfd: reset NAND's stack node pushed to -0.29 V
+   Symptom: in the stress bench's pump case at ff_cold the upper nMOS of the kit NAND (x5.xn0) saw 1.552 V from drain to source, though the NAND's supply and inputs stay within 1.26 V (1.30 V at the flip-flop outputs' peak). Cause: when the reset ends, both flip-flops clear together, both NAND inputs fall within a few ps, and the channel charge of both stacked nMOS is dumped into the node between them, which fell to -0.29 V while the output rose to vdd. Fix: a kit buffer x6 delays the upper input, so the lower device turns off first while the upper one still ties the node to the rising output. A dummy buffer x7 on qd keeps the flip-flop loads equal. The stack node now ends at +0.1 V and kq_pfd's worst device is a flip-flop pMOS at 1.476 V (ff_cold). The reset pulse at ss_hot grew from 491 to 559 ps, and charge_zero_offset at ss_hot moved from 16.99 to 14.84 ps (charge bench, schematic).

@@ -11,73 +11,57 @@ C {devices/iopin.sym} -200 -420 0 0 {name=p13 lab=vdd}
 C {devices/ipin.sym} -200 -20 0 0 {name=p1 lab=en}
 N -200 -700 5300 -700 {lab=vcc}
 N -200 800 5300 800 {lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=M1 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=M2 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 -100 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 60 0 1 {name=l2 sig_type=std_logic lab=vss}
-N -200 -420 220 -420 {lab=vdd}
-N 220 -420 220 -130 {lab=vdd}
-N 220 -70 220 -20 {lab=enb}
-N 220 -20 220 30 {lab=enb}
-N 220 -20 300 -20 {lab=enb}
-C {devices/lab_pin.sym} 300 -20 0 1 {name=l3 sig_type=std_logic lab=enb}
-N 180 -100 140 -100 {lab=en}
-N 140 -100 140 -20 {lab=en}
-N 140 -20 140 60 {lab=en}
-N 140 60 180 60 {lab=en}
-N -200 -20 140 -20 {lab=en}
-N 220 90 220 800 {lab=vss}
-T {M1, M2: minimum inverter} 100 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 -250 0 1 {name=M5 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -250 0 0 {name=M6 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 -50 0 0 {name=M3 l=0.45e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 -50 0 0 {name=M4 l=0.45e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 400 -280 400 -700 {lab=vcc}
-N 640 -280 640 -700 {lab=vcc}
-C {devices/lab_pin.sym} 400 -250 0 0 {name=l4 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 640 -250 0 1 {name=l5 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 400 -50 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 640 -50 0 1 {name=l7 sig_type=std_logic lab=vss}
-N 400 -220 400 -180 {lab=enhb}
-N 400 -180 540 -180 {lab=enhb}
-N 540 -180 540 -250 {lab=enhb}
-N 540 -250 600 -250 {lab=enhb}
-N 400 -180 400 -80 {lab=enhb}
-N 640 -220 640 -150 {lab=enh}
-N 640 -150 480 -150 {lab=enh}
-N 480 -150 480 -250 {lab=enh}
-N 480 -250 440 -250 {lab=enh}
-N 640 -150 640 -80 {lab=enh}
-C {devices/lab_pin.sym} 360 -50 0 0 {name=l8 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 600 -50 0 0 {name=l9 sig_type=std_logic lab=enb}
-N 400 -20 400 800 {lab=vss}
-N 640 -20 640 800 {lab=vss}
-C {devices/lab_pin.sym} 400 -180 0 0 {name=l10 sig_type=std_logic lab=enhb}
-C {devices/lab_pin.sym} 640 -150 0 1 {name=l11 sig_type=std_logic lab=enh}
-T {M3, M4: 4u against the 1u pMOS,} 340 30 0 0 0.2 0.2 {}
-T {so the shifter flips at 1.14 V drive} 340 55 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 30 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-N 300 -20 300 0 {lab=enb}
-C {devices/lab_pin.sym} 300 60 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 700 -100 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-N 700 -150 700 -130 {lab=enh}
-C {devices/lab_pin.sym} 700 -70 0 0 {name=l13 sig_type=std_logic lab=vss}
-N 640 -150 700 -150 {lab=enh}
-C {devices/capa.sym} 340 -130 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-N 340 -180 340 -160 {lab=enhb}
-C {devices/lab_pin.sym} 340 -100 0 0 {name=l14 sig_type=std_logic lab=vss}
-N 340 -180 400 -180 {lab=enhb}
+N -200 -420 -140 -420 {lab=vdd}
+C {devices/lab_pin.sym} -140 -420 0 1 {name=l1 sig_type=std_logic lab=vdd}
+T {vdd: unused inside, so the power-down never waits for it} -200 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 440 -450 0 0 {name=RPD w=1e-6 l=336e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+N 440 -480 440 -700 {lab=vcc}
+N 440 -420 440 -300 {lab=pd}
+N 440 -300 440 -180 {lab=pd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 -150 0 0 {name=MPD l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 -150 0 1 {name=l2 sig_type=std_logic lab=vss}
+N 440 -120 440 800 {lab=vss}
+N -200 -20 360 -20 {lab=en}
+N 360 -20 360 -150 {lab=en}
+N 360 -150 400 -150 {lab=en}
+N 440 -300 480 -300 {lab=pd}
+N 480 -300 540 -300 {lab=pd}
+N 540 -400 540 -300 {lab=pd}
+N 540 -300 540 -200 {lab=pd}
+N 540 -400 580 -400 {lab=pd}
+N 540 -200 580 -200 {lab=pd}
+C {devices/lab_pin.sym} 440 -300 0 0 {name=l3 sig_type=std_logic lab=pd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -400 0 0 {name=MPI l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -200 0 0 {name=MNI l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 620 -430 620 -700 {lab=vcc}
+C {devices/lab_pin.sym} 620 -400 0 1 {name=l4 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l5 sig_type=std_logic lab=vss}
+N 620 -170 620 800 {lab=vss}
+N 620 -370 620 -300 {lab=pdb}
+N 620 -300 620 -230 {lab=pdb}
+N 620 -300 700 -300 {lab=pdb}
+C {devices/lab_pin.sym} 700 -300 0 1 {name=l6 sig_type=std_logic lab=pdb}
+C {devices/capa.sym} 480 -250 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+N 480 -300 480 -280 {lab=pd}
+C {devices/lab_pin.sym} 480 -220 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 700 -250 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+N 700 -300 700 -280 {lab=pdb}
+C {devices/lab_pin.sym} 700 -220 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {RPD: 500 kohm rhigh, 5 uA while en is high} 470 -500 0 0 0.2 0.2 {}
+T {MPD: pulls pd low only while en is high. With en low or vdd absent,} 120 60 0 0 0.2 0.2 {}
+T {pd sits at vcc and every clamp below is on. Standby joins here, in series with MPD.} 120 85 0 0 0.2 0.2 {}
+T {MPI, MNI: pdb for the pMOS clamps to vcc} 640 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -450 0 0 {name=M12 l=10e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -150 0 0 {name=M67 l=2e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1020 -250 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -150 0 1 {name=M9 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -250 0 0 {name=M13 l=1e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -250 0 0 {name=M13 l=3e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -450 0 1 {name=l15 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 -250 0 1 {name=l18 sig_type=std_logic lab=vss}
 N 920 -480 920 -700 {lab=vcc}
-C {devices/lab_pin.sym} 880 -450 0 0 {name=l20 sig_type=std_logic lab=enhb}
+C {devices/lab_pin.sym} 880 -450 0 0 {name=l20 sig_type=std_logic lab=pd}
 N 920 -420 920 -320 {lab=nsu}
 N 920 -320 920 -180 {lab=nsu}
 N 920 -320 1020 -320 {lab=nsu}
@@ -87,7 +71,7 @@ N 1080 -320 1080 -250 {lab=nsu}
 N 1080 -250 1120 -250 {lab=nsu}
 N 920 -320 780 -320 {lab=nsu}
 N 780 -320 780 -180 {lab=nsu}
-C {devices/lab_pin.sym} 820 -150 0 1 {name=l21 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 820 -150 0 1 {name=l21 sig_type=std_logic lab=pd}
 N 780 -120 780 800 {lab=vss}
 N 1020 -220 1020 800 {lab=vss}
 N 920 -120 920 800 {lab=vss}
@@ -98,7 +82,7 @@ C {devices/lab_pin.sym} 1160 -330 0 1 {name=l24 sig_type=std_logic lab=gp}
 T {M12: 0.5u/10u, about 2 uA, so M67 wins once the core runs} 940 -520 0 0 0.2 0.2 {}
 T {M67: 4u/2u, sinks 4x the copy, beats M12} 940 -160 0 0 0.2 0.2 {}
 T {C2: 0.1 pF, ends the kick cleanly} 1040 -200 0 0 0.2 0.2 {}
-T {M13: kick, pulls gp while nsu is high} 1180 -220 0 0 0.2 0.2 {}
+T {M13: 1u/3u kick, weak so the outputs barely overshoot at start-up} 1180 -220 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1000 -270 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 N 1000 -320 1000 -300 {lab=nsu}
 C {devices/lab_pin.sym} 1000 -240 0 0 {name=l25 sig_type=std_logic lab=vss}
@@ -111,7 +95,7 @@ N 1380 -530 1380 -700 {lab=vcc}
 C {devices/lab_pin.sym} 1480 -500 0 0 {name=l27 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1720 -500 0 1 {name=l28 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1380 -500 0 1 {name=l29 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1340 -500 0 0 {name=l30 sig_type=std_logic lab=enh}
+C {devices/lab_pin.sym} 1340 -500 0 0 {name=l30 sig_type=std_logic lab=pdb}
 N 1520 -500 1600 -500 {lab=gp}
 N 1600 -500 1680 -500 {lab=gp}
 N 1480 -470 1480 -420 {lab=gp}
@@ -149,7 +133,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1880 100 0 0 {name=M11 l=0.45e-6 w=2e-6 ng=1 m=1 
 C {devices/lab_pin.sym} 1900 100 0 1 {name=l37 sig_type=std_logic lab=vss}
 N 1820 -20 1900 -20 {lab=nb}
 N 1900 -20 1900 70 {lab=nb}
-C {devices/lab_pin.sym} 1860 100 0 0 {name=l38 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 1860 100 0 0 {name=l38 sig_type=std_logic lab=pd}
 N 1900 130 1900 800 {lab=vss}
 T {M14, M15: 40u/2u, 22 uA at 0.25 V overdrive} 1260 -640 0 0 0.2 0.2 {}
 T {M64: cascode, Q2 sits at one Vbe of Vce} 1520 -300 0 0 0.2 0.2 {}
@@ -177,7 +161,7 @@ C {devices/capa.sym} 1960 30 0 0 {name=Cw10 m=1 value=2f footprint=1206 device="
 N 1960 -20 1960 0 {lab=nb}
 C {devices/lab_pin.sym} 1960 60 0 0 {name=l43 sig_type=std_logic lab=vss}
 N 1900 -20 1960 -20 {lab=nb}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -450 0 0 {name=M61 l=10e-6 w=0.5e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -450 0 0 {name=M61 l=2e-6 w=10e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 -250 0 1 {name=M62 l=2e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 2240 -30 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2340 -250 0 0 {name=M63 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -186,7 +170,7 @@ C {devices/lab_pin.sym} 2220 -250 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2360 -250 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2220 -30 0 0 {name=l47 sig_type=std_logic lab=vss}
 N 2220 -480 2220 -700 {lab=vcc}
-C {devices/lab_pin.sym} 2180 -450 0 0 {name=l48 sig_type=std_logic lab=enhb}
+C {devices/lab_pin.sym} 2180 -450 0 0 {name=l48 sig_type=std_logic lab=gp}
 N 2220 -420 2220 -340 {lab=vcn}
 N 2220 -340 2220 -280 {lab=vcn}
 N 2260 -250 2280 -250 {lab=vcn}
@@ -201,12 +185,12 @@ N 2260 -30 2280 -30 {lab=ncd}
 N 2280 -30 2280 -130 {lab=ncd}
 N 2280 -130 2220 -130 {lab=ncd}
 N 2220 0 2220 800 {lab=vss}
-C {devices/lab_pin.sym} 2320 -250 0 0 {name=l50 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2320 -250 0 0 {name=l50 sig_type=std_logic lab=pd}
 N 2360 -220 2360 800 {lab=vss}
-T {M61: 0.5u/10u, a few uA} 2240 -520 0 0 0.2 0.2 {}
+T {M61: 10u/2u, a quarter of M14, so vcn has no current until the core or the kick pulls gp} 2240 -520 0 0 0.2 0.2 {}
 T {M62: 1u/2u, sets vcn a Vgs above} 2040 -180 0 0 0.2 0.2 {}
-T {Q6, low enough that an idle cascode} 2040 -155 0 0 0.2 0.2 {}
-T {leaves its npn under 1.4 V at start-up} 2040 -130 0 0 0.2 0.2 {}
+T {Q6. Fed from gp, its Vgs grows hot, which keeps} 2040 -155 0 0 0.2 0.2 {}
+T {Q2 and Q4 near 0.7 V of Vce at ss_hot and under 0.9 V cold} 2040 -130 0 0 0.2 0.2 {}
 T {Q6: one Vbe under M62} 2300 0 0 0 0.2 0.2 {}
 T {M63: off state} 2380 -220 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2420 -290 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
@@ -227,7 +211,7 @@ C {devices/lab_pin.sym} 2720 -500 0 1 {name=l53 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 2980 -500 0 0 {name=l54 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3160 -500 0 1 {name=l55 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 2680 -500 0 0 {name=l56 sig_type=std_logic lab=gp}
-C {devices/lab_pin.sym} 3120 -500 0 0 {name=l57 sig_type=std_logic lab=enh}
+C {devices/lab_pin.sym} 3120 -500 0 0 {name=l57 sig_type=std_logic lab=pdb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -250 0 0 {name=M66 l=1e-6 w=4e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 2700 -50 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/cap_cmim.sym} 2580 -300 0 0 {name=C1 model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
@@ -241,7 +225,7 @@ N 2720 -380 2580 -380 {lab=ny}
 N 2580 -380 2580 -330 {lab=ny}
 N 2580 -380 2480 -380 {lab=ny}
 N 2480 -380 2480 -230 {lab=ny}
-C {devices/lab_pin.sym} 2520 -200 0 1 {name=l61 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2520 -200 0 1 {name=l61 sig_type=std_logic lab=pd}
 N 2480 -170 2480 800 {lab=vss}
 N 2580 -270 2580 800 {lab=vss}
 C {devices/lab_pin.sym} 2680 -250 0 0 {name=l62 sig_type=std_logic lab=vcn}
@@ -410,7 +394,7 @@ C {devices/lab_pin.sym} 3380 -500 0 0 {name=l90 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3540 -500 0 1 {name=l91 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3380 -250 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3380 -50 0 1 {name=l93 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3500 -500 0 0 {name=l94 sig_type=std_logic lab=enh}
+C {devices/lab_pin.sym} 3500 -500 0 0 {name=l94 sig_type=std_logic lab=pdb}
 N 3380 -470 3380 -380 {lab=vcasp}
 N 3380 -380 3380 -280 {lab=vcasp}
 N 3420 -500 3460 -500 {lab=vcasp}
@@ -656,9 +640,9 @@ C {devices/opin.sym} 5100 -200 0 0 {name=p10 lab=iref_pre}
 T {Each output sums a PTAT pMOS on gp and a flat pMOS on gc, then a cascode on vcasp.} 3720 -130 0 0 0.2 0.2 {}
 T {ib outputs: 12 PTAT and 6 flat units, 100 uA at 25 C. iref_cp: 2 and 3 units, 25 uA.} 3720 -100 0 0 0.2 0.2 {}
 T {iref_pre: 5 and 11 units, 100 uA. L=2u sources for matching, L=1u cascodes for headroom.} 3720 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1250 300 0 0 {name=M68 l=4e-6 w=1e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1250 300 0 0 {name=M68 l=2e-6 w=4e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1270 300 0 1 {name=l170 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1230 300 0 0 {name=l171 sig_type=std_logic lab=vcasp}
+C {devices/lab_pin.sym} 1230 300 0 0 {name=l171 sig_type=std_logic lab=gp}
 N 1270 270 1270 230 {lab=vcc}
 C {devices/lab_pin.sym} 1270 230 0 1 {name=l172 sig_type=std_logic lab=vcc}
 N 1270 330 1270 420 {lab=ns}
@@ -673,18 +657,18 @@ C {devices/capa.sym} 1330 430 0 0 {name=Cw49 m=1 value=2f footprint=1206 device=
 N 1270 380 1330 380 {lab=ns}
 N 1330 380 1330 400 {lab=ns}
 C {devices/lab_pin.sym} 1330 460 0 0 {name=l175 sig_type=std_logic lab=vss}
-T {M68: 1u/4u copy of M19, about 3 uA once Q3 runs} 1290 280 0 0 0.2 0.2 {}
+T {M68: 4u/2u copy of M14, 2 uA in the running core. It senses gp, not vcasp, so the kick ends as soon as the core draws a quarter of its current} 1290 280 0 0 0.2 0.2 {}
 T {M69: 1u/2u diode, M67 mirrors it; no device of} 1350 480 0 0 0.2 0.2 {}
 T {the start-up sense can saturate} 1350 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2660 50 0 1 {name=M70 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2640 -50 2640 20 {lab=nx}
 N 2640 80 2640 800 {lab=vss}
 C {devices/lab_pin.sym} 2640 50 0 0 {name=l176 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2680 50 0 1 {name=l177 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2680 50 0 1 {name=l177 sig_type=std_logic lab=pd}
 T {M70: off state, holds Q4's base} 2560 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 -60 0 0 {name=M71 l=0.45e-6 w=2e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2100 -90 2160 -90 {lab=ncd}
 N 2100 -30 2100 800 {lab=vss}
 C {devices/lab_pin.sym} 2100 -60 0 1 {name=l178 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2060 -60 0 0 {name=l179 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 2060 -60 0 0 {name=l179 sig_type=std_logic lab=pd}
 T {M71: off state, holds Q6} 1960 20 0 0 0.2 0.2 {}

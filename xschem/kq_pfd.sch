@@ -31,13 +31,31 @@ N 90 -120 200 -120 {}
 N 200 -120 300 -120 {}
 N 300 -120 400 -120 {}
 N 400 -120 500 -120 {}
-N 400 -120 400 10 {}
-N 400 10 340 10 {}
+N 400 -120 400 -40 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 440 -40 0 0 {name=x6 VDD=vdd VSS=vss prefix=sg13g2_}
+N 480 -40 480 10 {}
+N 480 10 420 10 {}
+N 420 10 340 10 {}
+N 480 10 520 10 {}
+C {devices/lab_wire.sym} 420 10 0 0 {name=l11 sig_type=std_logic lab=qud}
+C {devices/capa.sym} 520 40 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 520 70 3 0 {name=l12 sig_type=std_logic lab=vss}
+T {x6: delays the NAND's upper input, so its lower device turns off first
+when the reset ends. With both inputs falling together the stack node
+went to -0.29 V and the upper device saw 1.55 V at ff_cold} 560 -10 0 0 0.2 0.2 {}
 N 90 140 200 140 {}
 N 200 140 300 140 {}
 N 300 140 400 140 {}
 N 400 140 500 140 {}
-N 400 140 400 50 {}
+N 400 140 400 100 {}
+N 400 100 400 50 {}
+N 400 100 440 100 {}
+C {sg13g2_stdcells/sg13g2_buf_1.sym} 480 100 0 0 {name=x7 VDD=vdd VSS=vss prefix=sg13g2_}
+N 520 100 560 100 {}
+C {devices/lab_wire.sym} 560 100 0 0 {name=l13 sig_type=std_logic lab=qdd}
+C {devices/capa.sym} 560 130 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 560 160 3 0 {name=l14 sig_type=std_logic lab=vss}
+T {x7: dummy, keeps the loads on qu and qd equal} 600 90 0 0 0.2 0.2 {}
 N 400 50 340 50 {}
 C {devices/lab_wire.sym} 200 -120 0 0 {name=l3 sig_type=std_logic lab=qu}
 C {devices/lab_wire.sym} 200 140 0 0 {name=l4 sig_type=std_logic lab=qd}

@@ -17,42 +17,42 @@ C {devices/lab_pin.sym} 100 450 0 0 {name=l7 sig_type=std_logic lab=bias_degen}
 C {devices/lab_pin.sym} 100 510 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {QB1, RB1: reference diode, 100 uA with 2000 ohm so the pin sits near 1 V} -60 230 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=QF1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 sig_type=std_logic lab=fcp}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=ckp}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 sig_type=std_logic lab=clkp}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=QF5 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=fcn}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=ckn}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=clkn}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=QF2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l17 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l17 sig_type=std_logic lab=fcp}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l18 sig_type=std_logic lab=ckp}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l19 sig_type=std_logic lab=clkp}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=QF6 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l21 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l21 sig_type=std_logic lab=fcn}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l22 sig_type=std_logic lab=ckn}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l23 sig_type=std_logic lab=clkn}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=QF3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l25 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l25 sig_type=std_logic lab=fcp}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l26 sig_type=std_logic lab=ckp}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l27 sig_type=std_logic lab=clkp}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=QF7 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1620 -30 0 1 {name=l29 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l29 sig_type=std_logic lab=fcn}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l30 sig_type=std_logic lab=ckn}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l31 sig_type=std_logic lab=clkn}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=QF4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1020 -30 0 1 {name=l33 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l33 sig_type=std_logic lab=fcp}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l34 sig_type=std_logic lab=ckp}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l35 sig_type=std_logic lab=clkp}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=QF8 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l37 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1820 -30 0 1 {name=l37 sig_type=std_logic lab=fcn}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l38 sig_type=std_logic lab=ckn}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l39 sig_type=std_logic lab=clkn}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l40 sig_type=std_logic lab=vss}
@@ -250,3 +250,22 @@ C {devices/lab_pin.sym} 2660 1130 0 0 {name=lk3b sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 2820 1100 0 0 {name=RK4 w=0.5e-6 l=93e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2820 1070 0 0 {name=lk4a sig_type=std_logic lab=slave_tail}
 C {devices/lab_pin.sym} 2820 1130 0 0 {name=lk4b sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 400 -250 0 0 {name=RFC1 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 -280 0 0 {name=lfc1a sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 400 -220 0 0 {name=lfc1b sig_type=std_logic lab=fcp}
+C {devices/capa.sym} 500 -250 0 0 {name=CwFC1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 500 -280 0 0 {name=lfc1c sig_type=std_logic lab=fcp}
+C {devices/lab_pin.sym} 500 -220 0 0 {name=lfc1d sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 -250 0 0 {name=RFC2 w=2e-6 l=3.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 -280 0 0 {name=lfc2a sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1200 -220 0 0 {name=lfc2b sig_type=std_logic lab=fcn}
+C {devices/capa.sym} 1300 -250 0 0 {name=CwFC2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1300 -280 0 0 {name=lfc2c sig_type=std_logic lab=fcn}
+C {devices/lab_pin.sym} 1300 -220 0 0 {name=lfc2d sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 -250 0 0 {name=CFC1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -280 0 0 {name=lfc1e sig_type=std_logic lab=fcp}
+C {devices/lab_pin.sym} 600 -220 0 0 {name=lfc1f sig_type=std_logic lab=vcc}
+C {sg13g2_pr/cap_cmim.sym} 1400 -250 0 0 {name=CFC2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -280 0 0 {name=lfc2e sig_type=std_logic lab=fcn}
+C {devices/lab_pin.sym} 1400 -220 0 0 {name=lfc2f sig_type=std_logic lab=vcc}
+T {RFC1-RFC2: 500 ohm, 0.3 V at the 0.6 mA sink, bypassed to vcc by CFC1-CFC2 (0.6 pF) so the ring sees no Miller load. The ring's low level sits near 2 V at band 0 and ff_cold, which put 1.52 V across QF1-QF8 with their collectors on vcc} 340 -360 0 0 0.2 0.2 {}
