@@ -402,18 +402,20 @@ schematic and run by hand.
      - high
      - One power-down in the vcc domain, clamps on every bias and tail line, hv cascodes over the lv
        switches, npn13G2V for DC-only devices.
-     - Stress bench row device_stress at every corner, open (1.658, 1.564 and 1.748). Trials not in this
-       design: a vcc-domain power-down in kq_ring brought tt and ss_hot to 1.077 and 1.023, and
-       kq_bias's own power-down with collector resistors on QF1 to QF8 and a delayed NAND input left
-       nothing over outside kq_ring at the three corners.
+     - Stress bench row device_stress, open. kq_bias now has its own power-down from en in the vcc
+       domain, kq_qdiv's QF1 to QF8 have bypassed collector resistors and kq_pfd's NAND a delayed upper
+       input, and at ff_cold (1.746, by hand) every device over is in kq_ring. A trial vcc-domain
+       power-down in kq_ring, not in this design, brought tt and ss_hot to 1.077 and 1.023.
    * - MR-4
      - kq_bias's start-up sense sits in saturation, its core has little headroom, and a bench needed a
        .nodeset to start it.
      - high
-     - A start-up sense copied into an hv nMOS that never saturates, and no .nodeset on kq_bias in any
-       bench.
+     - A start-up sense copied from gp into an hv nMOS that never saturates, vcn fed from gp, and no
+       .nodeset on kq_bias in any bench.
      - Row bias_startup (vcc ramped from 0 V with no .nodeset and no .ic) at every corner, run by hand at
-       the crossings. The headroom of Q2 and Q4 is listed open (bias_core_headroom).
+       the crossings. vcn is now fed from gp, which put Q2 and Q4 at 0.67 and 0.75 V of Vce at ss_hot on
+       kq_bias alone (a deck of our own, by hand), and the sense copies gp, which cleared the operating
+       points lost in the clean-clone CI run of commit 55afd7f (bias_operating_points).
    * - MR-5
      - model_agreement judges the transistor run against the settling run's zero.
      - high
