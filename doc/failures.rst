@@ -365,7 +365,7 @@ kq_bias: operating points lost at the cold and hot ends since the start-up sense
    Symptom: in the clean-clone CI run of commit 55afd7f the ring bench at ss_hot ran out of its 45 minutes, because the run of band 4 at 1.8 V at the other end (-40 C, vdd 1.26 V, vcc 2.625 V) lost its operating point with both solvers ("timestep too small" in kq_bias's XQ1) and its last retry at reltol 1e-4 ran for over 28 minutes. In the same run the model bench at ff_cold lost the operating point of the jitter estimate's gain run in kq_bias's XQ2. Cause: not traced. The ring bench passed at ss_hot in the clean-clone CI run of commit 677a9db, before the start-up sense was copied from vcasp, and the same failed deck reached its operating point in 2.4 CPU-s with rshunt at 10 Mohm (by hand), so the core still offers the solver a hard path at these ends. Fix: kq_bias's start-up sense copies gp, with a weaker kick (entry on its restart overshoot below). With it the failed deck reaches its operating point in 2.2 CPU-s at rshunt 100 Mohm, and the ring bench at ss_hot runs through in 9.75 CPU-min and meets every ring row (retemp_reach and drift_allowance 0.0274 V), by hand on the schematic. A bench-side retry with a lower rshunt would move the measured figure and was not taken.
 
 jitter estimate: the kicks started before the ring had settled
-   Symptom: in the same CI run the model bench at tt stopped with kicks of twice the charge reading +20.4 +- 9.3 % in sensitivity, over the fixed 20 % limit. Cause: the first kick came at 1.2 ns plus two cycles, while the ring's start-up drift lasts about 5 ns, so the drift read as a change of sensitivity (+21.0 +- 9.6 % on a trial ring, where the same change cleared it). Fix: the first kick at 6 ns.
+   Symptom: in the same CI run the model bench at tt stopped with kicks of twice the charge reading +20.4 +- 9.3 % in sensitivity, over the fixed 20 % limit. Cause: the first kick came at 1.2 ns plus two cycles, while the ring's start-up drift lasts about 5 ns, so the drift read as a change of sensitivity (+21.0 +- 9.6 % on a trial ring, where the same change cleared it). Fix: the first kick at 6 ns, after which the model bench at tt ran through (random_jitter 21.785 ps, estimate_gain_check 5.09 %, by hand on the schematic). At ff_cold, with kq_bias's sense on gp, the same bench still stopped with the kicks reading +22.0 +- 7.2 %, so the kicks are not yet small there either. Open: smaller kicks, whose charge against the simulator's tolerances has not been tried.
 
 kq_bias: outputs overshot seven times at restart and overstressed kq_outbuf
    Symptom: in the stress bench's power-up case at ff_cold, 80 ns after en returned, kq_outbuf's pairs saw 2.297 V and its followers 1.596 V, and the followers XQF1 of kq_cml2cmos and kq_div2 saw 1.297 V. A deck of kq_bias alone on the bias_startup stand-in loads, with the same supply ramp and en pulse, showed ib_ring at 759 uA against 99 uA settled. Cause: the kick M13 (2u/1u) pulled gp down to 1.09 V (1.735 V settled), and the start-up sense copied vcasp, which carries about 6 pF of cascode gates and moved only once Q3 ran, so the kick stayed on for about 30 ns past the point where the core could run alone. Every output then ran at several times its current, ib_qdiv rose to 1.6 V, kq_qdiv's outputs fell to 1.88 V, and kq_outbuf's tail pulled its emitters to 0.15 V under a pair whose base sat at 1.04 V. Fix: the sense M68 copies gp (4u/2u, a tenth of M14), so the kick ends once the core draws about a quarter of its current, and M13 is 1u/3u. The restart peak on the same deck is 1.19 times the settled current at ff_cold, and the stress bench now gives 1.937 V on kq_outbuf's pairs (band 15, listed, low base impedance) and 1.239 V on kq_qdiv's followers at ff_cold. The cost is a slower restart to 90 % in bias_block (296, 454 and 138 ns at tt, ss_hot and ff_cold, against 110, 179 and 70 ns), while the time to settle within 1 % on the stand-in deck hardly moved (390, 533 and 346 ns against 384, 474 and 328 ns).
