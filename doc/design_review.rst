@@ -404,7 +404,8 @@ schematic and run by hand.
        switches, npn13G2V for DC-only devices.
      - Stress bench row device_stress, open. kq_bias now has its own power-down from en in the vcc
        domain, kq_qdiv's QF1 to QF8 have bypassed collector resistors and kq_pfd's NAND a delayed upper
-       input, and at ff_cold (1.746, by hand) every device over is in kq_ring. A trial vcc-domain
+       input, and at ff_cold (1.746, by hand) every device over is in kq_ring, with kq_tspc_div's XMF26
+       at exactly its 1.5 V. A trial vcc-domain
        power-down in kq_ring, not in this design, brought tt and ss_hot to 1.077 and 1.023.
    * - MR-4
      - kq_bias's start-up sense sits in saturation, its core has little headroom, and a bench needed a
