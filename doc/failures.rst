@@ -381,3 +381,6 @@ kq_qdiv: clock followers QF1 to QF8 at 1.52 V
 
 kq_pfd: reset NAND's stack node pushed to -0.29 V
    Symptom: in the stress bench's pump case at ff_cold the upper nMOS of the kit NAND (x5.xn0) saw 1.552 V from drain to source, though the NAND's supply and inputs stay within 1.26 V (1.30 V at the flip-flop outputs' peak). Cause: when the reset ends, both flip-flops clear together, both NAND inputs fall within a few ps, and the channel charge of both stacked nMOS is dumped into the node between them, which fell to -0.29 V while the output rose to vdd. Fix: a kit buffer x6 delays the upper input, so the lower device turns off first while the upper one still ties the node to the rising output. A dummy buffer x7 on qd keeps the flip-flop loads equal. The stack node now ends at +0.1 V and kq_pfd's worst device is a flip-flop pMOS at 1.476 V (ff_cold). The reset pulse at ss_hot grew from 491 to 559 ps, and charge_zero_offset at ss_hot moved from 16.99 to 14.84 ps (charge bench, schematic).
+
+CPU table: nested run folders read as runs
+   Symptom: in the clean-clone CI run of commit 55afd7f, doc/cpu_table.py printed some 200 rows, most of them "not printed", and no usable totals. Cause: it takes every folder under build/signoff for a bench run and every folder name below it for a corner, while the faults and the model bench keep further folders (runs/icarus, model/verilator_n24 and others) under each corner. Its tests hold only flat run folders. Fix: open (cpu_table_folders). The table has to read each bench's own command.log at the corner level only, with a test case of nested folders.
