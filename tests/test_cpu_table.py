@@ -16,7 +16,7 @@ def test_known_runs_and_totals():
     assert found[("kilquad/faults/filter_r1_unit/model", "tt")] == pytest.approx(6.25)
     assert found[("kilquad/spec/charge", "tt")] is None
     lines = cpu_table.table(found)
-    assert lines[-3] == "| all printed | 9.5 | 10.7 | 20.2 |"
+    assert lines[-3] == "| all printed | 9.5 | 13.2 | 22.7 |"
     assert "| kilquad/spec/charge |  | not printed | 0.0 |" in lines
 
 
@@ -39,3 +39,18 @@ def test_missing_or_empty_folder_fails(tmp_path):
         cpu_table.collect(tmp_path / "absent")
     with pytest.raises(cpu_table.TableError):
         cpu_table.collect(tmp_path)
+
+
+def test_a_bench_s_own_run_folders_belong_to_its_corner():
+    # the model bench's block runs sit inside its corner folder; its own cpu_min counts them
+    found = cpu_table.collect(CASES / "cpu_runs")
+    assert found[("kilquad/spec/model", "tt")] == pytest.approx(2.5)
+    assert not [key for key in found if "model/tt" in key[0]]
+    assert len(found) == 5
+
+
+def test_signoff_s_own_log_above_the_corners_is_no_run(tmp_path):
+    (tmp_path / "kilquad" / "spec" / "ring" / "tt").mkdir(parents=True)
+    (tmp_path / "kilquad" / "command.log").write_text("cpu_min = 9\n")
+    (tmp_path / "kilquad" / "spec" / "ring" / "tt" / "command.log").write_text("cpu_min = 1.5\n")
+    assert cpu_table.collect(tmp_path) == {("kilquad/spec/ring", "tt"): 1.5}
