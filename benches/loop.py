@@ -35,7 +35,8 @@ WALK_LIMIT = 2e-12
 PHASE_STEP = 0.3e-9
 FEEDBACK_DELAY = 0.39e-9           # fb_driver's delay past the reference's kit buffer, at tt
 SETTLE_TIME = 0.9e-6
-SETTLE_STEP = 200e-12
+# a 200 ps step left 2 to 3 ps of numerical edge noise in the hold at ff_cold, past the drift limit
+SETTLE_STEP = 50e-12
 START_OFFSET = 20e-12
 CHECK_CYCLES = 14
 SPUR_PERIODS = 8
