@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LINES = ("en", "band", "code", "preset_lo", "preset_mid", "preset_hi", "bypass", "sel")
+LINES = ("en", "band", "code", "preset_lo", "preset_mid", "preset_hi", "byp", "sel")
 FLOP_PREFIXES = ("$_DFF_", "$_DFFE_", "$_SDFF_", "$_SDFFE_", "$_DFFSR_", "$_DFFSRE_")
 
 

@@ -15,7 +15,7 @@ module kq_ctrl_cosim (
   logic        write = 1'b0;
   logic [15:0] wdata = 16'd0;
   logic [15:0] rdata;
-  logic        ref_clk, fb, lock, bypass;
+  logic        ref_clk, fb, lock, byp;
   logic [3:0]  band;
   logic [5:0]  code;
   logic        en, preset_lo, preset_mid, preset_hi, band_err, trim_err, busy;
@@ -24,12 +24,12 @@ module kq_ctrl_cosim (
   // One vector each way. ivlng takes the deck's node lists most significant bit first.
   assign ref_clk = inputs[1];
   assign fb      = inputs[0];
-  assign outputs = {lock, band, code, bypass};
+  assign outputs = {lock, band, code, byp};
 
   kq_ctrl ctrl (
       .clk(ref_clk), .rst_n(rst_n), .fb(fb), .addr(addr), .write(write), .wdata(wdata),
       .rdata(rdata), .en(en), .band(band), .code(code), .preset_lo(preset_lo),
-      .preset_mid(preset_mid), .preset_hi(preset_hi), .bypass(bypass), .sel(sel), .lock(lock),
+      .preset_mid(preset_mid), .preset_hi(preset_hi), .byp(byp), .sel(sel), .lock(lock),
       .band_err(band_err), .trim_err(trim_err), .busy(busy)
   );
 

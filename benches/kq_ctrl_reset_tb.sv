@@ -18,7 +18,7 @@ module kq_ctrl_reset_tb;
   logic        preset_lo[2];
   logic        preset_mid[2];
   logic        preset_hi[2];
-  logic        bypass[2];
+  logic        byp[2];
   logic [1:0]  sel[2];
   logic        lock[2];
   logic        band_err[2];
@@ -33,7 +33,7 @@ module kq_ctrl_reset_tb;
   kq_ctrl running (
       .clk(clk), .rst_n(rst_n), .fb(fb), .addr(addr), .write(write), .wdata(wdata),
       .rdata(rdata[0]), .en(en[0]), .band(band[0]), .code(code[0]), .preset_lo(preset_lo[0]),
-      .preset_mid(preset_mid[0]), .preset_hi(preset_hi[0]), .bypass(bypass[0]),
+      .preset_mid(preset_mid[0]), .preset_hi(preset_hi[0]), .byp(byp[0]),
       .sel(sel[0]), .lock(lock[0]),
       .band_err(band_err[0]), .trim_err(trim_err[0]), .busy(busy[0])
   );
@@ -41,7 +41,7 @@ module kq_ctrl_reset_tb;
   kq_ctrl stopped (
       .clk(clk), .rst_n(rst_n), .fb(fb_stopped), .addr(addr), .write(write), .wdata(wdata),
       .rdata(rdata[1]), .en(en[1]), .band(band[1]), .code(code[1]), .preset_lo(preset_lo[1]),
-      .preset_mid(preset_mid[1]), .preset_hi(preset_hi[1]), .bypass(bypass[1]),
+      .preset_mid(preset_mid[1]), .preset_hi(preset_hi[1]), .byp(byp[1]),
       .sel(sel[1]), .lock(lock[1]),
       .band_err(band_err[1]), .trim_err(trim_err[1]), .busy(busy[1])
   );
@@ -62,7 +62,7 @@ module kq_ctrl_reset_tb;
       unknowns += count_unknown(16'(preset_lo[copy]), 1);
       unknowns += count_unknown(16'(preset_mid[copy]), 1);
       unknowns += count_unknown(16'(preset_hi[copy]), 1);
-      unknowns += count_unknown(16'(bypass[copy]), 1);
+      unknowns += count_unknown(16'(byp[copy]), 1);
       unknowns += count_unknown(16'(sel[copy]), 2);
       unknowns += count_unknown(16'(lock[copy]), 1);
       unknowns += count_unknown(16'(band_err[copy]), 1);

@@ -161,22 +161,31 @@ def vtune_at(trace, t_ns):
 
 
 def bypass_misses(trace):
-    """Where the tail filter's bypass broke its rules: open while the ring is off, open as the band
-    moves, or closed as lock is claimed."""
-    # several lines at one instant are one change
-    settled = [entry for entry, after in zip(trace.status, trace.status[1:] + [None])
-               if after is None or after["t_ns"] != entry["t_ns"]]
+    """Where the tail filter's switch (byp) broke its rules: open while the ring is off or as the band
+    moves, or closed as the pump starts or lock is claimed."""
+    if not trace.status:
+        raise ModelError("trace holds no status lines, so the switch cannot be judged")
     misses = []
-    for before, entry in zip(settled, settled[1:]):
-        if entry["bypass"]:
-            if entry["lock"] and not before["lock"]:
-                misses.append(f"bypass closed at the lock claim at {entry['t_ns']:.0f} ns")
-            continue
-        if not entry["en"]:
-            misses.append(f"bypass open with the ring off at {entry['t_ns']:.0f} ns")
-        if entry["band"] != before["band"]:
-            misses.append(f"band {before['band']} to {entry['band']} with the bypass open "
-                          f"at {entry['t_ns']:.0f} ns")
+    try:
+        # several lines at one instant are one change
+        settled = [entry for entry, after in zip(trace.status, trace.status[1:] + [None])
+                   if after is None or after["t_ns"] != entry["t_ns"]]
+        before = settled[0]
+        for entry in settled:
+            at = f"at {entry['t_ns']:.0f} ns"
+            if entry["byp"]:
+                if entry["code"] and not before["code"]:
+                    misses.append(f"pump started with byp closed {at}")
+                if entry["lock"] and not before["lock"]:
+                    misses.append(f"byp closed at the lock claim {at}")
+            else:
+                if not entry["en"]:
+                    misses.append(f"byp open with the ring off {at}")
+                if entry["band"] != before["band"]:
+                    misses.append(f"band {before['band']} to {entry['band']} with byp open {at}")
+            before = entry
+    except KeyError as error:
+        raise ModelError(f"status line without {error}") from None
     return misses
 
 

@@ -40,7 +40,7 @@ module kq_pll_model;
   logic [3:0]  band;
   logic [5:0]  code;
   logic        preset_lo, preset_mid, preset_hi;
-  logic        bypass;
+  logic        byp;
   logic [1:0]  sel;
   logic        lock, band_err, trim_err, busy;
   logic        up, dn;
@@ -75,7 +75,7 @@ module kq_pll_model;
       .preset_lo (preset_lo),
       .preset_mid(preset_mid),
       .preset_hi (preset_hi),
-      .bypass    (bypass),
+      .byp       (byp),
       .sel       (sel),
       .lock      (lock),
       .band_err  (band_err),
@@ -123,7 +123,7 @@ module kq_pll_model;
       .DIVIDE(4)
   ) ring (
       .en     (en),
-      .bypass (bypass),
+      .byp    (byp),
       .band   (band),
       .vtune  (vtune),
       .vtune_slope     (vtune_slope),
@@ -233,11 +233,11 @@ module kq_pll_model;
 
   // status on every change
   always @(lock, band_err, trim_err, busy, band, code, en, preset_lo, preset_mid, preset_hi, sel,
-           bypass, rdata, rst_n)
+           byp, rdata, rst_n)
     if (loaded && !done && rst_n === 1'b1 && addr == 3'd1)
       $fdisplay(trace, "S %0.6f %b %b %b %b %b %0d %0d %0d %b %b%b%b %0d %b", $realtime, lock, band_err,
                 trim_err, busy, rdata[7], rdata[15:8], band, code, en, preset_lo, preset_mid,
-                preset_hi, sel, bypass);
+                preset_hi, sel, byp);
 
   // register writes, set up on the falling edge
   task automatic write_register(input logic [2:0] address, input logic [15:0] data);

@@ -1,15 +1,16 @@
 `timescale 1ns / 1fs
 
 // Ring oscillator, real-number model with its output divided by DIVIDE. The band's frequency at mid
-// vtune passes the tail filter after the band DAC (1 Mohm and 10 pF, shorted by bypass), while vtune's
-// share of the curve takes the fine path and does not.
+// vtune passes the tail filter after the band DAC, a first-order low-pass shorted while byp is high,
+// while vtune's share of the curve takes the fine path and does not.
 module kq_ring_model #(
     parameter int  DIVIDE = 4,
-    parameter real TAIL_TAU_NS = 10000.0,
+    // 270 kohm and 34 pF
+    parameter real TAIL_CORNER_HZ = 17.34e3,
     parameter real BYPASS_TAU_NS = 30.0
 ) (
     input  logic       en,
-    input  logic       bypass,
+    input  logic       byp,
     input  logic [3:0] band,
     input  real        vtune,
     input  real        vtune_slope,
@@ -41,6 +42,7 @@ module kq_ring_model #(
   real    tail_error = 0.0;
   real    tail_since_ns = 0.0;
   real    tail_tau_ns = BYPASS_TAU_NS;
+  real    filter_tau_ns;
   logic   tail_moving = 1'b0;
 
   real    phase;
@@ -119,7 +121,9 @@ module kq_ring_model #(
     fit_slopes();
     step_ns = kq_model_pkg::value("step_s") * 1e9;
     mid_v = kq_model_pkg::value("preset_mid");
-    if (TAIL_TAU_NS <= 0.0 || BYPASS_TAU_NS <= 0.0) $fatal(1, "kq_ring_model: tail time constants must be positive");
+    if (TAIL_CORNER_HZ <= 0.0 || BYPASS_TAU_NS <= 0.0)
+      $fatal(1, "kq_ring_model: tail corner and bypass time constant must be positive");
+    filter_tau_ns = 1.0e9 / (2.0 * 3.14159265358979 * TAIL_CORNER_HZ);
     override_slope = kq_model_pkg::value("kvco_override");
     loaded = 1'b1;
   end
@@ -147,7 +151,7 @@ module kq_ring_model #(
     tail_moving   = tail_error > TAIL_REST_HZ || tail_error < -TAIL_REST_HZ;
   endtask
 
-  // The ring applies band, en and bypass changes at its own next step, so that both simulators
+  // The ring applies band, en and byp changes at its own next step, so that both simulators
   // see them in the same order. The power-down clamps the tail line, so its target is zero while en
   // is low.
   logic       tail_en = 1'b0;
@@ -156,15 +160,15 @@ module kq_ring_model #(
 
   task automatic tail_update();
     real target;
-    if (en === tail_en && band === tail_band && bypass === tail_bypass) return;
+    if (en === tail_en && band === tail_band && byp === tail_bypass) return;
     tail_rebase();
     target = (en === 1'b1 && !$isunknown(band)) ? curve(int'(band), mid_v) : 0.0;
     tail_error += tail_target - target;
     tail_target = target;
-    tail_tau_ns = (bypass === 1'b0) ? TAIL_TAU_NS : BYPASS_TAU_NS;
+    tail_tau_ns = (byp === 1'b0) ? filter_tau_ns : BYPASS_TAU_NS;
     tail_en     = en;
     tail_band   = band;
-    tail_bypass = bypass;
+    tail_bypass = byp;
     tail_moving = tail_error > TAIL_REST_HZ || tail_error < -TAIL_REST_HZ;
   endtask
 

@@ -292,7 +292,7 @@ def parse_trace(path):
                     "trim_err": int(fields[4], 2), "busy": int(fields[5], 2), "loss": int(fields[6], 2),
                     "restarts": int(fields[7]), "band": int(fields[8]), "code": int(fields[9]),
                     "en": int(fields[10], 2), "preset": fields[11], "sel": int(fields[12]),
-                    "bypass": int(fields[13], 2)})
+                    "byp": int(fields[13], 2)})
             elif kind == "W" and len(fields) == 2:
                 trace.start_ns = float(fields[1])
             elif kind == "P" and len(fields) == 3:

@@ -4,8 +4,8 @@
 // against reference windows, trims the pump from the count difference between the lo and hi preset
 // taps, checks that the target lies inside that band's reach, then hands vtune to the pump and runs
 // the lock detector. In manual mode the band and pump code come from the registers and only the lock
-// detector runs. Every line to the analog leaves from a flop, and the tail filter's bypass is closed
-// whenever the band can move.
+// detector runs. Every line to the analog leaves from a flop, and the switch across the tail filter's
+// resistor (byp) is closed whenever the band can move and opens before the pump starts.
 module kq_ctrl_seq #(
     parameter int TRIM_CONSTANT = 1966
 ) (
@@ -28,7 +28,7 @@ module kq_ctrl_seq #(
     output logic        preset_lo,
     output logic        preset_mid,
     output logic        preset_hi,
-    output logic        bypass,
+    output logic        byp,
     output logic        busy,
     output logic        lock,
     output logic        band_err,
@@ -42,7 +42,7 @@ module kq_ctrl_seq #(
   // its state begins (output flop and break cycle), so the settling count carries those two.
   localparam logic [9:0] WARMUP_CYCLES = 10'd125;
   localparam logic [9:0] SETTLE_CYCLES = 10'd40;
-  // bypass held closed 0.5 us after power-up, a start or a band write
+  // byp held closed 0.5 us after the power-down releases, a start or a band write
   localparam logic [6:0] BYPASS_CYCLES = 7'd64;
   localparam int DIVIDER_WIDTH = 18;
 
@@ -414,15 +414,21 @@ module kq_ctrl_seq #(
   // lines to the analog
   // A preset tap turns on only after a cycle with no tap on and the pump off, and the pump only
   // after a cycle with no tap on, so two taps never short the ladder and the pump never fights it.
+  // The pump starts a cycle after byp opens and stops on the edge that closes it, so the switch's
+  // opening step lands before the loop runs, in manual mode too.
   logic [2:0] preset_line;
   logic [6:0] bypass_hold;
+  logic       byp_next;
+
+  // The write strobe closes the switch on the same edge as the band moves.
+  assign byp_next = power_down || start || band_written || state != TRACK || bypass_hold != 7'd0;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       en          <= 1'b0;
       preset_line <= 3'b000;
       pump_code   <= 6'd0;
-      bypass      <= 1'b1;
+      byp         <= 1'b1;
       bypass_hold <= BYPASS_CYCLES;
     end else begin
       en <= !power_down;
@@ -430,12 +436,11 @@ module kq_ctrl_seq #(
       if (preset_line != preset_want)
         preset_line <= (preset_line == 3'b000 && pump_code == 6'd0) ? preset_want : 3'b000;
 
-      pump_code <= (state == TRACK && preset_line == 3'b000) ? code : 6'd0;
+      pump_code <= (state == TRACK && preset_line == 3'b000 && !byp && !byp_next) ? code : 6'd0;
 
-      // The write strobe closes the bypass on the same edge as the band moves.
       if (power_down || start || band_written) bypass_hold <= BYPASS_CYCLES;
       else if (bypass_hold != 7'd0) bypass_hold <= bypass_hold - 7'd1;
-      bypass <= power_down || start || band_written || state != TRACK || bypass_hold != 7'd0;
+      byp <= byp_next;
     end
 
   assign preset_lo  = preset_line[0];

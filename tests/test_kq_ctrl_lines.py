@@ -47,7 +47,8 @@ def product(tmp_path_factory):
 
 
 def test_no_glitch_or_overlap(product):
-    assert product["locks"] == 4
+    # The manual band write stops the pump while byp is closed, so lock drops and returns once more.
+    assert product["locks"] == 5
     assert product["state_changes"] > 40
     assert product["glitches"] == 0
     assert product["off_edge"] == 0
@@ -58,18 +59,26 @@ def test_no_glitch_or_overlap(product):
 
 def test_transition_counts(product):
     # The first change of each line is its release from unknown at reset. Three calibrations
-    # trim once each, and the manual phase adds one band write.
+    # trim once each, and the manual phase adds one band write. The pump turns on after each of the
+    # three calibrations and the manual start and off before the next, and the PUMP and BAND writes
+    # in lock add one change and two.
     counts = product["transitions"]
     assert counts["en"] == 2
+    assert counts["band"] == 15
+    assert counts["code"] == 11
     assert counts["preset_lo"] == 7
     assert counts["preset_hi"] == 7
     assert counts["preset_mid"] == 13
-    assert counts["bypass"] == 10
+    assert counts["byp"] == 10
     assert counts["sel"] == 3
 
 
 def test_missing_break_cycle_is_caught(tmp_path):
     assert figures(patched(tmp_path, "ctrl_preset_no_break.patch"), tmp_path)["overlaps"] > 0
+
+
+def test_zero_width_pulse_is_caught(tmp_path):
+    assert figures(patched(tmp_path, "ctrl_state_glitch.patch"), tmp_path)["glitches"] > 0
 
 
 def test_bypass_open_in_search_is_caught(tmp_path):

@@ -11,7 +11,7 @@ module kq_ctrl (
     output logic       preset_lo,
     output logic       preset_mid,
     output logic       preset_hi,
-    output logic       bypass,
+    output logic       byp,
     output logic [1:0] sel
 );
   logic [1:0] state;
@@ -19,11 +19,11 @@ module kq_ctrl (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state <= 2'd0;
-      {band, code, preset_lo, preset_mid, preset_hi, bypass, sel} <= '0;
+      {band, code, preset_lo, preset_mid, preset_hi, byp, sel} <= '0;
     end else begin
       state <= state + {1'b0, go};
-      {band, code, preset_lo, preset_mid, preset_hi, bypass, sel} <=
-          {band[2:0], code, preset_lo, preset_mid, preset_hi, bypass, sel, state[1]};
+      {band, code, preset_lo, preset_mid, preset_hi, byp, sel} <=
+          {band[2:0], code, preset_lo, preset_mid, preset_hi, byp, sel, state[1]};
     end
 
   assign en = state != 2'd0;

@@ -15,7 +15,7 @@ module kq_ctrl (
     output logic        preset_lo,
     output logic        preset_mid,
     output logic        preset_hi,
-    output logic        bypass,
+    output logic        byp,
     output logic [1:0]  sel,
     output logic        lock,
     output logic        band_err,
@@ -29,7 +29,7 @@ module kq_ctrl (
   assign preset_lo  = 1'b0;
   assign preset_mid = 1'b0;
   assign preset_hi  = 1'b0;
-  assign bypass     = 1'b1;
+  assign byp        = 1'b1;
   assign sel        = 2'b00;
   assign lock       = 1'b0;
   assign band_err   = 1'b0;

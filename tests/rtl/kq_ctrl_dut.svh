@@ -9,7 +9,7 @@ logic        en;
 logic [3:0]  band;
 logic [5:0]  code;
 logic        preset_lo, preset_mid, preset_hi;
-logic        bypass;
+logic        byp;
 logic [1:0]  sel;
 logic        lock, band_err, trim_err, busy;
 

@@ -58,7 +58,6 @@ module kq_ctrl_lines_tb;
   int overlaps = 0;
   int bypass_misses = 0;
   int state_changes = 0;
-  bit auto_mode = 1'b1;
 
   always @(en)         begin total[0]++; in_cycle[0]++; end
   always @(band)       begin total[1]++; in_cycle[1]++; end
@@ -66,10 +65,10 @@ module kq_ctrl_lines_tb;
   always @(preset_lo)  begin total[3]++; in_cycle[3]++; end
   always @(preset_mid) begin total[4]++; in_cycle[4]++; end
   always @(preset_hi)  begin total[5]++; in_cycle[5]++; end
-  always @(bypass)     begin total[6]++; in_cycle[6]++; end
+  always @(byp)        begin total[6]++; in_cycle[6]++; end
   always @(sel)        begin total[7]++; in_cycle[7]++; end
 
-  always @(en, band, code, preset_lo, preset_mid, preset_hi, bypass, sel)
+  always @(en, band, code, preset_lo, preset_mid, preset_hi, byp, sel)
     if (rst_n && $time % 8 != 4) off_edge++;
 
   always @(dut.seq.state) state_changes++;
@@ -89,14 +88,13 @@ module kq_ctrl_lines_tb;
     sources_last = sources;
   end
 
-  // bypass: closed while en is low, at every band move and for 64 cycles after either, and in
-  // calibration open before the pump starts
+  // byp: closed while en is low, at every band move and for 64 cycles after either, and never
+  // closed with the pump on
   int closed_cycles = 0;
   int shortest_hold = 1000000;
   bit hold_due = 1'b0;
   logic en_last = 1'b0;
   logic [3:0] band_last = 4'd0;
-  logic [5:0] code_last = 6'd0;
 
   always @(negedge clk) begin
     for (int k = 0; k < 8; k++) begin
@@ -104,22 +102,21 @@ module kq_ctrl_lines_tb;
       in_cycle[k] = 0;
     end
     if (rst_n) begin
-      if (!en && !bypass) bypass_misses++;
-      if (band != band_last && !bypass) bypass_misses++;
+      if (!en && !byp) bypass_misses++;
+      if (band != band_last && !byp) bypass_misses++;
       if ((en && !en_last) || band != band_last) begin
         hold_due = 1'b1;
         closed_cycles = 0;
       end
-      if (bypass) closed_cycles++;
+      if (byp) closed_cycles++;
       else if (hold_due) begin
         if (closed_cycles < shortest_hold) shortest_hold = closed_cycles;
         hold_due = 1'b0;
       end
-      if (auto_mode && code != 6'd0 && code_last == 6'd0 && bypass) bypass_misses++;
+      if (code != 6'd0 && byp) bypass_misses++;
     end
     en_last = en;
     band_last = band;
-    code_last = code;
   end
 
   task automatic put(logic [2:0] address, logic [15:0] data);
@@ -162,18 +159,19 @@ module kq_ctrl_lines_tb;
 
     // manual mode, then a band write in lock
     repeat (200) @(posedge clk);
-    auto_mode = 1'b0;
     put(3'd3, 16'd30);
     put(3'd0, 16'h000d);
     wait (lock === 1'b0);
     wait_lock(1000);
     repeat (100) @(posedge clk);
     put(3'd2, 16'(band + 1));
-    repeat (300) @(posedge clk);
+    repeat (100) @(posedge clk);
+    wait_lock(1000);
+    repeat (100) @(posedge clk);
 
     $display("locks = %0d", locks);
     $display("state_changes = %0d", state_changes);
-    $display("transitions en %0d band %0d code %0d preset_lo %0d preset_mid %0d preset_hi %0d bypass %0d sel %0d",
+    $display("transitions en %0d band %0d code %0d preset_lo %0d preset_mid %0d preset_hi %0d byp %0d sel %0d",
              total[0], total[1], total[2], total[3], total[4], total[5], total[6], total[7]);
     $display("glitches = %0d", glitches);
     $display("off_edge = %0d", off_edge);
