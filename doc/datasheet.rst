@@ -136,21 +136,27 @@ or trim_err the sequence stops with the pump off and the preset at mid, and lock
 while either is set. In manual mode the band and code come from BAND and PUMP, the preset stays off
 and only the lock detector runs.
 
-Every line to the analog leaves a flop (en, band, code, the three preset lines, bypass and sel),
+Every line to the analog leaves a flop (en, band, code, the three preset lines, byp and sel),
 so no state change of the sequencer can glitch one. The preset taps break before they make: a tap
 turns on only after a full cycle with no tap on and the pump off, and the pump starts only after a
 cycle with no tap on. The settling count of 40 cycles covers the output flop and that break cycle,
 so a new tap still gets 0.3 us before a window opens.
 
-The bypass line closes the switch across the tail filter's resistor in kq_ring (about 1 Mohm and
-10 pF after the band DAC). It is closed at reset, while en is low, for 64 cycles (0.5 us) after en
-rises or a start is written, and in every state but tracking, so the band search, the gain trim, the
-reach test and every restart move the band with the filter shorted. It opens together with the
-preset, one cycle before the pump starts, and stays open in lock. In manual mode a write to BAND
-closes it on the same edge and holds it closed for 64 cycles. The ring model carries the filter
-node with a 10 us time constant when open and 30 ns when closed, and the logic bench fails a case
-whose band moves with the bypass open (on a copy of the RTL with the bypass closed only at power-up,
-the first calibration already misses its band and raises an error flag).
+The byp line closes the switch across the tail filter's resistor that kq_ring is to carry (about
+270 kohm and 34 pF after the band DAC, a 17 kHz corner). It is closed at reset, while en is low, for
+64 cycles (0.5 us) after en rises or a start is written, and in every state but tracking, so the band
+search, the gain trim, the reach test and every restart move the band with the filter shorted. It
+opens together with the preset, and the pump starts one cycle after it opens and stops on the edge
+that closes it. In manual mode the pump therefore waits 64 cycles after the start, and a write to
+BAND closes byp on the same edge as the band moves and stops the pump until byp opens again, so lock
+can drop and be claimed again (it does in the Icarus line test). The ring model carries the filter
+node, with its corner as a parameter (17.3 kHz by default) and a 30 ns time constant while byp is
+closed.
+
+The logic bench fails a case whose band moves with byp open or whose pump starts with it closed. On
+a copy of the working tree with byp closed only at power-up (tests/faults/ctrl_bypass_powerup_only.patch),
+21 of its 22 cases failed at their first search, with 170 failed checks (logic bench run by hand).
+The unit tests run the jump case on such a copy and require it to fail.
 
 The feedback count is a 12-bit Gray counter clocked by fb, sampled into the reference domain through
 a two-flop synchroniser and differenced at window edges.
@@ -179,9 +185,10 @@ a two-flop synchroniser and differenced at window edges.
    * - preset_lo, preset_mid, preset_hi
      - out
      - to lo, mid and hi of kq_pll
-   * - bypass
+   * - byp
      - out
-     - to bypass of kq_pll, 1 closes the tail filter's bypass switch
+     - to byp of kq_ring, 1 closes the switch across the tail filter's resistor (kq_pll has no byp
+       pin until kq_ring carries the switch)
    * - sel[1:0]
      - out
      - to s1 and s0 of kq_pll

@@ -464,9 +464,10 @@ schematic and run by hand.
      - high
      - The bypass closed at power-up, with en low and for 64 cycles after, and at every band change,
        opened before the pump starts.
-     - kq_ctrl's bypass line with the logic bench's bypass_misses check and the Icarus line test. The
-       bypass step row lives with the filter, which is not in this design yet (trial: 0.0055 to
-       0.0184 %).
+     - kq_ctrl's byp line, with the pump held off while it is closed, the logic bench's
+       bypass_misses check with the planted ctrl_bypass_powerup_only in its unit tests, and the
+       Icarus line test. The bypass step row lives with the filter, which is not in this design
+       yet (trial: 0.0055 to 0.0184 %).
    * - PR-8
      - An hv cascode gated at vcc leaves the lv switch under it over 1.5 V.
      - high

@@ -384,3 +384,6 @@ kq_pfd: reset NAND's stack node pushed to -0.29 V
 
 CPU table: nested run folders read as runs
    Symptom: in the clean-clone CI run of commit 55afd7f, doc/cpu_table.py printed some 200 rows, most of them "not printed", and no usable totals. Cause: it takes every folder under build/signoff for a bench run and every folder name below it for a corner, while the faults and the model bench keep further folders (runs/icarus, model/verilator_n24 and others) under each corner. Its tests hold only flat run folders. Fix: open (cpu_table_folders). The table has to read each bench's own command.log at the corner level only, with a test case of nested folders.
+
+kq_ctrl: pump started in manual mode with byp still closed
+   Symptom: once the line test counted every cycle with the pump on and byp closed, in every mode, it found 131 such cycles on the previous RTL, nearly all after the manual start and the BAND write in lock. After a manual start the pump came on two cycles later, while byp was held closed for another 62 cycles. Cause: the pump's enable looked at the state and the preset taps only, and the manual start goes straight to tracking. Fix: the pump runs only while byp is open and was already open a cycle before, and it stops on the edge that closes byp. A BAND write in manual lock now stops the pump until byp opens again, and the line test's ideal loop drops lock there and claims it again, so the test expects five lock claims instead of four.
