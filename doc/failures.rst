@@ -383,7 +383,10 @@ kq_pfd: reset NAND's stack node pushed to -0.29 V
    Symptom: in the stress bench's pump case at ff_cold the upper nMOS of the kit NAND (x5.xn0) saw 1.552 V from drain to source, though the NAND's supply and inputs stay within 1.26 V (1.30 V at the flip-flop outputs' peak). Cause: when the reset ends, both flip-flops clear together, both NAND inputs fall within a few ps, and the channel charge of both stacked nMOS is dumped into the node between them, which fell to -0.29 V while the output rose to vdd. Fix: a kit buffer x6 delays the upper input, so the lower device turns off first while the upper one still ties the node to the rising output. A dummy buffer x7 on qd keeps the flip-flop loads equal. The stack node now ends at +0.1 V and kq_pfd's worst device is a flip-flop pMOS at 1.476 V (ff_cold). The reset pulse at ss_hot grew from 491 to 559 ps, and charge_zero_offset at ss_hot moved from 16.99 to 14.84 ps (charge bench, schematic).
 
 CPU table: nested run folders read as runs
-   Symptom: in the clean-clone CI run of commit 55afd7f, doc/cpu_table.py printed some 200 rows, most of them "not printed", and no usable totals. Cause: it takes every folder under build/signoff for a bench run and every folder name below it for a corner, while the faults and the model bench keep further folders (runs/icarus, model/verilator_n24 and others) under each corner. Its tests hold only flat run folders. Fix: open (cpu_table_folders). The table has to read each bench's own command.log at the corner level only, with a test case of nested folders.
+   Symptom: in the clean-clone CI run of commit 55afd7f, doc/cpu_table.py printed some 200 rows, most of them "not printed", and no usable totals. Cause: it takes every folder under build/signoff for a bench run and every folder name below it for a corner, while the faults and the model bench keep further folders (runs/icarus, model/verilator_n24 and others) under each corner. Its tests held only flat run folders. Fix: a bench run is the shallowest folder holding a log, and the folders below it belong to it, since the bench's cpu_min counts their runs. The test cases hold a model bench with nested run folders.
+
+loop bench: settling run lost its lock at ff_cold on numerical edge noise
+   Symptom: in the clean-clone CI run of commit c83d26a, lock_every_corner read 0 at ff_cold. By hand on the same tree the settling run held within 10 ps but its fitted drift over the 32-cycle hold was -3.79 ps against 2 ps (static phase error 19.4 ps), and the offsets jumped by 2 to 3 ps from cycle to cycle between cycles 64 and 92, where the feedback's period alternated by up to 4 ps. Cause: the settling run took at most 200 ps a step, so the behavioural divider's edges got only four or five points and the pump's charge per cycle carried numerical errors of that size. The same deck at a 50 ps step holds with a drift of -0.95 ps and a static phase error of 18.9 ps, for 5.3 CPU-min against 4.8 (both runs by hand). Tighter tolerances (reltol 1e-4) ran about ten times slower and were stopped. Fix: a 50 ps step in the settling run.
 
 kq_ctrl: pump started in manual mode with byp still closed
    Symptom: once the line test counted every cycle with the pump on and byp closed, in every mode, it found 131 such cycles on the previous RTL, nearly all after the manual start and the BAND write in lock. After a manual start the pump came on two cycles later, while byp was held closed for another 62 cycles. Cause: the pump's enable looked at the state and the preset taps only, and the manual start goes straight to tracking. Fix: the pump runs only while byp is open and was already open a cycle before, and it stops on the edge that closes byp. A BAND write in manual lock now stops the pump until byp opens again, and the line test's ideal loop drops lock there and claims it again, so the test expects five lock claims instead of four.
