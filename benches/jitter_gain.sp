@@ -1,6 +1,6 @@
-Kilquad ring frequency against its bias nodes: small current pulses in one transient
+Kilquad ring frequency against its bias nodes: small current steps in one transient
 * model/jitter.py writes jitter_gain.inc into the run folder: corner, cells, supplies, band,
-* vtune, one current pulse into each bias node (ig1 to ig4), the vtune pulse and the probes
+* vtune, one current step into each bias node (ig1 to ig4), the vtune steps and the probes
 * g1 to g4 that copy those nodes' voltages.
 .include jitter_gain.inc
 .include ../spice/kq_pll.sp
@@ -18,7 +18,7 @@ xbuf_b1 b1 a1 vdd_drive 0 sg13g2_buf_1
 xbuf_b2 b2 a2 vdd_drive 0 sg13g2_buf_1
 xbuf_b3 b3 a3 vdd_drive 0 sg13g2_buf_1
 
-* vtune held through 1 kohm, with its route load, and pulsed last
+* vtune held through 1 kohm, with its route load, stepped up and back first
 vforce force 0 pwl(0 {vt} {tvt} {vt} {tvt+trise} {vt+dvt} {tvtoff} {vt+dvt} {tvtoff+trise} {vt})
 rforce force vtune 1k
 cr_vtune vtune 0 25f

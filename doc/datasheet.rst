@@ -268,14 +268,23 @@ of I is an estimate (model/jitter.py), made by the model bench at every corner f
 band, vtune and code that kq_ctrl chose. The reference is taken as noiseless, and the dividers,
 buffers, detector and level shifters are left out.
 
-The ring's impulse sensitivity comes from 21 charge kicks of 1 and 2 fC in one transient of the ring
-in kq_clock, fed by kq_bias, with vtune held at the locked value (benches/jitter_isf.sp). Each kick's
-delay step is fitted from the edges before and after it, and the two sizes check that the kicks are
-small. The ring's device noise comes from .noise at six points of the cycle, with the stage outputs
-held there through 10 ohm (benches/jitter_cycle.sp), weighted by the sensitivity. The bias noise is
-taken at the tail mirror's diode node vd, where it acts with the whole fine gain, and the pump (UP and
-DN on for the reset pulse's share of the cycle) and the filter resistors come from .noise
-(benches/jitter_noise.sp). Each source is shaped by the continuous-time charge-pump loop built from
+The ring's impulse sensitivity comes from 21 charge kicks of 1 fC in one transient of the ring in
+kq_clock, fed by kq_bias, with vtune held at the locked value (benches/jitter_isf.sp). Each kick's
+delay step is fitted from the edges before and after it. A second transient repeats the first nine
+kicks at 2 fC, each moved by the delay that the earlier, larger steps add, so that it lands at its
+twin's phase, and the ratio of the steps checks that the kicks are small. The twins are needed
+because the sensitivity changes within a few picoseconds at each node's crossing, so kicks of two
+sizes at different phases would compare the fitted shape rather than the kicks.
+
+The ring's device noise comes from .noise at six points of the cycle, with the stage outputs held
+there through 10 ohm (benches/jitter_cycle.sp), weighted by the sensitivity. The bias noise is read
+at the tail line vd and the load gate line vg, each weighted by its own Hz/V. These gains come from
+one transient at the locked band and vtune (benches/jitter_gain.sp): vtune is stepped by 50 mV and
+back, and then a current step into vd and one into the swing reference vref are each held to the
+end, with every window 11 ns after its step. The two vtune steps cancel a steady drift of the ring,
+and the gains' static sum over the vtune step is held against the ring's own shift
+(estimate_gain_check). The pump (UP and DN on for the reset pulse's share of the cycle) and the
+filter resistors come from .noise (benches/jitter_noise.sp). Each source is shaped by the continuous-time charge-pump loop built from
 the parameter set, the ring's sources high-passed and the pump and filter sources through their own
 transfers, and the phase noise at I is integrated from 10 kHz to 62.5 MHz.
 

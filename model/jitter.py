@@ -21,15 +21,20 @@ import loop  # noqa: E402
 F_LOW = 10e3
 F_HIGH = 62.5e6
 
-# kicks: seven on each of three stage outputs, one every 2.75 ring cycles, two sizes
+# kicks: seven of 1 fC on each of three stage outputs, one every 2.75 ring cycles
 KICK_NODES = ("n1p", "n2p", "outp")
 KICKS_PER_NODE = 7
 KICK_SLOTS = 8
 KICK_SPACING = 2.75
 KICK_RISE = 4e-12
 KICK_WIDTH = 4e-12
-KICK_SMALL = 125e-6
-KICK_LARGE = 250e-6
+KICK_CURRENT = 125e-6
+# Linearity: a second run repeats the first kicks at twice the charge, each moved by the delay that
+# the run's own larger steps will have added, so that it lands at its twin's phase. The sensitivity
+# has sharp edges at each node's crossings, so kicks of two sizes at different phases cannot be
+# told apart from a misfit of its shape.
+TWIN_KICKS = 9
+TWIN_PHASE_LIMIT = 0.01
 # the first kick comes once the ring's start-up drift is over (about 5 ns)
 START_TIME = 6e-9
 START_CYCLES = 2
@@ -59,9 +64,12 @@ GAIN_NODES = ("vd", "vg")
 GAIN_PULSES = {"vd": 4e-6, "vref": -0.3e-6}
 GAIN_PROBES = GAIN_NODES + ("vref",)
 GAIN_SLOTS = 4
+# vtune is stepped up and back first, at the operating point where the gains are read, and its two
+# steps cancel a steady drift of the ring. Each current step is then held to the end. vref settles
+# slowest, with about 3 ns at tt.
 GAIN_START = 6e-9
-GAIN_SETTLE = 4.5e-9
-GAIN_WINDOW = 3e-9
+GAIN_SETTLE = 11e-9
+GAIN_WINDOW = 2e-9
 GAIN_RISE = 0.2e-9
 GAIN_STEPS_PER_CYCLE = 15
 VTUNE_STEP = 0.05
@@ -354,16 +362,37 @@ def kick_jumps(series, kicks, period, settle_cycles=SETTLE_CYCLES):
     return np.asarray(jumps)
 
 
-def kick_phases(reference, kicks):
-    """Phase (0 to 1) of each kick within the cycle that starts at the reference rising edge."""
+def kick_phases(reference, kicks, period=None):
+    """Phase (0 to 1) of each kick within the cycle that starts at the reference rising edge. With
+    period given, the cycle's length is taken as that, since a kick just before the next edge moves
+    it."""
     reference = np.asarray(reference, dtype=float)
     phases = []
     for tc in kicks:
         k = np.searchsorted(reference, tc) - 1
         if k < 0 or k + 1 >= reference.size:
             raise JitterError(f"kick at {tc * 1e9:.4f} ns lies outside the reference edges")
-        phases.append((tc - reference[k]) / (reference[k + 1] - reference[k]))
+        length = period if period is not None else reference[k + 1] - reference[k]
+        phases.append((tc - reference[k]) / length)
     return np.asarray(phases)
+
+
+def read_edges(path):
+    """Time, the six held stage outputs and each stage's rising and falling crossings of one kick
+    run's waveforms."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise JitterError(f"{path}: {error}") from None
+    if data.shape[1] != 12 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
+        raise JitterError(f"{path}: {data.shape} samples, 6 waveforms expected")
+    t = data[:, 0]
+    nodes = {name: data[:, 2 * k + 1] for k, name in enumerate(HELD_NODES)}
+    series = {}
+    for stage, (p, n) in {"1": ("n1p", "n1n"), "2": ("n2p", "n2n"), "3": ("outp", "outn")}.items():
+        for edge, times in crossings(t, nodes[p] - nodes[n]).items():
+            series[f"{stage}{edge}"] = times
+    return t, nodes, series
 
 
 def fourier_matrix(phases):
@@ -378,45 +407,42 @@ def largest_gap(phases):
     return float(np.max(np.diff(np.concatenate((ordered, [ordered[0] + 1])))))
 
 
-def fit_sensitivity(phases, sensitivities, large, delays):
-    """Impulse sensitivity (s/C) of the stage outputs as one Fourier shape in each node's own phase,
-    and the linearity of the kicks.
+def fit_sensitivity(phases, sensitivities, delays):
+    """Impulse sensitivity (s/C) of the stage outputs as one Fourier shape in each node's own phase.
 
     The three stages are alike, so each node's sensitivity is taken as shape(phase - delay), with
     delay the phase of its own stage's rising crossing. The output stage's heavier load is left to
-    the residual. Large kicks carry one more factor, whose excess over 1 is the linearity figure.
-    phases, sensitivities, large and delays are dicts by node. Returns
-    ({"shape": coefficients, "delay": delays}, excess, standard error of the excess)."""
+    the residual. phases, sensitivities and delays are dicts by node."""
     nodes = list(phases)
     own = np.concatenate([np.mod(np.asarray(phases[node], dtype=float) - delays[node], 1.0) for node in nodes])
     values = np.concatenate([np.asarray(sensitivities[node], dtype=float) for node in nodes])
-    chosen = np.concatenate([np.asarray(large[node], dtype=bool) for node in nodes])
-    if not (own.size == values.size == chosen.size) or not np.all(np.isfinite(values)):
-        raise JitterError("kicks: phases, sensitivities and sizes do not match")
+    if own.size != values.size or not np.all(np.isfinite(values)) or not np.all(np.isfinite(own)):
+        raise JitterError("kicks: phases and sensitivities do not match")
     if own.size < 2 * HARMONICS + 4:
         raise JitterError(f"kicks: {own.size} of them, {2 * HARMONICS + 4} needed")
     if largest_gap(own) > GAP_LIMIT:
         raise JitterError(f"the kicks leave {largest_gap(own):.2f} of the cycle unsampled")
-    if chosen.all() or not chosen.any():
-        raise JitterError("kicks of both sizes are needed for the linearity check")
-    basis = fourier_matrix(own)
+    shape, *_ = np.linalg.lstsq(fourier_matrix(own), values, rcond=None)
+    return {"shape": shape, "delay": dict(delays)}
 
-    # from linear kicks, then with the large kicks' own factor
-    start, *_ = np.linalg.lstsq(basis, values, rcond=None)
 
-    def residuals(x):
-        return (basis @ x[:-1]) * np.where(chosen, x[-1], 1.0) - values
-
-    solved = optimize.least_squares(residuals, np.concatenate((start, [1.0])), x_scale="jac")
-    if not solved.success:
-        raise JitterError(f"kicks: the sensitivity fit did not converge ({solved.message})")
-    freedom = values.size - solved.x.size
-    variance = 2 * solved.cost / freedom if freedom > 0 else np.inf
-    try:
-        spread = math.sqrt(variance * np.linalg.inv(solved.jac.T @ solved.jac)[-1, -1])
-    except np.linalg.LinAlgError:
-        raise JitterError("kicks: the sensitivity fit is singular") from None
-    return {"shape": solved.x[:-1], "delay": dict(delays)}, float(solved.x[-1] - 1), spread
+def twin_linearity(single, double):
+    """Excess of the steps of kicks of twice the charge over twice their twins' steps, from a
+    least-squares ratio, and its standard error."""
+    single = np.asarray(single, dtype=float)
+    double = np.asarray(double, dtype=float)
+    if single.ndim != 1 or single.shape != double.shape or single.size < 3:
+        raise JitterError(f"twin kicks: {single.shape} steps against {double.shape}, three or more pairs needed")
+    if not np.all(np.isfinite(single)) or not np.all(np.isfinite(double)):
+        raise JitterError("twin kicks: a step is not a number")
+    expected = 2 * single
+    power = float(np.dot(expected, expected))
+    if power <= 0:
+        raise JitterError("twin kicks: the single kicks moved nothing")
+    ratio = float(np.dot(double, expected)) / power
+    residual = double - ratio * expected
+    error = math.sqrt(float(np.dot(residual, residual)) / (single.size - 1) / power)
+    return ratio - 1, error
 
 
 def sensitivity_at(fit, node, phases):
@@ -425,7 +451,7 @@ def sensitivity_at(fit, node, phases):
 
 
 def kick_schedule(period):
-    """Kicks in slot order: (node index, charge amplitude, pulse start)."""
+    """Kicks in slot order: (node index, pulse current, pulse start)."""
     # phases spread over the cycle in a shuffled order, so that a frequency off its estimate
     # still leaves each node's kicks spread
     order = [(2 * m) % KICKS_PER_NODE for m in range(KICKS_PER_NODE)]
@@ -435,35 +461,47 @@ def kick_schedule(period):
     for slot in range(KICKS_PER_NODE * len(KICK_NODES)):
         node, m = slot % len(KICK_NODES), slot // len(KICK_NODES)
         offset = (spread[m] + 0.37 * node - slot * KICK_SPACING) % 1.0
-        amplitude = KICK_LARGE if m % 2 else KICK_SMALL
         centre = start + (slot * KICK_SPACING + offset) * period
-        schedule.append((node, amplitude, centre - KICK_RISE - KICK_WIDTH / 2))
+        schedule.append((node, KICK_CURRENT, centre - KICK_RISE - KICK_WIDTH / 2))
     return schedule
+
+
+def twin_schedule(schedule, steps, count=TWIN_KICKS):
+    """The first count kicks at twice the current, each later by the sum of the earlier steps, which
+    the twin run adds once more."""
+    steps = np.asarray(steps, dtype=float)
+    if count < 3 or count > len(schedule) or steps.size < count or not np.all(np.isfinite(steps[:count])):
+        raise JitterError(f"twin kicks: {count} of {len(schedule)} kicks with {steps.size} steps")
+    shifts = np.concatenate(([0.0], np.cumsum(steps[:count - 1])))
+    return [(node, 2 * current, begin + shift) for (node, current, begin), shift in zip(schedule[:count], shifts)]
 
 
 # Frequency gain of the bias nodes
 
 def gain_schedule(count):
-    """Pulse times (on, off) of count steps in turn, and the measuring windows (start, stop): one
-    before the first pulse, then one in and one after every pulse."""
-    pulses, windows = [], [(GAIN_START, GAIN_START + GAIN_WINDOW)]
-    for _ in range(count):
-        on = windows[-1][1]
-        windows.append((on + GAIN_SETTLE, on + GAIN_SETTLE + GAIN_WINDOW))
-        off = windows[-1][1]
-        windows.append((off + GAIN_SETTLE, off + GAIN_SETTLE + GAIN_WINDOW))
-        pulses.append((on, off))
-    return pulses, windows
+    """Step times of vtune up and back, then of count current steps in turn, each held to the end,
+    and the measuring windows (start, stop): one before the first step and one after every step."""
+    steps, windows = [], [(GAIN_START, GAIN_START + GAIN_WINDOW)]
+    for _ in range(count + 2):
+        steps.append(windows[-1][1])
+        windows.append((steps[-1] + GAIN_SETTLE, steps[-1] + GAIN_SETTLE + GAIN_WINDOW))
+    return steps, windows
 
 
-def pulse_responses(states):
-    """Each pulse's response from the windows in order (before, in, after, in, after, ...): the
-    state in the pulse less the mean of the states before and after it, so that a steady drift
-    of the ring cancels."""
+def step_responses(states):
+    """Each step's response from the windows in order (before, then after each step), with vtune
+    stepped up and back first. The windows are evenly spaced, so a steady drift adds one amount to
+    every difference, and the two vtune steps tell it apart. Returns the responses (vtune first)
+    and the drift between windows."""
     states = np.asarray(states, dtype=float)
-    if states.ndim < 1 or states.shape[0] < 3 or states.shape[0] % 2 != 1:
-        raise JitterError(f"gain run: {states.shape[0]} windows, an odd number from 3 expected")
-    return np.array([states[k] - (states[k - 1] + states[k + 1]) / 2 for k in range(1, states.shape[0], 2)])
+    if states.ndim < 1 or states.shape[0] < 4:
+        raise JitterError(f"gain run: {states.shape[0]} windows, four or more expected")
+    if not np.all(np.isfinite(states)):
+        raise JitterError("gain run: a window state is not a number")
+    differences = np.diff(states, axis=0)
+    drift = (differences[0] + differences[1]) / 2
+    vtune = (differences[0] - differences[1]) / 2
+    return np.concatenate(([vtune], differences[2:] - drift)), drift
 
 
 def window_state(t, edges, probes, start, stop):
@@ -727,9 +765,9 @@ class Estimate:
 
     # impulse sensitivity
 
-    def sensitivity(self):
-        period = 1 / ring_frequency(self.parameters, self.lock["band"], self.lock["vtune_v"])
-        schedule = kick_schedule(period)
+    def kick_run(self, name, schedule, period, output):
+        """One transient of the kicks in schedule; returns the kicks as (centre, node, charge) and
+        the run's waveforms, moved to output."""
         values = self.band_values()
         values.update(kr=KICK_RISE, kw=KICK_WIDTH, tmax=min(period / STEPS_PER_CYCLE, STEP_CAP))
         counters = [0] * len(KICK_NODES)
@@ -738,6 +776,8 @@ class Estimate:
             values[f"tk{index:02d}"] = 0.0
         kicks = []
         for node, amplitude, begin in schedule:
+            if counters[node] == KICK_SLOTS:
+                raise JitterError(f"more than {KICK_SLOTS} kicks on {KICK_NODES[node]}")
             index = node * KICK_SLOTS + counters[node] + 1
             counters[node] += 1
             values[f"ak{index:02d}"] = amplitude
@@ -750,34 +790,48 @@ class Estimate:
         # ring bench, and the run goes again with tighter tolerances.
         for attempt, (reltol, trtol) in enumerate(TOLERANCES):
             values.update(reltol=reltol, trtol=trtol)
-            write_parameters(self.folder / "jitter_isf.inc", f"kicks at N = {self.lock['ratio']}",
+            write_parameters(self.folder / "jitter_isf.inc", f"{name} at N = {self.lock['ratio']}",
                              environment_lines(self.folder, supplies), values)
             (self.folder / "jitter_isf.txt").unlink(missing_ok=True)
+            log = f"{output.stem}_{attempt + 1}.log"
             try:
-                self.run("kicks", "jitter_isf.sp", f"jitter_isf_{attempt + 1}.log")
+                self.run(name, "jitter_isf.sp", log)
                 break
             except JitterError as error:
                 if attempt + 1 == len(TOLERANCES) or "too small" not in str(error).lower():
                     raise
-                self.notes.append(f"the kick run lost a time step at reltol {reltol:g}, trtol {trtol:g}, "
+                self.notes.append(f"the {name} run lost a time step at reltol {reltol:g}, trtol {trtol:g}, "
                                   f"so it ran again at reltol {TOLERANCES[attempt + 1][0]:g}, "
-                                  f"trtol {TOLERANCES[attempt + 1][1]:g} (jitter_isf_{attempt + 1}.log)")
-        return self.extract(kicks, period)
+                                  f"trtol {TOLERANCES[attempt + 1][1]:g} ({log})")
+        (self.folder / "jitter_isf.txt").replace(self.folder / output)
+        return kicks, read_edges(self.folder / output)
 
-    def extract(self, kicks, period):
-        path = self.folder / "jitter_isf.txt"
-        try:
-            data = np.loadtxt(path, ndmin=2)
-        except (OSError, ValueError) as error:
-            raise JitterError(f"{path}: {error}") from None
-        if data.shape[1] != 12 or data.shape[0] < 100:
-            raise JitterError(f"{path}: {data.shape} samples, 6 waveforms expected")
-        t = data[:, 0]
-        nodes = {name: data[:, 2 * k + 1] for k, name in enumerate(HELD_NODES)}
-        series = {}
-        for stage, (p, n) in {"1": ("n1p", "n1n"), "2": ("n2p", "n2n"), "3": ("outp", "outn")}.items():
-            for edge, times in crossings(t, nodes[p] - nodes[n]).items():
-                series[f"{stage}{edge}"] = times
+    def sensitivity(self):
+        period = 1 / ring_frequency(self.parameters, self.lock["band"], self.lock["vtune_v"])
+        schedule = kick_schedule(period)
+        kicks, (t, nodes, series) = self.kick_run("kicks", schedule, period, Path("jitter_kicks.txt"))
+        self.extract(kicks, t, nodes, series)
+
+        # the first kicks again at twice the charge, at their twins' phases
+        twins, (_, _, twin_series) = self.kick_run("twin kicks", twin_schedule(schedule, self.jumps), period,
+                                                   Path("jitter_twins.txt"))
+        reference = twin_series["3rise"]
+        measured = np.median(np.diff(reference[reference > twins[0][0]]))
+        centres = np.array([kick[0] for kick in twins])
+        steps = kick_jumps(twin_series, centres, measured)
+        single = kick_phases(self.reference, self.centres[:len(twins)], 1 / self.ring_hz)
+        mismatch = np.mod(kick_phases(reference, centres, measured) - single + 0.5, 1.0) - 0.5
+        self.twin_mismatch = float(np.max(np.abs(mismatch)))
+        if self.twin_mismatch > TWIN_PHASE_LIMIT:
+            raise JitterError(f"twin kicks landed up to {self.twin_mismatch:.4f} of a cycle off their twins' "
+                              f"phases, beyond {TWIN_PHASE_LIMIT}")
+        self.linearity, self.linearity_error = twin_linearity(self.jumps[:len(twins)], steps)
+        if abs(self.linearity) > LINEARITY_LIMIT:
+            raise JitterError(f"kicks of twice the charge read {self.linearity * 100:+.1f} +- "
+                              f"{self.linearity_error * 100:.1f} % in sensitivity, beyond "
+                              f"{LINEARITY_LIMIT * 100:.0f} %; the kicks are not small")
+
+    def extract(self, kicks, t, nodes, series):
         reference = series["3rise"]
         measured = np.median(np.diff(reference[reference > kicks[0][0]]))
         self.ring_hz = 1 / measured
@@ -786,13 +840,12 @@ class Estimate:
         later = kick_jumps(series, centres, measured, SETTLE_CYCLES + 0.25)
         self.settling = float(np.sqrt(np.mean((later - jumps) ** 2) / np.mean(jumps ** 2)))
         phases = kick_phases(reference, centres)
+        self.jumps, self.reference, self.centres = jumps, reference, centres
 
-        by_node = {name: {"phase": [], "h": [], "large": []} for name in KICK_NODES}
+        by_node = {name: {"phase": [], "h": []} for name in KICK_NODES}
         for (centre, node, charge), jump, phase in zip(kicks, jumps, phases):
-            entry = by_node[KICK_NODES[node]]
-            entry["phase"].append(phase)
-            entry["h"].append(jump / charge)
-            entry["large"].append(charge > KICK_SMALL * (KICK_RISE + KICK_WIDTH) * 1.5)
+            by_node[KICK_NODES[node]]["phase"].append(phase)
+            by_node[KICK_NODES[node]]["h"].append(jump / charge)
         self.kicks = by_node
         # each stage's own rising crossing, as a phase of the reference cycle
         stages = {"n1p": "1rise", "n2p": "2rise", "outp": "3rise"}
@@ -803,16 +856,9 @@ class Estimate:
                 raise JitterError(f"no crossing of stage {name[0]} before the first kick")
             offsets = kick_phases(reference, edges)
             delays[node] = float(np.angle(np.mean(np.exp(2j * np.pi * offsets))) / (2 * np.pi)) % 1.0
-        fit, excess, spread = fit_sensitivity({k: np.array(v["phase"]) for k, v in by_node.items()},
-                                              {k: np.array(v["h"]) for k, v in by_node.items()},
-                                              {k: np.array(v["large"]) for k, v in by_node.items()}, delays)
-        self.linearity, self.linearity_error = excess, spread
-        if abs(excess) > LINEARITY_LIMIT:
-            raise JitterError(f"kicks of twice the charge read {excess * 100:+.1f} +- {spread * 100:.1f} % "
-                              f"in sensitivity, beyond {LINEARITY_LIMIT * 100:.0f} %; the kicks are not small")
-        self.fit = fit
-        predicted = np.concatenate([sensitivity_at(fit, k, by_node[k]["phase"])
-                                    * np.where(by_node[k]["large"], 1 + excess, 1.0) for k in by_node])
+        self.fit = fit_sensitivity({k: np.array(v["phase"]) for k, v in by_node.items()},
+                                   {k: np.array(v["h"]) for k, v in by_node.items()}, delays)
+        predicted = np.concatenate([sensitivity_at(self.fit, k, by_node[k]["phase"]) for k in by_node])
         measured_h = np.concatenate([by_node[k]["h"] for k in by_node])
         self.residual = float(np.sqrt(np.mean((measured_h - predicted) ** 2) / np.mean(measured_h ** 2)))
 
@@ -916,30 +962,29 @@ class Estimate:
     # frequency gain of the bias nodes
 
     def node_gains(self):
-        """Hz/V at each of GAIN_NODES from the current pulses of GAIN_PULSES, after a vtune pulse
-        that checks their static sum against the ring's own shift."""
+        """Hz/V at each of GAIN_NODES from the current steps of GAIN_PULSES, between two vtune steps
+        that check their static sum against the ring's own shift."""
         period = 1 / ring_frequency(self.parameters, self.lock["band"], self.lock["vtune_v"])
         if len(GAIN_PULSES) != len(GAIN_NODES) or len(GAIN_PROBES) > GAIN_SLOTS:
             raise JitterError(f"{len(GAIN_PULSES)} pulses for {len(GAIN_NODES)} nodes, "
                               f"{len(GAIN_PROBES)} probes in {GAIN_SLOTS} slots")
-        pulses, windows = gain_schedule(len(GAIN_PULSES) + 1)
+        steps, windows = gain_schedule(len(GAIN_PULSES))
         values = self.band_values()
-        values.update(tvt=pulses[0][0], tvtoff=pulses[0][1], trise=GAIN_RISE, dvt=VTUNE_STEP,
+        values.update(tvt=steps[0], tvtoff=steps[1], trise=GAIN_RISE, dvt=VTUNE_STEP,
                       tstop=windows[-1][1] + 0.1e-9, tmax=min(period / GAIN_STEPS_PER_CYCLE, STEP_CAP),
                       reltol=TOLERANCES[0][0], trtol=TOLERANCES[0][1])
         supplies = ["vvdd vdd 0 {vdd}", "vvcc vcc 0 {vcc}", "vdrive vdd_drive 0 {vdd}",
                     "vsampler vcc_sampler 0 {vcc}"]
         lines = environment_lines(self.folder, supplies)
         for k, (node, step) in enumerate(GAIN_PULSES.items()):
-            on, off = pulses[k + 1]
-            lines.append(f"ig{k + 1} 0 xclock.xring.{node} pwl(0 0 {on:.6g} 0 {on + GAIN_RISE:.6g} {step:.6g} "
-                         f"{off:.6g} {step:.6g} {off + GAIN_RISE:.6g} 0)")
+            on = steps[k + 2]
+            lines.append(f"ig{k + 1} 0 xclock.xring.{node} pwl(0 0 {on:.6g} 0 {on + GAIN_RISE:.6g} {step:.6g})")
         for k in range(GAIN_SLOTS):
             if k < len(GAIN_PROBES):
                 lines.append(f"eg{k + 1} g{k + 1} 0 xclock.xring.{GAIN_PROBES[k]} 0 1")
             else:
                 lines.append(f"vg{k + 1} g{k + 1} 0 0")
-        write_parameters(self.folder / "jitter_gain.inc", f"bias node pulses at N = {self.lock['ratio']}",
+        write_parameters(self.folder / "jitter_gain.inc", f"bias node steps at N = {self.lock['ratio']}",
                          lines, values)
         (self.folder / "jitter_gain.txt").unlink(missing_ok=True)
         self.run("gains", "jitter_gain.sp", "jitter_gain.log")
@@ -954,11 +999,12 @@ class Estimate:
         edges = crossings(t, data[:, 1] - data[:, 3])["rise"]
         probes = [data[:, 2 * (2 + k) + 1] for k in range(len(GAIN_PROBES))]
         states = [window_state(t, edges, probes, *window) for window in windows]
-        responses = pulse_responses([[frequency, *volts] for frequency, volts in states])
-        # settling: the pulses read again from the second halves of their windows
+        responses, drift = step_responses([[frequency, *volts] for frequency, volts in states])
+        # settling: the steps read again from the second halves of their windows
         halves = [window_state(t, edges, probes, (start + stop) / 2, stop) for start, stop in windows]
-        late = pulse_responses([[frequency, *volts] for frequency, volts in halves])
+        late, _ = step_responses([[frequency, *volts] for frequency, volts in halves])
         self.gain_settling = float(np.max(np.abs(late[:, 0] - responses[:, 0]) / np.abs(responses[:, 0])))
+        self.gain_drift = float(drift[0])
         df, dv = responses[:, 0], responses[:, 1:1 + len(GAIN_NODES)]
         gains = solve_gains(dv[1:], df[1:])
         self.gains = dict(zip(GAIN_NODES, (float(g) for g in gains)))
@@ -1031,8 +1077,10 @@ class Estimate:
                f"{self.lock['code']}, Kvco {self.lock['kvco_hz_v'] / 1e6:.1f} MHz/V, Icp "
                f"{self.loop.icp * 1e6:.2f} uA, loop bandwidth {self.loop.bandwidth() / 1e6:.2f} MHz",
                f"# N = {ratio}: ring in the kick run {self.ring_hz / 1e9:.4f} GHz, swing {self.swing:.3f} V, "
-               f"large kicks read {self.linearity * 100:+.1f} +- {self.linearity_error * 100:.1f} % against small ones, "
-               f"a quarter cycle more settling moves the steps by {self.settling * 100:.1f} % rms"]
+               f"a quarter cycle more settling moves the steps by {self.settling * 100:.1f} % rms",
+               f"# N = {ratio}: {len(self.jumps[:TWIN_KICKS])} kicks of twice the charge read "
+               f"{self.linearity * 100:+.1f} +- {self.linearity_error * 100:.1f} % against their twins, "
+               f"which they met within {self.twin_mismatch * 1e12 / self.ring_hz:.2f} ps"]
         out.append(f"# N = {ratio}: the fitted sensitivity misses the kicks by {self.residual * 100:.1f} % rms")
         grid = np.linspace(0, 1, 64, endpoint=False)
         values = sensitivity_at(self.fit, KICK_NODES[0], grid)
@@ -1044,13 +1092,14 @@ class Estimate:
         order = ", ".join(["vtune"] + [f"{node} {current * 1e6:g} uA" for node, current in GAIN_PULSES.items()])
         for k, node in enumerate(GAIN_PROBES):
             moves = ", ".join(f"{value * 1e3:+.3f}" for value in self.gain_moves[:, k])
-            out.append(f"# N = {ratio}: {node} moved {moves} mV over the pulses ({order})")
+            out.append(f"# N = {ratio}: {node} moved {moves} mV over the steps ({order})")
         for node, gain in self.gains.items():
             out.append(f"gain_{node}_mhz_v_n{ratio} = {gain / 1e6:.1f}")
         out.append(f"# N = {ratio}: the ring moved " + ", ".join(f"{value / 1e6:+.2f}" for value in self.gain_shifts)
-                   + f" MHz over the same pulses; Kvco from the vtune pulse {self.kvco_step / 1e6:.1f} MHz/V; "
-                   f"second halves of the windows differ from the whole by up to {self.gain_settling * 100:.1f} % "
-                   "of the shift")
+                   + f" MHz over the same steps and drifted {self.gain_drift / 1e6:+.3f} MHz between windows; "
+                   f"Kvco from the vtune steps {self.kvco_step / 1e6:.1f} MHz/V; second halves of the windows "
+                   f"differ from the whole by up to {self.gain_settling * 100:.1f} % of the shift")
+        out.append(f"gain_settling_pct_n{ratio} = {self.gain_settling * 100:.2f}")
         out.append(f"gain_check_pct = {self.gain_check:.2f}")
         out.append(f"# N = {ratio}: stage flicker at 10 kHz through the sensitivity's mean "
                    f"{self.signed_mean_flicker:.3g}, through its mean square {self.power_mean_flicker:.3g} (s/s)^2/Hz; "

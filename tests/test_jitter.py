@@ -165,57 +165,94 @@ def test_kick_without_settled_edges_fails():
         jitter.kick_jumps(series, crowded, case["period_s"])
 
 
-def sensitivity_case(scale_large):
+def sensitivity_case():
     # one shape in each node's own phase
     shape = np.zeros(2 * jitter.HARMONICS + 1)
     shape[:5] = [100.0, 1500.0, -700.0, 300.0, 200.0]
     delays = {"n1p": 0.16, "n2p": 0.33, "outp": 0.0}
-    scales = {"n1p": 1.0, "n2p": 1.0, "outp": 1.0}
-    phases, values, large = {}, {}, {}
+    phases, values = {}, {}
     for k, node in enumerate(delays):
         phases[node] = (np.arange(7) / 7 + 0.05 * k + 0.02) % 1.0
-        large[node] = np.arange(7) % 2 == 1
         own = np.mod(phases[node] - delays[node], 1.0)
-        values[node] = scales[node] * (jitter.fourier_matrix(own) @ shape) * np.where(large[node], scale_large, 1.0)
-    return shape, scales, delays, phases, values, large
+        values[node] = jitter.fourier_matrix(own) @ shape
+    return shape, delays, phases, values
 
 
-def test_sensitivity_fit_and_linearity():
-    shape, scales, delays, phases, values, large = sensitivity_case(1.0)
-    fit, excess, _ = jitter.fit_sensitivity(phases, values, large, delays)
+def test_sensitivity_fit():
+    shape, delays, phases, values = sensitivity_case()
+    fit = jitter.fit_sensitivity(phases, values, delays)
     assert np.allclose(fit["shape"], shape, rtol=1e-6, atol=1e-3)
     for node in delays:
         assert np.allclose(jitter.sensitivity_at(fit, node, phases[node]), values[node], rtol=1e-6, atol=1e-3)
-    assert excess == pytest.approx(0.0, abs=1e-6)
-
-
-def test_linearity_sees_large_kicks_read_high():
-    _, _, delays, phases, values, large = sensitivity_case(1.3)
-    _, excess, _ = jitter.fit_sensitivity(phases, values, large, delays)
-    assert excess == pytest.approx(0.3, abs=1e-3)
-    _, _, delays, phases, values, large = sensitivity_case(0.7)
-    _, excess, _ = jitter.fit_sensitivity(phases, values, large, delays)
-    assert excess == pytest.approx(-0.3, abs=1e-3)
 
 
 def test_sign_of_the_sensitivity():
     # a kick that delays the edges gives a positive sensitivity and the fit keeps its sign
-    shape, scales, delays, phases, values, large = sensitivity_case(1.0)
-    fit, _, _ = jitter.fit_sensitivity(phases, {k: -v for k, v in values.items()}, large, delays)
+    shape, delays, phases, values = sensitivity_case()
+    fit = jitter.fit_sensitivity(phases, {k: -v for k, v in values.items()}, delays)
     assert np.allclose(fit["shape"], -shape, rtol=1e-6, atol=1e-3)
 
 
 def test_clustered_kicks_fail():
-    _, _, delays, phases, values, large = sensitivity_case(1.0)
+    _, _, phases, values = sensitivity_case()
     phases = {node: np.linspace(0.0, 0.4, 7) for node in phases}
     with pytest.raises(jitter.JitterError):
-        jitter.fit_sensitivity(phases, values, large, {node: 0.0 for node in phases})
+        jitter.fit_sensitivity(phases, values, {node: 0.0 for node in phases})
 
 
-def test_one_size_fails():
-    _, _, delays, phases, values, large = sensitivity_case(1.0)
+def test_garbled_kicks_fail():
+    _, delays, phases, values = sensitivity_case()
     with pytest.raises(jitter.JitterError):
-        jitter.fit_sensitivity(phases, values, {node: np.zeros(7, dtype=bool) for node in phases}, delays)
+        jitter.fit_sensitivity(phases, dict(values, n1p=values["n1p"][:5]), delays)
+    with pytest.raises(jitter.JitterError):
+        jitter.fit_sensitivity(phases, dict(values, n2p=np.full(7, np.nan)), delays)
+
+
+# linearity from kicks of twice the charge at their twins' phases
+
+def test_twin_linearity_reads_the_excess():
+    single = np.array([1.2e-12, -0.8e-12, 2.1e-12, 0.3e-12, -1.9e-12])
+    assert jitter.twin_linearity(single, 2 * single) == pytest.approx((0.0, 0.0), abs=1e-12)
+    # larger twins read high, smaller ones low, whatever the step's sign
+    excess, error = jitter.twin_linearity(single, 2.6 * single)
+    assert excess == pytest.approx(0.3, abs=1e-9) and error == pytest.approx(0.0, abs=1e-9)
+    assert jitter.twin_linearity(single, 1.4 * single)[0] == pytest.approx(-0.3, abs=1e-9)
+    assert jitter.twin_linearity(-single, -2.6 * single)[0] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_twin_linearity_error_grows_with_scatter():
+    single = np.array([1.0, -1.0, 1.0, -1.0]) * 1e-12
+    double = 2 * single + np.array([0.1, 0.1, -0.1, -0.1]) * 1e-12
+    excess, error = jitter.twin_linearity(single, double)
+    assert excess == pytest.approx(0.0, abs=1e-9)
+    assert error == pytest.approx(math.sqrt(4 * 0.01 / 3 / 16), rel=1e-6)
+
+
+@pytest.mark.parametrize("single, double", [
+    (np.array([1.0, 2.0, 3.0]), np.array([2.0, 4.0])),
+    (np.array([1.0, 2.0]), np.array([2.0, 4.0])),
+    (np.array([1.0, np.nan, 3.0]), np.array([2.0, 4.0, 6.0])),
+    (np.zeros(4), np.ones(4)),
+])
+def test_bad_twins_fail(single, double):
+    with pytest.raises(jitter.JitterError):
+        jitter.twin_linearity(single, double)
+
+
+def test_twin_schedule_follows_the_steps():
+    schedule = jitter.kick_schedule(250e-12)
+    steps = np.array([1.0, -2.0, 0.5, 3.0, -1.0, 2.0, 0.0, 1.5, -0.5, 9.0]) * 1e-12
+    twins = jitter.twin_schedule(schedule, steps, 4)
+    assert len(twins) == 4
+    # each twin at twice the current, later by the sum of the earlier steps
+    for (node, current, begin), (twin_node, twin_current, twin_begin), shift in zip(
+            schedule, twins, [0.0, 1e-12, -1e-12, -0.5e-12]):
+        assert twin_node == node and twin_current == pytest.approx(2 * current)
+        assert twin_begin - begin == pytest.approx(shift, abs=1e-18)
+    with pytest.raises(jitter.JitterError):
+        jitter.twin_schedule(schedule, steps[:3], 4)
+    with pytest.raises(jitter.JitterError):
+        jitter.twin_schedule(schedule, np.full(10, np.nan), 4)
 
 
 def test_crossings_of_a_sine():
@@ -237,8 +274,7 @@ def test_kick_schedule_covers_the_cycle():
         assert jitter.largest_gap(mine / 250e-12) <= 0.15
         # a ring 1 % slow still leaves the kicks spread
         assert jitter.largest_gap(mine / 252.5e-12) <= 0.35
-        sizes = [s[1] for s in schedule if s[0] == node]
-        assert sizes.count(jitter.KICK_SMALL) == 4 and sizes.count(jitter.KICK_LARGE) == 3
+        assert all(s[1] == jitter.KICK_CURRENT for s in schedule)
 
 
 # inputs
@@ -362,26 +398,32 @@ def test_window_state_of_a_known_ring():
         jitter.window_state(t, edges, [probe], 11e-9, 12e-9)
 
 
-def test_gain_schedule_windows_follow_pulses():
-    pulses, windows = jitter.gain_schedule(3)
-    assert len(pulses) == 3 and len(windows) == 7
-    assert windows[0][1] <= pulses[0][0]
-    for k, (on, off) in enumerate(pulses):
-        assert windows[2 * k + 1][0] - on == pytest.approx(jitter.GAIN_SETTLE)
-        assert windows[2 * k + 1][1] <= off
-        assert windows[2 * k + 2][0] - off == pytest.approx(jitter.GAIN_SETTLE)
+def test_gain_schedule_windows_follow_steps():
+    steps, windows = jitter.gain_schedule(2)
+    assert len(steps) == 4 and len(windows) == 5
+    assert windows[0][1] <= steps[0]
+    for k, on in enumerate(steps):
+        assert windows[k + 1][0] - on == pytest.approx(jitter.GAIN_SETTLE)
+        assert windows[k][1] <= on
+    # evenly spaced, so that a drift adds one amount to each difference
+    starts = np.array([window[0] for window in windows])
+    assert np.allclose(np.diff(starts), jitter.GAIN_SETTLE + jitter.GAIN_WINDOW)
 
 
-def test_pulse_responses_cancel_a_steady_drift():
-    # the ring drifts by -0.5 MHz a window; a pulse of +6 MHz sits in window 1 and one of -2 MHz
-    # in window 3
+def test_step_responses_cancel_a_steady_drift():
+    # the ring drifts by -0.5 MHz a window; vtune moves it +3 MHz and back, then come steps of
+    # +6 and -2 MHz
     drift = -0.5e6 * np.arange(5)
-    pulses = np.array([0.0, 6e6, 0.0, -2e6, 0.0])
-    states = np.column_stack((4e9 + drift + pulses, np.zeros(5)))
-    found = jitter.pulse_responses(states)
-    assert found[:, 0] == pytest.approx([6e6, -2e6], abs=1.0)
+    levels = np.cumsum([0.0, 3e6, -3e6, 6e6, -2e6])
+    states = np.column_stack((4e9 + drift + levels, 0.9 + 1e-3 * np.arange(5)))
+    found, moved = jitter.step_responses(states)
+    assert found[:, 0] == pytest.approx([3e6, 6e6, -2e6], abs=1.0)
+    assert moved[0] == pytest.approx(-0.5e6, abs=1.0)
+    assert found[:, 1] == pytest.approx([0.0, 0.0, 0.0], abs=1e-12)
     with pytest.raises(jitter.JitterError):
-        jitter.pulse_responses(states[:4])
+        jitter.step_responses(states[:3])
+    with pytest.raises(jitter.JitterError):
+        jitter.step_responses(np.where(np.arange(5)[:, None] == 2, np.nan, states))
 
 
 # device groups
@@ -442,3 +484,25 @@ def test_tail_flicker_follows_the_conducting_side():
 
 def test_linearity_limit_is_fixed():
     assert jitter.LINEARITY_LIMIT == 0.20
+
+
+def test_kick_waveforms_must_be_whole(tmp_path):
+    t = np.linspace(0, 2e-9, 400)
+    columns = []
+    for k in range(6):
+        columns += [t, 0.2 * np.sin(2 * np.pi * 4e9 * t + k)]
+    np.savetxt(tmp_path / "good.txt", np.column_stack(columns))
+    _, nodes, series = jitter.read_edges(tmp_path / "good.txt")
+    assert set(series) == {"1rise", "1fall", "2rise", "2fall", "3rise", "3fall"}
+    assert series["3rise"].size == 8
+    np.savetxt(tmp_path / "short.txt", np.column_stack(columns[:10]))
+    for name in ("short.txt", "missing.txt"):
+        with pytest.raises(jitter.JitterError):
+            jitter.read_edges(tmp_path / name)
+
+
+def test_kick_phase_from_the_period():
+    # the edge after the kick came 5 ps late, which the period leaves out
+    reference = np.array([1e-9, 1.25e-9, 1.505e-9])
+    assert jitter.kick_phases(reference, [1.45e-9])[0] == pytest.approx(0.2 / 0.255)
+    assert jitter.kick_phases(reference, [1.45e-9], 250e-12)[0] == pytest.approx(0.8)
