@@ -384,3 +384,9 @@ kq_pfd: reset NAND's stack node pushed to -0.29 V
 
 CPU table: nested run folders read as runs
    Symptom: in the clean-clone CI run of commit 55afd7f, doc/cpu_table.py printed some 200 rows, most of them "not printed", and no usable totals. Cause: it takes every folder under build/signoff for a bench run and every folder name below it for a corner, while the faults and the model bench keep further folders (runs/icarus, model/verilator_n24 and others) under each corner. Its tests hold only flat run folders. Fix: open (cpu_table_folders). The table has to read each bench's own command.log at the corner level only, with a test case of nested folders.
+
+jitter estimate: kick linearity read the fitted shape's misfit
+   Symptom: at ff_cold the model bench stopped at N = 32 with kicks of twice the charge reading +22.0 +- 7.2 % in sensitivity, against the fixed 20 %, while tt read -7.7 to -1.2 % with errors of 10 to 11 %. Cause: the 2 fC kicks sat at other phases than the 1 fC ones, and the linearity was the factor that the fitted shape needed on them. The ring ran 0.53 % slower than the parameter set's curve, so its kicks at N = 32 fell in pairs on two phases a node (0.24 and 0.73 on n1p for the 2 fC kicks). The sensitivity changes within a few picoseconds at each node's crossing (n2p read +0.09 and +1.02 ps/fC at phases 2.8 ps apart), which three harmonics cannot follow, so the fit missed the kicks by 15 to 19 % rms and the large kicks' factor took up that misfit. Refitting the same run gave +20.0 % with four harmonics and -28.9 % with five, and halving both charges gave -14.5 +- 10.9 % (kick runs by hand on the schematic). Fix: every kick of the sensitivity run is 1 fC, and a second transient repeats the first nine at 2 fC, each moved later by the sum of the steps before it, so that it lands at its twin's phase. The linearity is the least-squares ratio of the twins' steps, and the run fails when a twin is more than 0.01 of a cycle off. A twin's phase is taken from the edge before it and the measured period, because a kick just before a reference edge moves that edge. The model bench then read +1.2 +- 1.7, -4.9 +- 2.4 and -1.1 +- 4.1 % at ff_cold and -1.4 +- 2.4, -0.6 +- 1.8 and +2.2 +- 2.4 % at tt and +0.5 +- 1.3, +0.5 +- 2.3 and -1.2 +- 2.2 % at ss_hot (N = 24, 28, 32, twins within 0.29 to 1.26 ps). At tt the sensitivity moved within the fit's misfit (rms 1.825, 1.812 and 1.602 ps/fC against 1.833, 1.770 and 1.543) and random_jitter by at most 0.07 ps. The twin run costs 20 to 35 CPU-s a ratio (model bench by hand on the schematic).
+
+jitter estimate: gain pulses read before they settled
+   Symptom: estimate_gain_check read 5.06 % at tt, N = 24, and the windows' second halves differed from the whole by up to 12.4 % of a pulse's shift (model bench by hand on the schematic). Cause: each window began 4.5 ns after its pulse edge, while vref settles with a time constant of about 2.6 ns at tt and the ring follows vtune with a tail of several nanoseconds. In the last nanosecond of the vref window the ring still moved by 2.4 MHz of some 50 MHz. Fix: vtune is stepped by 50 mV and back, then the current steps into vd and vref are each held to the end, so the run has four settling intervals in place of six, each 11 ns, with 2 ns windows (60 ns in all, against 54). The windows are evenly spaced, so a steady drift adds one amount to every difference, and the two vtune steps cancel it (0.19 to 0.86 MHz between windows). A first order with vtune stepped back last read a drift of -1.77 MHz at tt, N = 24, which was the vtune step's own change at the operating point that the held steps had moved, so the vtune steps now come first, at the point where the gains are read. The model bench then read 2.39, 2.00 and 1.85 % at tt and 3.76, 3.08 and 2.76 % at ff_cold and 1.47, 1.11 and 0.17 % at ss_hot (N = 24, 28, 32), with the second halves within 0.8 % of the whole at tt and ff_cold and 3.1 % at ss_hot, where the bias lines settle slower. The gain run costs 84 to 96 CPU-s a ratio at tt, against 70 to 75.

@@ -11,7 +11,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -58,8 +57,8 @@ STAGE_DEVICE = re.compile(r"^x(qa|qb|qt|rt|men|mla|mlb|rpa|rpb)\d$")
 # The ring's frequency is read from the bias lines that reach its stages, vd (tail bases) and vg
 # (load gates). Together they cut every bias path to the stages, so the swing reference vref
 # acts only through vg, by the replica loop. vg is held by that loop and barely moves for a
-# current of its own (60 uA moved it 0.07 mV at tt), so vg is moved by a pulse into vref. Each
-# pulse current is listed with its node, as many pulses as lines read. vref is probed as well.
+# current of its own (60 uA moved it 0.07 mV at tt), so vg is moved by a step into vref. Each
+# step current is listed with its node, as many steps as lines read. vref is probed as well.
 GAIN_NODES = ("vd", "vg")
 GAIN_PULSES = {"vd": 4e-6, "vref": -0.3e-6}
 GAIN_PROBES = GAIN_NODES + ("vref",)
@@ -966,7 +965,7 @@ class Estimate:
         that check their static sum against the ring's own shift."""
         period = 1 / ring_frequency(self.parameters, self.lock["band"], self.lock["vtune_v"])
         if len(GAIN_PULSES) != len(GAIN_NODES) or len(GAIN_PROBES) > GAIN_SLOTS:
-            raise JitterError(f"{len(GAIN_PULSES)} pulses for {len(GAIN_NODES)} nodes, "
+            raise JitterError(f"{len(GAIN_PULSES)} steps for {len(GAIN_NODES)} nodes, "
                               f"{len(GAIN_PROBES)} probes in {GAIN_SLOTS} slots")
         steps, windows = gain_schedule(len(GAIN_PULSES))
         values = self.band_values()
