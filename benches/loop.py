@@ -33,7 +33,6 @@ LOCK_HOLD = 32
 DRIFT_LIMIT = 2e-12
 WALK_LIMIT = 2e-12
 PHASE_STEP = 0.3e-9
-FEEDBACK_DELAY = 0.39e-9           # fb_driver's delay past the reference's kit buffer, at tt
 SETTLE_TIME = 0.9e-6
 # a 200 ps step left 2 to 3 ps of numerical edge noise in the hold at ff_cold, past the drift limit
 SETTLE_STEP = 50e-12
@@ -256,16 +255,32 @@ def clear_detector(prefix, vcc):
             f".ic v({prefix}.upl)=0 v({prefix}.upbl)={vcc} v({prefix}.dnl)=0 v({prefix}.dnbl)={vcc}"]
 
 
-def fast_start(code, kvco, step):
+NOMINAL_FILTER = {"r1_ohm": FILTER_R1, "c1_f": FILTER_C1, "c2_f": FILTER_C2}
+
+
+def fast_start(icp, kvco, step, filter_values=NOMINAL_FILTER):
     """vtune and vc1 offset that, with a phase step, leaves the loop's slowest mode (the filter
-    zero's tail) unexcited, from the linear loop with the nominal filter."""
-    icp = code * UNIT_CURRENT
+    zero's tail) unexcited, from the linear loop with pump current icp and the given filter."""
+    r1, c1, c2 = (float(filter_values[key]) for key in ("r1_ohm", "c1_f", "c2_f"))
+    if not (icp > 0 and kvco > 0 and r1 > 0 and c1 > 0 and c2 > 0):
+        raise BenchError(f"fast start: pump {icp}, gain {kvco} and filter {filter_values} must be positive")
     matrix = np.array([[0.0, -kvco / (RATIO * FREF), 0.0],
-                       [icp * FREF / FILTER_C2, -1 / (FILTER_R1 * FILTER_C2), 1 / (FILTER_R1 * FILTER_C2)],
-                       [0.0, 1 / (FILTER_R1 * FILTER_C1), -1 / (FILTER_R1 * FILTER_C1)]])
+                       [icp * FREF / c2, -1 / (r1 * c2), 1 / (r1 * c2)],
+                       [0.0, 1 / (r1 * c1), -1 / (r1 * c1)]])
     rates, vectors = np.linalg.eig(matrix)
     left = np.linalg.inv(vectors)[int(np.argmin(np.abs(rates.real)))].real
     return float(-left[0] * step / (left[1] + left[2]))
+
+
+def measured_pump(pump, code, vtune):
+    """Mean of the up and down currents (A) at a code and vtune, from the block runs' table."""
+    codes = np.asarray(pump["codes"], dtype=float)
+    volts = np.asarray(pump["vtune_v"], dtype=float)
+    if not codes[0] <= code <= codes[-1]:
+        raise BenchError(f"pump code {code} lies outside the measured codes {codes[0]:.0f} to {codes[-1]:.0f}")
+    both = (np.asarray(pump["up_a"], dtype=float) + np.asarray(pump["dn_a"], dtype=float)) / 2
+    at_vtune = [np.interp(vtune, volts, row) for row in both]
+    return float(np.interp(code, codes, at_vtune))
 
 
 def feedback_driver():
@@ -413,6 +428,27 @@ class Bench:
 
     # settling run
 
+    def feedback_delay(self):
+        """Delay (s) of fb_driver's edge past the reference buffer's, both into kq_pfd, when the
+        divider's sine and the reference source start together. The settling run subtracts it,
+        so the detector sees PHASE_STEP at every corner."""
+        first_ref = 2e-9
+        lines = header("feedback delay: reference buffer and fb_driver into kq_pfd")
+        lines += reference(first_ref)
+        lines += feedback_driver()
+        lines += [f"bdivider fb_source 0 v={{vdd/2}} - {{vdd/2}}*sin(2*pi*{FREF:.6e}*(time - {first_ref - PERIOD:.6e}))",
+                  "xfb_driver fb_source fb vdd vss fb_driver",
+                  "cr_fb fb vss 6f",
+                  "xpfd ref fb up dn vdd vss kq_pfd",
+                  ".control", "set num_threads=1", "save v(ref) v(fb)",
+                  f"tran {SETTLE_STEP:.3e} {first_ref + 4 * PERIOD:.6e} 0 {SETTLE_STEP:.3e}",
+                  "wrdata feedback_delay.txt v(ref) v(fb)", ".endc", ".end"]
+        t, (ref, fb) = self.waves("feedback_delay", lines, ["v(ref)", "v(fb)"])
+        ref_edges = measure.crossings(t, ref, self.vdd / 2, "rise")
+        fb_edges = measure.crossings(t, fb, self.vdd / 2, "rise")
+        pairs = measure.edge_pairs(ref_edges, fb_edges, min_pairs=3)
+        return float(np.mean(pairs[1:]))
+
     def settling(self, curve, vtune, code, offset, volts=CURVE_VOLTS, band=None):
         """Detector, shifters, pump, filter, preset and bias on transistors; ring and dividers fitted."""
         lines = header("settling run: transistors with a fitted oscillator and divider")
@@ -433,7 +469,7 @@ class Bench:
         # The divider's output is a sine, which any time step samples exactly; fb_driver squares
         # it and its edges get the steps they need.
         table = ", ".join(f"{v:.3f}, {f:.6e}" for v, f in zip(volts, curve))
-        first_fb = first_ref + PHASE_STEP - FEEDBACK_DELAY
+        first_fb = first_ref + PHASE_STEP - self.feedback_delay()
         lines += feedback_driver()
         lines += [f".param tfirst={first_fb - PERIOD:.6e}",
                   "* the phase node holds the deviation of the divided clock in cycles",
@@ -772,8 +808,14 @@ def two_runs(bench, start=None):
     vtune = float(np.interp(TARGET, curve, volts))
     print(f"vtune_scaled_v = {vtune:.4f}")
 
-    # settling run, with vtune and vc1 preset where the phase step leaves the slow tail unexcited
-    offset = fast_start(code, local_slope(curve, vtune, volts), PHASE_STEP)
+    # settling run, with vtune and vc1 preset where the phase step leaves the slow tail unexcited,
+    # from this corner's measured pump and filter when the model's block runs give them
+    if start is not None and "pump" in start:
+        icp, filter_values = measured_pump(start["pump"], code, vtune), start["filter"]
+    else:
+        icp, filter_values = code * UNIT_CURRENT, NOMINAL_FILTER
+    print(f"preset_pump_ua = {icp * 1e6:.2f}")
+    offset = fast_start(icp, local_slope(curve, vtune, volts), PHASE_STEP, filter_values)
     print(f"preset_offset_mv = {offset * 1e3:.2f}")
     (t, (ref, fb, vt)), first_ref = bench.settling(curve, vtune, code, offset, volts, top)
     logic = judge_logic((bench.folder / "settling.log").read_text(), top, code)

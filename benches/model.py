@@ -267,7 +267,7 @@ def main():
         print(f"trim_code = {locks[ratio]['code']}")
     band = locks[loop.RATIO]["band"]
     start = {"band": band, "code": locks[loop.RATIO]["code"], "volts": params["ring"]["vtune_v"],
-             "curve": params["ring"]["freq_hz"][band]}
+             "curve": params["ring"]["freq_hz"][band], "pump": params["pump"], "filter": params["filter"]}
     bench = loop.Bench(folder, float(loop.env("SIGNOFF_VDD")), float(loop.env("SIGNOFF_VCC")))
     loop.write_spiceinit(folder)
     loop.write_kit_cells(folder)

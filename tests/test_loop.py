@@ -325,3 +325,33 @@ def test_growing_oscillation_is_no_correction():
     swing = 4e-12 * (-1.3) ** np.arange(ref.size)
     run = loop.judge_transistors(ref, fb + swing, ring, vc1_change, SETTLED, 0.0)
     assert run["correction_right"] == 0
+
+
+PUMP_TABLE = {"codes": [16, 32], "vtune_v": [0.6, 1.8],
+              "up_a": [[50e-6, 54e-6], [100e-6, 108e-6]], "dn_a": [[48e-6, 52e-6], [98e-6, 104e-6]]}
+
+
+def test_measured_pump_interpolates_code_and_vtune():
+    # at 1.2 V: code 16 reads (52 + 50) / 2 uA, code 32 reads (104 + 101) / 2 uA
+    assert loop.measured_pump(PUMP_TABLE, 16, 1.2) == pytest.approx(51e-6)
+    assert loop.measured_pump(PUMP_TABLE, 24, 1.2) == pytest.approx((51e-6 + 102.5e-6) / 2)
+
+
+@pytest.mark.parametrize("code", [15, 33])
+def test_measured_pump_outside_its_codes_fails(code):
+    with pytest.raises(loop.BenchError):
+        loop.measured_pump(PUMP_TABLE, code, 1.2)
+
+
+def test_fast_start_scales_with_the_step_and_follows_the_filter():
+    nominal = loop.fast_start(32 * loop.UNIT_CURRENT, 500e6, 0.3e-9)
+    assert nominal < 0
+    assert loop.fast_start(32 * loop.UNIT_CURRENT, 500e6, 0.6e-9) == pytest.approx(2 * nominal)
+    larger = dict(loop.NOMINAL_FILTER, r1_ohm=2 * loop.FILTER_R1)
+    assert loop.fast_start(32 * loop.UNIT_CURRENT, 500e6, 0.3e-9, larger) != pytest.approx(nominal, rel=0.05)
+
+
+@pytest.mark.parametrize("icp, kvco", [(0.0, 500e6), (1e-4, -1.0)])
+def test_fast_start_rejects_non_positive_values(icp, kvco):
+    with pytest.raises(loop.BenchError):
+        loop.fast_start(icp, kvco, 0.3e-9)
