@@ -38,7 +38,7 @@ vtune vt0 0 1.2
 rtune vt0 vtune 14k
 
 * ring and its next stage, the clock pins as in kq_pll
-xring vtune b0 b1 b2 b3 en ib_ring ckp ckn vdd vcc 0 kq_ring
+xring vtune b0 b1 b2 b3 en en ib_ring ckp ckn vdd vcc 0 kq_ring
 cr_ckp ckp 0 4f
 cr_ckn ckn 0 4f
 xqdiv ckp ckn ip in qp qn ib_qdiv vcc 0 kq_qdiv

@@ -9,7 +9,7 @@ PORTS = {
     "kq_cp": "up upb dn dnb code0 code1 code2 code3 code4 code5 iref out vdd vcc vss",
     "kq_filter": "vtune vc1 vss",
     "kq_vpreset": "vtune vc1 lo mid hi iref vdd vcc vss",
-    "kq_ring": "vtune b0 b1 b2 b3 en ibias outp outn vdd vcc vss",
+    "kq_ring": "vtune b0 b1 b2 b3 en byp ibias outp outn vdd vcc vss",
     "kq_qdiv": "ckp ckn ip in qp qn ibias vcc vss",
     "kq_div2": "inp inn outp outn ibias vcc vss",
     "kq_div2_load": "inp inn ibias vcc vss",

@@ -96,7 +96,7 @@ Xb2 b2 bits_in vddb 0 sg13g2_buf_1
 Xb3 b3 bits_in vddb 0 sg13g2_buf_1
 Vtune vtune_src 0 1.8
 Rtune vtune_src vtune 1k
-Xring vtune b0 b1 b2 b3 en ib_ring ckp ckn vdd vcc 0 kq_ring
+Xring vtune b0 b1 b2 b3 en en ib_ring ckp ckn vdd vcc 0 kq_ring
 
 * A 5 fC kick into one ring output starts it from the balanced point, as noise would.
 Ikick 0 ckp pulse(0 50u 50p 20p 20p 80p 1)

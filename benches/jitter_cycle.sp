@@ -26,7 +26,7 @@ cr_ring ib_ring 0 15f
 * impulse sensitivity of its node, into sum. The noise on sum is then that of the rate of the
 * ring's excess delay at this point of the cycle. The holds go through 10 ohm, because with
 * ideal holds the operating point fails on a singular internal base node of a switched pair.
-xring vtune b0 b1 b2 b3 vdd ib_ring outp outn vdd vcc 0 kq_ring
+xring vtune b0 b1 b2 b3 vdd vdd ib_ring outp outn vdd vcc 0 kq_ring
 vhold1 h1 0 {s1}
 rhold1 xring.n1p h1 10 noisy=0
 vhold2 h2 0 {s2}

@@ -6,6 +6,9 @@ Kilquad ring impulse sensitivity: small charge kicks on the stage outputs in one
 
 * enable, ratio and band bits through kit buffers
 xbuf_en en vdd_drive vdd_drive 0 sg13g2_buf_1
+* The tail filter's bypass is held closed: rshunt's 14 nA at the filter node would drop
+* 4 mV on RF with it open. Opening it moves the ring by the bypass_step figure.
+xbuf_byp byp vdd_drive vdd_drive 0 sg13g2_buf_1
 xbuf_s0 s0 0 vdd_drive 0 sg13g2_buf_1
 xbuf_s1 s1 vdd_drive vdd_drive 0 sg13g2_buf_1
 vb0 a0 0 {vdd*bit0}
@@ -33,7 +36,7 @@ cr_bias6 ib_outq 0 15f
 cr_bias7 ib_c2c 0 12f
 rcp_standin iref_cp 0 20k
 rpre_standin iref_pre 0 10k
-xclock vtune b0 b1 b2 b3 en s0 s1 ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq ib_c2c fb
+xclock vtune b0 b1 b2 b3 en byp s0 s1 ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq ib_c2c fb
 + outip outin outqp outqn vdd vcc 0 kq_clock
 cr_fb fb 0 6f
 cwire_ip outip 0 100f

@@ -23,7 +23,7 @@ rc_b ibc_b 0 10k
 rcp_b icp_b 0 20k
 rpre_b ipre_b 0 10k
 vtune_b vtune_b 0 {vt} ac 1
-xring_b vtune_b b0 b1 b2 b3 vdd ibr_b outp_b outn_b vdd vcc 0 kq_ring
+xring_b vtune_b b0 b1 b2 b3 vdd 0 ibr_b outp_b outn_b vdd vcc 0 kq_ring
 
 * Pump with UP and DN both on, as through the reset pulse, fed by its own kq_bias, its output
 * held at vtune; hpump reads the output current
@@ -56,8 +56,9 @@ xfilter ft fc 0 kq_filter
 hfilter filt 0 vfilt_c 1
 rfilt filt 0 1 noisy=0
 
-* The default sparse solver, since KLU breaks .noise
-.options rshunt=1e8
+* The default sparse solver, since KLU breaks .noise. rshunt is 10 Gohm because the ring's
+* tail filter is open here, and 14 nA through RF at 100 Mohm would move its node by 4 mV.
+.options rshunt=1e10
 
 .control
 set num_threads=1

@@ -62,9 +62,9 @@ KICK = "ikick 0 {node} pulse(0 100u 20p 10p 10p 10p 1)"
 
 BIAS_PORTS = "en ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq ib_c2c iref_cp iref_pre vdd vcc vss"
 CLOCK_BIAS = ("ib_ring", "ib_qdiv", "ib_div2", "ib_load", "ib_outi", "ib_outq", "ib_c2c")
-CLOCK_PORTS = ("vtune b0 b1 b2 b3 en s0 s1 ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq ib_c2c fb "
+CLOCK_PORTS = ("vtune b0 b1 b2 b3 en byp s0 s1 ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq ib_c2c fb "
                "outip outin outqp outqn vdd vcc vss")
-PLL_PORTS = ("ref en b0 b1 b2 b3 code0 code1 code2 code3 code4 code5 lo mid hi s0 s1 "
+PLL_PORTS = ("ref en byp b0 b1 b2 b3 code0 code1 code2 code3 code4 code5 lo mid hi s0 s1 "
              "outip outin outqp outqn vtune vdd vcc vss")
 KLU_OPTION = " klu"
 
@@ -207,7 +207,7 @@ def bit_drivers(levels):
 
 
 def control_levels(band, code):
-    levels = {"en": 1, "lo": 0, "mid": 0, "hi": 0, "s0": 0, "s1": 1}
+    levels = {"en": 1, "byp": 0, "lo": 0, "mid": 0, "hi": 0, "s0": 0, "s1": 1}
     levels.update({f"b{k}": (band >> k) & 1 for k in range(4)})
     levels.update({f"code{k}": (code >> k) & 1 for k in range(6)})
     return levels
@@ -299,7 +299,7 @@ def ring_lines(title):
     """Bias, kq_clock and its loads as in the ring bench, vtune held through 1 kohm."""
     lines = header(title)
     lines.append(".param vt=1.2 bit0=0 bit1=0 bit2=0 bit3=0")
-    lines += bit_drivers({"en": 1, "s0": 0, "s1": 1})
+    lines += bit_drivers({"en": 1, "byp": 0, "s0": 0, "s1": 1})
     for bit in range(4):
         lines += [f"vb{bit}_source b{bit}_source 0 {{vdd*bit{bit}}}",
                   f"xbuf_b{bit} b{bit} b{bit}_source vdd_drive vss sg13g2_buf_1"]

@@ -441,8 +441,8 @@ BIAS = ("xbias en ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq ib_c2c iref_cp
         "vdd vcc 0 kq_bias")
 CHARGE = ("xcharge ref fb_pfd code0 code1 code2 code3 code4 code5 lo mid hi iref_cp iref_pre vtune "
           "vdd vcc 0 kq_charge")
-# Set once kq_clock carries kq_ring's bypass port after en; the bench holds the bypass open.
-CLOCK_HAS_BYPASS = False
+# The bench holds the tail filter's bypass open.
+CLOCK_HAS_BYPASS = True
 CLOCK = ("xclock vtune b0 b1 b2 b3 ring_en " + ("0 " if CLOCK_HAS_BYPASS else "")
          + "s0 s1 ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq "
          "ib_c2c fb outip outin outqp outqn vdd vcc 0 kq_clock")

@@ -55,7 +55,7 @@ vout out vtune 0
 * still loads vtune as in the loop.
 voff offi 0 0
 xoff off offi vddb 0 sg13g2_buf_1
-xring vtune off off off off off ib_ring ringp ringn vdd vcc 0 kq_ring
+xring vtune off off off off off off ib_ring ringp ringn vdd vcc 0 kq_ring
 
 .control
 set num_threads=1

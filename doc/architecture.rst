@@ -89,8 +89,8 @@ its own bits. Each leaf is one xschem schematic, and spice/kq_pll.sp joins them.
      - switches vtune and vc1 to a rppd ladder at 0.6, 1.2 and 1.8 V
    * - kq_ring
      - vcc
-     - vtune b0 b1 b2 b3 en ibias outp outn vdd vcc vss
-     - three stages, band DAC, fine V-to-I, enable
+     - vtune b0 b1 b2 b3 en byp ibias outp outn vdd vcc vss
+     - three stages, band DAC and its tail filter, fine V-to-I with a copy DAC, enable, filter bypass
    * - kq_qdiv
      - vcc
      - ckp ckn ip in qp qn ibias vcc vss

@@ -142,8 +142,8 @@ turns on only after a full cycle with no tap on and the pump off, and the pump s
 cycle with no tap on. The settling count of 40 cycles covers the output flop and that break cycle,
 so a new tap still gets 0.3 us before a window opens.
 
-The bypass line closes the switch across the tail filter's resistor in kq_ring (about 1 Mohm and
-10 pF after the band DAC). It is closed at reset, while en is low, for 64 cycles (0.5 us) after en
+The bypass line closes the switch across the tail filter's resistor in kq_ring (270 kohm and
+34 pF after the band DAC). It is closed at reset, while en is low, for 64 cycles (0.5 us) after en
 rises or a start is written, and in every state but tracking, so the band search, the gain trim, the
 reach test and every restart move the band with the filter shorted. It opens together with the
 preset, one cycle before the pump starts, and stays open in lock. In manual mode a write to BAND

@@ -384,3 +384,6 @@ kq_pfd: reset NAND's stack node pushed to -0.29 V
 
 CPU table: nested run folders read as runs
    Symptom: in the clean-clone CI run of commit 55afd7f, doc/cpu_table.py printed some 200 rows, most of them "not printed", and no usable totals. Cause: it takes every folder under build/signoff for a bench run and every folder name below it for a corner, while the faults and the model bench keep further folders (runs/icarus, model/verilator_n24 and others) under each corner. Its tests hold only flat run folders. Fix: open (cpu_table_folders). The table has to read each bench's own command.log at the corner level only, with a test case of nested folders.
+
+kq_ring: tail filter hung on a floating copy of bs
+   Symptom: in the first ring bench runs with the tail filter (tt and ff_cold) band 0 at 0.6 V stopped at its first time step in QTR, and its operating point showed vbf and bs at 0 V and vd at 1.62 V. Cause: the band DAC's collector line was named bs only in its wire attributes, so the net label bs at the filter made a second net, and RF, MFS and the gate of MB2 hung on nothing. Fix: a net label bs at MB1's gate joins the two. The netlist then gave the same vd and vref as the hand-written deck it was drawn from, to 1 nV at tt.

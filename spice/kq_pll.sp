@@ -20,9 +20,9 @@ cr_vc1 vc1 vss 10f
 .ends kq_charge
 
 * oscillator, dividers and output buffers
-.subckt kq_clock vtune b0 b1 b2 b3 en s0 s1 ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq
+.subckt kq_clock vtune b0 b1 b2 b3 en byp s0 s1 ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq
 + ib_c2c fb outip outin outqp outqn vdd vcc vss
-xring vtune b0 b1 b2 b3 en ib_ring ckp ckn vdd vcc vss kq_ring
+xring vtune b0 b1 b2 b3 en byp ib_ring ckp ckn vdd vcc vss kq_ring
 cr_ckp ckp vss 4f
 cr_ckn ckn vss 4f
 xqdiv ckp ckn ip in qp qn ib_qdiv vcc vss kq_qdiv
@@ -45,7 +45,7 @@ cr_fbclk fbclk vss 4f
 xtspc fbclk s0 s1 fb vdd vss kq_tspc_div
 .ends kq_clock
 
-.subckt kq_pll ref en b0 b1 b2 b3 code0 code1 code2 code3 code4 code5 lo mid hi s0 s1
+.subckt kq_pll ref en byp b0 b1 b2 b3 code0 code1 code2 code3 code4 code5 lo mid hi s0 s1
 + outip outin outqp outqn vtune vdd vcc vss
 xbias en ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq ib_c2c iref_cp iref_pre vdd vcc vss kq_bias
 cr_bias1 ib_ring vss 15f
@@ -60,7 +60,7 @@ cr_bias9 iref_pre vss 10f
 xcharge ref fb code0 code1 code2 code3 code4 code5 lo mid hi iref_cp iref_pre vtune vdd vcc vss
 + kq_charge
 cr_vtune vtune vss 25f
-xclock vtune b0 b1 b2 b3 en s0 s1 ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq ib_c2c fb
+xclock vtune b0 b1 b2 b3 en byp s0 s1 ib_ring ib_qdiv ib_div2 ib_load ib_outi ib_outq ib_c2c fb
 + outip outin outqp outqn vdd vcc vss kq_clock
 cr_fb fb vss 6f
 .ends kq_pll
