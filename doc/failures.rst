@@ -387,3 +387,9 @@ CPU table: nested run folders read as runs
 
 kq_ring: tail filter hung on a floating copy of bs
    Symptom: in the first ring bench runs with the tail filter (tt and ff_cold) band 0 at 0.6 V stopped at its first time step in QTR, and its operating point showed vbf and bs at 0 V and vd at 1.62 V. Cause: the band DAC's collector line was named bs only in its wire attributes, so the net label bs at the filter made a second net, and RF, MFS and the gate of MB2 hung on nothing. Fix: a net label bs at MB1's gate joins the two. The netlist then gave the same vd and vref as the hand-written deck it was drawn from, to 1 nV at tt.
+
+kq_ring: copy DAC left band 0 too fast at the hot end of ff_cold
+   Symptom: with the fine current moved from the band DAC's input to a copy DAC into vd (MK6 18.5u), drift_allowance read -0.029 V at ff_cold: band 0, picked for 3.0 GHz at -40 C, reached 3.0 GHz at 0.571 V at 125 C. The same ring met every row at ss_hot (retemp_reach 0.33 V, against 0.027 V before) and tt. Cause: the copy DAC is a plain ratio of emitters, so its gain holds with temperature, while the band DAC's small-signal gain on the old fine current fell from -40 to 125 C. Matched at -40 C, the copy ran the ring 14 to 80 MHz faster at 125 C (.op runs of kq_bias with kq_ring at ss). Fix: RSW 0.7 % longer (191.4 um), which slows every band by about 20 MHz at both ends. drift_allowance then read 0.007 V at ff_cold and 0.25 V at ss_hot.
+
+kq_ring: a smaller copy DAC gain brought new band candidates at ff_cold
+   Symptom: with MK6 at 15.5u in place of 18.5u, retemp_reach fell to -0.275 V and drift_allowance to -0.341 V at ff_cold. Cause: the lower gain moved the bands' mid frequencies so that 3.5 and 4.0 GHz each fell near the middle between two bands, so the search may pick bands 3 and 5, and band 5 reached 4.0 GHz at 0.325 V at 125 C. Fix: MK6 stays 18.5u and RSW moves the whole ring instead (entry above).
