@@ -25,6 +25,13 @@ emitter-coupled npn13G2 stages has a 4-bit band DAC and a fine source driven by 
 tail, and its load holds the swing near 350 mV, so the frequency follows the total tail current. A linear
 DAC then gives nearly equal band steps and a fine gain that hardly changes from band to band.
 
+The band current reaches the tails through a low-pass between the DAC's pMOS mirror and its output
+device (270 kohm of rhigh and 34 pF to vcc, 17 kHz), so the noise of kq_bias and the DAC is filtered far
+below the loop bandwidth. kq_ctrl's bypass line closes a switch across the resistor during power-up and
+band changes. The fine current skips the filter: it feeds a copy of the band DAC with the same switches,
+whose output joins the tails' base line, so the fine gain still scales with the band and the tuning path
+gains no slow pole. The swing reference has its own 34 pF to vcc.
+
 Loop
 ----
 
