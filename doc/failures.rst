@@ -396,3 +396,12 @@ jitter estimate: kick linearity read the fitted shape's misfit
 
 jitter estimate: gain pulses read before they settled
    Symptom: estimate_gain_check read 5.06 % at tt, N = 24, and the windows' second halves differed from the whole by up to 12.4 % of a pulse's shift (model bench by hand on the schematic). Cause: each window began 4.5 ns after its pulse edge, while vref settles with a time constant of about 2.6 ns at tt and the ring follows vtune with a tail of several nanoseconds. In the last nanosecond of the vref window the ring still moved by 2.4 MHz of some 50 MHz. Fix: vtune is stepped by 50 mV and back, then the current steps into vd and vref are each held to the end, so the run has four settling intervals in place of six, each 11 ns, with 2 ns windows (60 ns in all, against 54). The windows are evenly spaced, so a steady drift adds one amount to every difference, and the two vtune steps cancel it (0.19 to 0.86 MHz between windows). A first order with vtune stepped back last read a drift of -1.77 MHz at tt, N = 24, which was the vtune step's own change at the operating point that the held steps had moved, so the vtune steps now come first, at the point where the gains are read. The model bench then read 2.39, 2.00 and 1.85 % at tt and 3.76, 3.08 and 2.76 % at ff_cold and 1.47, 1.11 and 0.17 % at ss_hot (N = 24, 28, 32), with the second halves within 0.8 % of the whole at tt and ff_cold and 3.1 % at ss_hot, where the bias lines settle slower. The gain run costs 84 to 96 CPU-s a ratio at tt, against 70 to 75.
+
+kq_ring: tail filter hung on a floating copy of bs
+   Symptom: in the first ring bench runs with the tail filter (tt and ff_cold) band 0 at 0.6 V stopped at its first time step in QTR, and its operating point showed vbf and bs at 0 V and vd at 1.62 V. Cause: the band DAC's collector line was named bs only in its wire attributes, so the net label bs at the filter made a second net, and RF, MFS and the gate of MB2 hung on nothing. Fix: a net label bs at MB1's gate joins the two. The netlist then gave the same vd and vref as the hand-written deck it was drawn from, to 1 nV at tt.
+
+kq_ring: copy DAC left band 0 too fast at the hot end of ff_cold
+   Symptom: with the fine current moved from the band DAC's input to a copy DAC into vd (MK6 18.5u), drift_allowance read -0.029 V at ff_cold: band 0, picked for 3.0 GHz at -40 C, reached 3.0 GHz at 0.571 V at 125 C. The same ring met every row at ss_hot (retemp_reach 0.33 V, against 0.027 V before) and tt. Cause: the copy DAC is a plain ratio of emitters, so its gain holds with temperature, while the band DAC's small-signal gain on the old fine current fell from -40 to 125 C. Matched at -40 C, the copy ran the ring 14 to 80 MHz faster at 125 C (.op runs of kq_bias with kq_ring at ss). Fix: RSW 0.7 % longer (191.4 um), which slows every band by about 20 MHz at both ends. drift_allowance then read 0.007 V at ff_cold and 0.25 V at ss_hot.
+
+kq_ring: a smaller copy DAC gain brought new band candidates at ff_cold
+   Symptom: with MK6 at 15.5u in place of 18.5u, retemp_reach fell to -0.275 V and drift_allowance to -0.341 V at ff_cold. Cause: the lower gain moved the bands' mid frequencies so that 3.5 and 4.0 GHz each fell near the middle between two bands, so the search may pick bands 3 and 5, and band 5 reached 4.0 GHz at 0.325 V at 125 C. Fix: MK6 stays 18.5u and RSW moves the whole ring instead (entry above).
