@@ -162,8 +162,8 @@ def logic_lines(vdd):
             ".model ctrl_logic d_cosim simulation=\"ivlng\" sim_args=[\"kq_ctrl_cosim.vvp\"]",
             "actrl [ctrl_ref ctrl_fb] [ctrl_lock ctrl_b3 ctrl_b2 ctrl_b1 ctrl_b0 ctrl_c5 ctrl_c4 ctrl_c3 "
             "ctrl_c2 ctrl_c1 ctrl_c0 ctrl_byp] null ctrl_logic",
-            "* byp through a kit buffer like the other lines. kq_ring has no byp port yet, so the",
-            "* node is left unconnected at the analog side until it does.",
+            "* byp through a kit buffer like the other lines; the settling run's ring is behavioural,",
+            "* so nothing at the analog side takes it there",
             f".model ctrl_dac dac_bridge out_low=0 out_high={vdd:.4f} t_rise=50p t_fall=50p",
             "actrl_out [ctrl_byp] [byp_source] ctrl_dac",
             "xbuf_byp byp byp_source vdd_drive vss sg13g2_buf_1"]
