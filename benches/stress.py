@@ -61,6 +61,16 @@ LOW_IMPEDANCE = {
 LOW_IMPEDANCE_DROP = 0.1
 BOLTZMANN_OVER_Q = 8.617333e-5
 
+# HBTs held off by a power-down clamp, each with the clamps that tie its base and its emitter
+# to ground, which the design keeps under 1 kohm in all. At a sample where its collector
+# current is under HELD_OFF_AMPS and every clamp's gate is at least CLAMP_GATE above its
+# source, such a device may see the supply: no current flows to be multiplied, and the card's
+# vbc_max is 5.1 V. Each entry maps (block, device) to its clamps, for example
+# ("kq_ring", "xqtr"): ("xmcd", "xmcer"). None is listed while kq_ring has no power-down.
+HELD_OFF = {}
+HELD_OFF_AMPS = 1e-6
+CLAMP_GATE = 1.8
+
 # The charge cases start from zero like the power-up case, because their operating point fails
 # at tt and ss_hot (NaN in the npn13G2 self-heating limiter). The supplies ramp in RAMP, the bias
 # has settled by 0.8 us at tt, and each case begins at WARM. Only the case itself is judged.
@@ -219,10 +229,10 @@ def followers(devices):
     return driven
 
 
-def current_name(device):
-    """ngspice vector of the emitter current of a kit bipolar instance."""
+def current_name(device, terminal="e"):
+    """ngspice vector of the emitter (or collector) current of a kit bipolar instance."""
     model = "npn13g2v" if device.kind == "npnv" else "npn13g2"
-    return f"@q.{device.path}.q{model}[ie]"
+    return f"@q.{device.path}.q{model}[i{terminal}]"
 
 
 # Waveforms
@@ -324,6 +334,7 @@ class Stress:
     limit: float
     base_ohm: float = None
     base_drop: float = None
+    held_off: bool = False
 
 
 def thermal_voltage(celsius):
@@ -345,10 +356,11 @@ def time_average(t, wave):
     return float(np.sum(0.5 * (wave[1:] + wave[:-1]) * np.diff(t)) / (t[-1] - t[0]))
 
 
-def device_stress(kind, volts, base_ohm=None, collector_amps=None):
+def device_stress(kind, volts, base_ohm=None, collector_amps=None, held_off=None, supply=None):
     """Worst terminal pair of one device; volts maps terminal letters to waveforms. base_ohm, for a
     listed pair, is its base source resistance and collector_amps its own current (each one value
-    or one per sample)."""
+    or one per sample). held_off marks the samples where a clamped HBT is held off, and there its
+    Vce is judged against supply."""
     def peak(a, b):
         return float(np.max(volts[a] - volts[b]))
 
@@ -358,6 +370,7 @@ def device_stress(kind, volts, base_ohm=None, collector_amps=None):
     checks = []
     base_at_peak = None
     drop_at_peak = None
+    held_at_peak = False
     if kind == "lv":
         checks.append(("vds", both("d", "s"), LV_VDS))
         for i, a in enumerate(TERMINALS["lv"]):
@@ -365,6 +378,20 @@ def device_stress(kind, volts, base_ohm=None, collector_amps=None):
                 checks.append((f"v{a}{b}", both(a, b), LV_PAIR))
     elif kind == "hv":
         checks += [("vds", both("d", "s"), HV_VDS), ("vgs", both("g", "s"), HV_VGS)]
+    elif kind in ("npn", "npnv") and held_off is not None:
+        if base_ohm is not None:
+            raise StressError("a held-off device cannot also be a listed pair")
+        if supply is None:
+            raise StressError("a held-off device needs the supply to be judged against")
+        vce = np.asarray(volts["c"] - volts["e"], dtype=float)
+        held = np.broadcast_to(np.asarray(held_off, dtype=bool), vce.shape)
+        rating = NPNV_VCE if kind == "npnv" else NPN_VCE
+        limits = np.where(held, np.broadcast_to(np.asarray(supply, dtype=float), vce.shape), rating)
+        if np.any(limits <= 0):
+            raise StressError("a held-off device is judged against a supply that is not up")
+        at = int(np.argmax(vce / limits))
+        checks += [("vce", float(vce[at]), float(limits[at])), ("veb", peak("e", "b"), NPN_VEB)]
+        held_at_peak = bool(held[at])
     elif kind == "npnv":
         checks += [("vce", peak("c", "e"), NPNV_VCE), ("veb", peak("e", "b"), NPN_VEB)]
     elif kind == "npn":
@@ -392,16 +419,37 @@ def device_stress(kind, volts, base_ohm=None, collector_amps=None):
     name, value, limit = max(checks, key=lambda check: check[1] / check[2])
     if name != "vce":
         base_at_peak = drop_at_peak = None
-    return Stress(value / limit, name, value, limit, base_at_peak, drop_at_peak)
+        held_at_peak = False
+    return Stress(value / limit, name, value, limit, base_at_peak, drop_at_peak, held_at_peak)
 
 
-def judge(devices, waves, t, low_impedance, celsius=25.0, per_sample=True):
-    """Per device, its worst Stress; low_impedance maps listed paths to their followers' currents.
-    Where the clocks run, a follower's current swings with the signal, so per_sample=False takes
-    its bias from the mean current over the run instead."""
+def held_off_samples(waves, size, collector, clamps):
+    """Samples where a clamped HBT is held off: its collector current under HELD_OFF_AMPS and
+    every clamp's gate at least CLAMP_GATE above its source."""
+    if collector not in waves:
+        raise StressError(f"collector current {collector} was not saved")
+    held = np.abs(waves[collector]) < HELD_OFF_AMPS
+    for clamp in clamps:
+        gate = node_wave(waves, clamp.nodes["g"], size) - node_wave(waves, clamp.nodes["s"], size)
+        held &= gate >= CLAMP_GATE
+    return held
+
+
+def judge(devices, waves, t, low_impedance, celsius=25.0, per_sample=True, held_off=None):
+    """Per device, its worst Stress; low_impedance maps listed paths to their followers' currents
+    and held_off clamped paths to their collector current and clamp devices. Where the clocks
+    run, a follower's current swings with the signal, so per_sample=False takes its bias from
+    the mean current over the run instead."""
+    held_off = held_off or {}
     result = {}
     for device in devices:
         volts = {terminal: node_wave(waves, node, t.size) for terminal, node in device.nodes.items()}
+        if device.path in held_off:
+            collector, clamps = held_off[device.path]
+            held = held_off_samples(waves, t.size, collector, clamps)
+            result[device.path] = device_stress(device.kind, volts, held_off=held,
+                                                supply=node_wave(waves, "vcc", t.size))
+            continue
         ohms = amps = None
         if device.path in low_impedance:
             currents = [node_wave(waves, name, t.size) for name in low_impedance[device.path]]
@@ -643,8 +691,16 @@ def standby_case():
                 options="trtol=1")
 
 
+def vcc_only_case():
+    """vcc up with vdd at 0 and every switch off, held until the off nodes have settled."""
+    lines = chain_lines("0", "pwl(0 0 0.4u {vcc})", "0")
+    levels = [("xbias.nb", 1.1e-6, None, 0.2), ("xclock.xring.vcas", 1.1e-6, 1.0, 1.4)]
+    return Case("vcc_only", "chain", lines, 1.2e-6, 1e-9, 3000, from_zero=True, levels=levels,
+                options="trtol=1")
+
+
 def cases():
-    return [power_case(), standby_case(), ring_case(0, 0.6), pump_case(0, 0.6, "hi"),
+    return [power_case(), standby_case(), vcc_only_case(), ring_case(0, 0.6), pump_case(0, 0.6, "hi"),
             ring_case(15, 1.8), pump_case(15, 1.8, "lo")]
 
 
@@ -767,9 +823,55 @@ def low_impedance_paths(devices):
     return paths
 
 
+def held_off_paths(devices):
+    """Held-off devices by their full paths, each with its collector current vector and its clamp
+    devices. The clamps must tie the device's base and emitter to ground between them; a listed
+    device or clamp that the netlist does not hold is an error."""
+    by_path = {device.path: device for device in devices}
+    paths = {}
+    for (block, inner), clamp_names in HELD_OFF.items():
+        found = [device for device in devices if device.block == block and device.path.endswith("." + inner)]
+        if not found:
+            raise StressError(f"held-off device {block} {inner} is not in the netlist")
+        for device in found:
+            if not is_bipolar(device):
+                raise StressError(f"held-off device {device.path} is not an HBT")
+            prefix = device.path[:-len(inner)]
+            clamps = []
+            tied = {"0"}
+            for name in clamp_names:
+                clamp = by_path.get(prefix + name)
+                if clamp is None or clamp.kind not in ("lv", "hv"):
+                    raise StressError(f"held-off device {device.path}: clamp {prefix + name} is not a MOS device")
+                ends = {clamp.nodes["d"], clamp.nodes["s"]}
+                if "0" not in ends:
+                    raise StressError(f"held-off device {device.path}: clamp {clamp.path} does not reach ground")
+                tied |= ends
+                clamps.append(clamp)
+            for terminal in ("b", "e"):
+                if device.nodes[terminal] not in tied:
+                    raise StressError(f"held-off device {device.path}: no clamp on its "
+                                      f"{'base' if terminal == 'b' else 'emitter'}")
+            paths[device.path] = (current_name(device, "c"), clamps)
+    return paths
+
+
+def held_off_peaks(t, waves, held_off, by_path):
+    """Per clamped path, its highest Vce over the samples where it is held off, or None."""
+    peaks = {}
+    for path, (collector, clamps) in held_off.items():
+        held = held_off_samples(waves, t.size, collector, clamps)
+        device = by_path[path]
+        vce = node_wave(waves, device.nodes["c"], t.size) - node_wave(waves, device.nodes["e"], t.size)
+        peaks[path] = float(np.max(vce[held])) if np.any(held) else None
+    return peaks
+
+
 def describe_base(device, stress, driven, base_ohms):
     if not is_bipolar(device) or stress.pair != "vce":
         return "base n/a"
+    if stress.held_off:
+        return "held off by its clamps, judged against vcc"
     if stress.base_ohm is not None:
         side = "low" if stress.base_drop <= LOW_IMPEDANCE_DROP else "high"
         return (f"base {side} impedance, {stress.base_ohm:.0f} ohm and Ic x R {stress.base_drop:.3f} V "
@@ -799,6 +901,7 @@ def main():
     devices = flatten(whole, library, blocks)
     by_path = {device.path: device for device in devices}
     listed = low_impedance_paths(devices)
+    clamped = held_off_paths(devices)
     driven = followers(devices)
 
     ties = global_ties(Path(env("SIGNOFF_NETLIST")).read_text())
@@ -807,6 +910,7 @@ def main():
     write_spiceinit(folder)
     kit_cells(folder)
     worst_by_device = {}
+    held_peaks = {}
     base_ohms = {}
     total = 0.0
     for case in all_cases:
@@ -817,6 +921,7 @@ def main():
         paths = {device.path for device in group_devices}
         probes = {current_name(by_path[path]) for drivers in driven.values() for path in drivers if path in paths}
         probes |= {current_name(by_path[path]) for path in listed if path in paths}
+        probes |= {collector for path, (collector, _) in clamped.items() if path in paths}
         saves = {f"v({node})" for node in nodes | extra} | probes
         label = f"{case.name}_{case.group}"
         start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -826,9 +931,14 @@ def main():
         if case.warm:
             t, waves = after(t, waves, case.warm)
         group_listed = {path: drivers for path, drivers in listed.items() if path in paths}
+        group_clamped = {path: value for path, value in clamped.items() if path in paths}
         powering = case.from_zero and not case.warm
-        keep_worst(worst_by_device, judge(group_devices, waves, t, group_listed, celsius, powering),
-                   f"{case.name} ({case.group})")
+        label_case = f"{case.name} ({case.group})"
+        keep_worst(worst_by_device, judge(group_devices, waves, t, group_listed, celsius, powering,
+                                          group_clamped), label_case)
+        for path, peak in held_off_peaks(t, waves, group_clamped, by_path).items():
+            if peak is not None and (path not in held_peaks or peak > held_peaks[path][0]):
+                held_peaks[path] = (peak, label_case)
         if not powering:
             for node, drivers in driven.items():
                 names = [current_name(by_path[driver]) for driver in drivers]
@@ -877,6 +987,13 @@ def main():
         print(f"listed low-impedance base: {path} from {len(drivers)} follower(s), "
               f"{ohms:.0f} ohm mean in the running cases, {stress.pair} {stress.volts:.3f} V of "
               f"{stress.limit} V in {case}")
+
+    for path in sorted(clamped):
+        if path in held_peaks:
+            peak, case = held_peaks[path]
+            print(f"held off by a clamp: {path} up to {peak:.3f} V Vce against vcc in {case}")
+        else:
+            print(f"held off by a clamp: {path} never held off in any case")
 
     path, (stress, case) = max(worst_by_device.items(), key=lambda item: item[1][0].ratio)
     print(f"worst device: {by_path[path].block} {path} {stress.pair} {stress.volts:.3f} V "

@@ -405,7 +405,7 @@ def element_names(text):
     return [line.split()[0].lower() for line in body if line.strip() and not line.startswith((".", "*", "+"))]
 
 
-@pytest.mark.parametrize("index", range(6))
+@pytest.mark.parametrize("index", range(7))
 def test_every_case_deck_has_unique_elements_and_a_point_limit(signoff_env, index):
     case = stress.cases()[index]
     text = stress.deck(case, {"v(vtune)"}, "case.raw")
@@ -418,8 +418,8 @@ def test_every_case_deck_has_unique_elements_and_a_point_limit(signoff_env, inde
 def test_only_the_ramp_cases_tighten_the_truncation_error(signoff_env):
     decks = [stress.deck(case, {"v(vtune)"}, "case.raw") for case in stress.cases()]
     options = [line for text in decks for line in text.splitlines() if line.startswith(".options")]
-    assert options[:2] == [".options method=gear rshunt=1e9 trtol=1"] * 2
-    assert options[2:] == [".options method=gear rshunt=1e9"] * 4
+    assert options[:3] == [".options method=gear rshunt=1e9 trtol=1"] * 3
+    assert options[3:] == [".options method=gear rshunt=1e9"] * 4
 
 
 def test_global_vss_is_tied_to_ground_and_other_globals_fail():
@@ -442,6 +442,89 @@ def test_groups_feed_every_bias_output():
 
 def test_case_names_and_groups():
     assert [(case.name, case.group) for case in stress.cases()] == [
-        ("power", "chain"), ("standby", "chain"), ("band0", "clock"), ("band0", "charge"),
+        ("power", "chain"), ("standby", "chain"), ("vcc_only", "chain"), ("band0", "clock"), ("band0", "charge"),
         ("band15", "clock"), ("band15", "charge")]
     assert stress.GROUPS["chain"].instances[:3] == [stress.BIAS, stress.CHARGE, stress.CLOCK]
+
+
+# held-off HBTs
+
+def test_held_off_samples_take_the_supply_and_the_rest_their_rating():
+    # 2.5 V while held off is 2.5 of 2.6 V; 1.5 V while conducting is 1.5 of 1.4 V
+    volts = waves(c=[2.5, 1.5], b=[0, 0.8], e=[0, 0], sub=[0, 0])
+    result = stress.device_stress("npn", volts, held_off=np.array([True, False]), supply=2.6)
+    assert result.volts == pytest.approx(1.5) and result.limit == 1.4
+    assert not result.held_off
+    quiet = stress.device_stress("npn", waves(c=[2.5, 1.0], b=[0, 0.8], e=[0, 0], sub=[0, 0]),
+                                 held_off=np.array([True, False]), supply=2.6)
+    assert quiet.ratio == pytest.approx(2.5 / 2.6) and quiet.held_off
+    npnv = stress.device_stress("npnv", waves(c=[2.0], b=[0.8], e=[0], sub=[0]), held_off=[False], supply=2.6)
+    assert npnv.ratio == pytest.approx(2.0 / 2.2)
+
+
+def test_held_off_device_over_the_supply_fails_and_needs_a_supply():
+    volts = waves(c=[2.7], b=[0], e=[0], sub=[0])
+    assert stress.device_stress("npn", volts, held_off=[True], supply=2.5).ratio == pytest.approx(1.08)
+    with pytest.raises(StressError, match="supply"):
+        stress.device_stress("npn", volts, held_off=[True])
+    with pytest.raises(StressError, match="listed pair"):
+        stress.device_stress("npn", volts, base_ohm=60.0, collector_amps=1e-3, held_off=[True], supply=2.5)
+
+
+def clamped_devices():
+    nodes = {"d": None, "g": "pd", "s": "0", "b": "0"}
+    return [stress.Device("x.xqtr", "npn", "kq_ring", {"c": "x.c", "b": "vd", "e": "x.e", "sub": "0"}),
+            stress.Device("x.xmcd", "hv", "kq_ring", {**nodes, "d": "vd"}),
+            stress.Device("x.xmcer", "hv", "kq_ring", {**nodes, "d": "x.e"})]
+
+
+@pytest.mark.parametrize("amps, gate, held", [
+    (0.5e-6, 2.0, True), (-0.5e-6, 2.0, True), (2e-6, 2.0, False), (0.5e-6, 1.7, False),
+])
+def test_held_off_needs_no_current_and_every_clamp_on(amps, gate, held):
+    devices = clamped_devices()
+    clamps = devices[1:]
+    waves_in = {"ic": np.array([amps]), "pd": np.array([gate])}
+    assert stress.held_off_samples(waves_in, 1, "ic", clamps)[0] == held
+    with pytest.raises(StressError, match="not saved"):
+        stress.held_off_samples({"pd": np.array([gate])}, 1, "ic", clamps)
+
+
+def test_held_off_paths_check_the_clamps(monkeypatch):
+    monkeypatch.setattr(stress, "HELD_OFF", {("kq_ring", "xqtr"): ("xmcd", "xmcer")})
+    collector, clamps = stress.held_off_paths(clamped_devices())["x.xqtr"]
+    assert collector == "@q.x.xqtr.qnpn13g2[ic]"
+    assert [clamp.path for clamp in clamps] == ["x.xmcd", "x.xmcer"]
+    monkeypatch.setattr(stress, "HELD_OFF", {("kq_ring", "xqtr"): ("xmcd",)})
+    with pytest.raises(StressError, match="emitter"):
+        stress.held_off_paths(clamped_devices())
+    monkeypatch.setattr(stress, "HELD_OFF", {("kq_ring", "xqtr"): ("xmcd", "xmissing")})
+    with pytest.raises(StressError, match="not a MOS"):
+        stress.held_off_paths(clamped_devices())
+    monkeypatch.setattr(stress, "HELD_OFF", {("kq_ring", "xqgone"): ("xmcd",)})
+    with pytest.raises(StressError, match="not in the netlist"):
+        stress.held_off_paths(clamped_devices())
+
+
+def test_judge_and_peaks_of_a_held_off_device():
+    devices = clamped_devices()
+    by_path = {device.path: device for device in devices}
+    t = np.array([0.0, 1.0, 2.0])
+    run = {"vd": np.array([0.8, 0, 0]), "x.c": np.array([1.2, 2.4, 2.5]), "x.e": np.array([0.1, 0, 0]),
+           "pd": np.array([0, 2.5, 2.5]), "vcc": np.array([2.6, 2.6, 2.6]),
+           "@q.x.xqtr.qnpn13g2[ic]": np.array([5e-4, 1e-6 / 2, 1e-7])}
+    clamped = {"x.xqtr": ("@q.x.xqtr.qnpn13g2[ic]", devices[1:])}
+    result = stress.judge(devices[:1], run, t, {}, held_off=clamped)["x.xqtr"]
+    assert result.ratio == pytest.approx(2.5 / 2.6) and result.held_off
+    assert stress.held_off_peaks(t, run, clamped, by_path) == {"x.xqtr": pytest.approx(2.5)}
+    run["pd"] = np.zeros(3)
+    assert stress.judge(devices[:1], run, t, {}, held_off=clamped)["x.xqtr"].ratio == pytest.approx(2.5 / 1.4)
+    assert stress.held_off_peaks(t, run, clamped, by_path) == {"x.xqtr": None}
+
+
+def test_vcc_only_case_keeps_vdd_and_every_switch_at_zero():
+    case = stress.cases()[2]
+    assert case.name == "vcc_only" and case.from_zero and not case.warm
+    assert "vvdd vdd 0 0" in case.lines and "vvdd_drive vdd_drive 0 0" in case.lines
+    assert "ven_source en_source 0 0" in case.lines and "vring_en_source ring_en_source 0 0" in case.lines
+    assert ("xclock.xring.vcas", 1.1e-6, 1.0, 1.4) in case.levels
