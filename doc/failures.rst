@@ -405,3 +405,12 @@ kq_ring: copy DAC left band 0 too fast at the hot end of ff_cold
 
 kq_ring: a smaller copy DAC gain brought new band candidates at ff_cold
    Symptom: with MK6 at 15.5u in place of 18.5u, retemp_reach fell to -0.275 V and drift_allowance to -0.341 V at ff_cold. Cause: the lower gain moved the bands' mid frequencies so that 3.5 and 4.0 GHz each fell near the middle between two bands, so the search may pick bands 3 and 5, and band 5 reached 4.0 GHz at 0.325 V at 125 C. Fix: MK6 stays 18.5u and RSW moves the whole ring instead (entry above).
+
+kq_ring: hv cascodes over the enable switches lost the ring bench's cold runs at ss_hot
+   Symptom: the stress bench's standby case at ff_cold put 2.00 and 1.98 V across MENR and MBD, and its case with vcc up and vdd at 0 put 1.89 V across MEN1 to MEN3. hv cascodes over the switches (MCT1 to MCT3 and MCTR at 60u/0.45u, MCBD at 30u, gated by vcas, a rhigh divider at 0.52 of vcc, 1.37 V at ff_cold) brought every switch to at most 1.27 V on any pair (stress bench by hand, schematic), but the ring bench at ss_hot then stopped in its drift runs (ss at -40 C with both supplies 5 % high), with "timestep too small" in kq_bias's XQ2 at the operating point after every retry: band 12 at 0.6 V with the npn13G2v mirror below, band 4 at 1.8 V without it. The same ring without the cascodes ran through. Cause: not traced. Our suspect is the cascodes' drop, which raises the tail line and so the voltage at kq_bias's ring output in the cold operating point. Fix: none yet, so the cascodes are not in the design.
+
+kq_ring: band DAC units over 1.4 V with the bias off
+   Symptom: the same standby case put 2.06 V across QR0 and 1.95 to 1.97 V across QR1 to QR3, and the power-up case 1.93 V across QR4 and QS, with their bases on ibias. Cause: with ibias off the mirror outputs' collectors rise to a threshold under vcc while their emitters float behind the bit switches. Fix: QD0 to QD7, QR0 to QR4 and QS are npn13G2v (El 1.0 um), so the mirror keeps one type, and QR0 is split into QR0 and QR0B of Nx=7. The stress bench at ff_cold now reads 2.063 V on QR0 against 2.2 V (stress bench by hand, schematic), and the ring bench met every row it met before at all three corners, though kvco_slope_min at ff_cold fell from 0.629 to 0.600 (ring bench by hand, schematic). This was tried on the ring without the tail filter, and it is not in this design, since the copy DAC's units would have to follow the mirror's type and the pair was not run together.
+
+kq_ring: power-down trial lost the replica amplifier's operating point
+   Symptom: a trial power-down in the vcc domain (rhigh pull-up on pd, released by en, with hv nMOS clamps on vd, on the tail and replica emitters and on QV2's base and emitter) stopped the stress bench's power-up case at ff_cold with "timestep too small" in QC1 at 1.3 us while QC1 and QC2 were npn13G2v, and with QC1 and QC2 back to npn13G2 the band 0 clock case lost its operating point in QC1 (NaN in the self-heating limiter). Cause: with the replica clamped, its top node sits at vcc and QC1's collector a pMOS Vgs below it, so QC1 is saturated at the operating point. pMOS clamps that pulled the mirror node and the amplifier output to vcc let the case run, but on release the load gates started from the wrong rail, so band 15 at ff_cold put 2.63 V on QTR while it conducted, 2.33 V on kq_qdiv's QF1 to QF8 and 1.47 to 1.53 V on the ring's pairs (worst ratio 1.881, stress bench by hand on the trial, schematic). Fix: none yet. The trial is not in the design, and QC1 and QC2 stay npn13G2.
