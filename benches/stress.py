@@ -694,7 +694,7 @@ def standby_case():
 def vcc_only_case():
     """vcc up with vdd at 0 and every switch off, held until the off nodes have settled."""
     lines = chain_lines("0", "pwl(0 0 0.4u {vcc})", "0")
-    levels = [("xbias.nb", 1.1e-6, None, 0.2), ("xclock.xring.vcas", 1.1e-6, 1.0, 1.4)]
+    levels = [("xbias.nb", 1.1e-6, None, 0.2), ("vdd", 1.1e-6, None, 0.01), ("vcc", 1.1e-6, 2.0, None)]
     return Case("vcc_only", "chain", lines, 1.2e-6, 1e-9, 3000, from_zero=True, levels=levels,
                 options="trtol=1")
 
