@@ -527,4 +527,4 @@ def test_vcc_only_case_keeps_vdd_and_every_switch_at_zero():
     assert case.name == "vcc_only" and case.from_zero and not case.warm
     assert "vvdd vdd 0 0" in case.lines and "vvdd_drive vdd_drive 0 0" in case.lines
     assert "ven_source en_source 0 0" in case.lines and "vring_en_source ring_en_source 0 0" in case.lines
-    assert ("xclock.xring.vcas", 1.1e-6, 1.0, 1.4) in case.levels
+    assert ("vdd", 1.1e-6, None, 0.01) in case.levels and ("vcc", 1.1e-6, 2.0, None) in case.levels
