@@ -396,3 +396,6 @@ jitter estimate: kick linearity read the fitted shape's misfit
 
 jitter estimate: gain pulses read before they settled
    Symptom: estimate_gain_check read 5.06 % at tt, N = 24, and the windows' second halves differed from the whole by up to 12.4 % of a pulse's shift (model bench by hand on the schematic). Cause: each window began 4.5 ns after its pulse edge, while vref settles with a time constant of about 2.6 ns at tt and the ring follows vtune with a tail of several nanoseconds. In the last nanosecond of the vref window the ring still moved by 2.4 MHz of some 50 MHz. Fix: vtune is stepped by 50 mV and back, then the current steps into vd and vref are each held to the end, so the run has four settling intervals in place of six, each 11 ns, with 2 ns windows (60 ns in all, against 54). The windows are evenly spaced, so a steady drift adds one amount to every difference, and the two vtune steps cancel it (0.19 to 0.86 MHz between windows). A first order with vtune stepped back last read a drift of -1.77 MHz at tt, N = 24, which was the vtune step's own change at the operating point that the held steps had moved, so the vtune steps now come first, at the point where the gains are read. The model bench then read 2.39, 2.00 and 1.85 % at tt and 3.76, 3.08 and 2.76 % at ff_cold and 1.47, 1.11 and 0.17 % at ss_hot (N = 24, 28, 32), with the second halves within 0.8 % of the whole at tt and ff_cold and 3.1 % at ss_hot, where the bias lines settle slower. The gain run costs 84 to 96 CPU-s a ratio at tt, against 70 to 75.
+
+loop bench: settling run still moving at its end at ss_hot
+   Symptom: with the 50 ps step, the settling run at ss_hot held within 10 ps but drifted 2.13 ps over its 32-cycle hold, a smooth tail and not noise, so lock_every_corner read 0 (loop bench by hand). Its first offset was 446.9 ps for a 0.3 ns step (168.2 ps at ff_cold, 304.0 ps at tt). Cause: the run placed the divider's first edge by fb_driver's delay at tt (0.39 ns), while that delay is 0.529 ns at ss_hot and 0.262 ns at ff_cold, and the vtune and vc1 preset that leaves the filter zero's tail unexcited was worked out for a 0.3 ns step with the nominal pump and filter. The larger step excited the tail. Fix: the run measures fb_driver's delay into kq_pfd at its corner with a short deck, so the detector sees 0.3 ns at every corner, and the preset uses the corner's measured pump current and filter from the model's block runs. The loop bench then locks at every corner, with drift -0.08, 0.01 and 0.25 ps and static phase error 3.89, 0.72 and 17.94 ps at tt, ss_hot and ff_cold (by hand on the schematic, the ring without its tail filter).
