@@ -414,3 +414,5 @@ kq_ring: band DAC units over 1.4 V with the bias off
 
 kq_ring: power-down trial lost the replica amplifier's operating point
    Symptom: a trial power-down in the vcc domain (rhigh pull-up on pd, released by en, with hv nMOS clamps on vd, on the tail and replica emitters and on QV2's base and emitter) stopped the stress bench's power-up case at ff_cold with "timestep too small" in QC1 at 1.3 us while QC1 and QC2 were npn13G2v, and with QC1 and QC2 back to npn13G2 the band 0 clock case lost its operating point in QC1 (NaN in the self-heating limiter). Cause: with the replica clamped, its top node sits at vcc and QC1's collector a pMOS Vgs below it, so QC1 is saturated at the operating point. pMOS clamps that pulled the mirror node and the amplifier output to vcc let the case run, but on release the load gates started from the wrong rail, so band 15 at ff_cold put 2.63 V on QTR while it conducted, 2.33 V on kq_qdiv's QF1 to QF8 and 1.47 to 1.53 V on the ring's pairs (worst ratio 1.881, stress bench by hand on the trial, schematic). Fix: none yet. The trial is not in the design, and QC1 and QC2 stay npn13G2.
+loop bench: settling run still moving at its end at ss_hot
+   Symptom: with the 50 ps step, the settling run at ss_hot held within 10 ps but drifted 2.13 ps over its 32-cycle hold, a smooth tail and not noise, so lock_every_corner read 0 (loop bench by hand). Its first offset was 446.9 ps for a 0.3 ns step (168.2 ps at ff_cold, 304.0 ps at tt). Cause: the run placed the divider's first edge by fb_driver's delay at tt (0.39 ns), while that delay is 0.529 ns at ss_hot and 0.262 ns at ff_cold, and the vtune and vc1 preset that leaves the filter zero's tail unexcited was worked out for a 0.3 ns step with the nominal pump and filter. The larger step excited the tail. Fix: the run measures fb_driver's delay into kq_pfd at its corner with a short deck, so the detector sees 0.3 ns at every corner, and the preset uses the corner's measured pump current and filter from the model's block runs. The loop bench then locks at every corner, with drift -0.08, 0.01 and 0.25 ps and static phase error 3.89, 0.72 and 17.94 ps at tt, ss_hot and ff_cold (by hand on the schematic, the ring without its tail filter).
