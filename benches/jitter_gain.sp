@@ -58,7 +58,7 @@ istart 0 xclock.ckp pulse(0 100u 20p 10p 10p 10p 1)
 .csparam tmax={tmax}
 
 * as in the kick run
-.options method=trap rshunt=1e8 reltol={reltol} trtol={trtol} klu
+.options method=trap rshunt={rshunt} reltol={reltol} trtol={trtol} klu
 
 .control
 set num_threads=1

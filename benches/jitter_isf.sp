@@ -84,8 +84,8 @@ ik24 0 xclock.ckp pulse(0 {ak24} {tk24} {kr} {kr} {kw} 1)
 .csparam tmax={tmax}
 
 * rshunt as in the ring bench, which needs it for the clock chain's operating point. The script
-* sets reltol and trtol, and tightens them where a run loses kq_bias's start-up device.
-.options method=trap rshunt=1e8 reltol={reltol} trtol={trtol} klu
+* sets reltol, trtol and rshunt, tightening them where a run loses kq_bias's start-up device.
+.options method=trap rshunt={rshunt} reltol={reltol} trtol={trtol} klu
 
 .control
 set num_threads=1

@@ -788,9 +788,12 @@ class Estimate:
         supplies = ["vvdd vdd 0 {vdd}", "vvcc vcc 0 {vcc}", "vdrive vdd_drive 0 {vdd}",
                     "vsampler vcc_sampler 0 {vcc}"]
         # At some corners and points the trap integrator loses kq_bias's start-up device, as in the
-        # ring bench, and the run goes again with tighter tolerances.
-        for attempt, (reltol, trtol) in enumerate(TOLERANCES):
-            values.update(reltol=reltol, trtol=trtol)
+        # ring bench, and the run goes again with tighter tolerances; where the operating point
+        # itself is lost, last with the heavier node shunt of the cycle points.
+        attempts = [(reltol, trtol, SHUNTS[0]) for reltol, trtol in TOLERANCES]
+        attempts.append((TOLERANCES[-1][0], TOLERANCES[-1][1], SHUNTS[-1]))
+        for attempt, (reltol, trtol, shunt) in enumerate(attempts):
+            values.update(reltol=reltol, trtol=trtol, rshunt=shunt)
             write_parameters(self.folder / "jitter_isf.inc", f"{name} at N = {self.lock['ratio']}",
                              environment_lines(self.folder, supplies), values)
             (self.folder / "jitter_isf.txt").unlink(missing_ok=True)
@@ -799,11 +802,11 @@ class Estimate:
                 self.run(name, "jitter_isf.sp", log)
                 break
             except JitterError as error:
-                if attempt + 1 == len(TOLERANCES) or "too small" not in str(error).lower():
+                if attempt + 1 == len(attempts) or "too small" not in str(error).lower():
                     raise
-                self.notes.append(f"the {name} run lost a time step at reltol {reltol:g}, trtol {trtol:g}, "
-                                  f"so it ran again at reltol {TOLERANCES[attempt + 1][0]:g}, "
-                                  f"trtol {TOLERANCES[attempt + 1][1]:g} ({log})")
+                reltol, trtol, shunt = attempts[attempt + 1]
+                self.notes.append(f"the {name} run lost a time step, so it ran again at reltol {reltol:g}, "
+                                  f"trtol {trtol:g}, rshunt {shunt:g} ({log})")
         (self.folder / "jitter_isf.txt").replace(self.folder / output)
         return kicks, read_edges(self.folder / output)
 
@@ -985,10 +988,20 @@ class Estimate:
                 lines.append(f"eg{k + 1} g{k + 1} 0 xclock.xring.{GAIN_PROBES[k]} 0 1")
             else:
                 lines.append(f"vg{k + 1} g{k + 1} 0 0")
-        write_parameters(self.folder / "jitter_gain.inc", f"bias node steps at N = {self.lock['ratio']}",
-                         lines, values)
-        (self.folder / "jitter_gain.txt").unlink(missing_ok=True)
-        self.run("gains", "jitter_gain.sp", "jitter_gain.log")
+        # a lost operating point runs again with the cycle points' heavier node shunt
+        for attempt, shunt in enumerate(SHUNTS):
+            values["rshunt"] = shunt
+            write_parameters(self.folder / "jitter_gain.inc", f"bias node steps at N = {self.lock['ratio']}",
+                             lines, values)
+            (self.folder / "jitter_gain.txt").unlink(missing_ok=True)
+            try:
+                self.run("gains", "jitter_gain.sp", f"jitter_gain_{attempt + 1}.log")
+                break
+            except JitterError as error:
+                if attempt + 1 == len(SHUNTS) or "too small" not in str(error).lower():
+                    raise
+                self.notes.append(f"the gain run lost its operating point with rshunt {shunt:g}, "
+                                  f"so it ran again with {SHUNTS[attempt + 1]:g}")
         path = self.folder / "jitter_gain.txt"
         try:
             data = np.loadtxt(path, ndmin=2)
