@@ -382,19 +382,23 @@ schematic and run by hand.
      - high
      - A low-pass on the mirror gate line after the band DAC with a bypass switch, the fine current
        joined after it through a copy of the DAC's switches.
-     - Not in this design yet. A trial ring with the filter (270 kohm rhigh, 34 pF) brought the group
-       ahead of the filter to 0.68 to 1.23 ps and the whole estimate to 6.70 to 8.04 ps at tt and
-       ss_hot, but missed retemp_reach and drift_allowance at ss_hot (-0.64 V). Row random_jitter stays
-       open.
+     - kq_ring's RF (270 kohm rhigh) and CF (34 pF to vcc) after the band DAC, the bypass MFS on byp,
+       and the fine current through a copy DAC into vd. The group ahead of the filter reads 0.43 to
+       0.51 ps at tt, and the estimate 6.86 to 8.20 ps at tt, 6.43 to 8.85 ps at ss_hot and 6.21 to
+       7.56 ps at ff_cold (model bench by hand, schematic). Every ring row met before stays met at the
+       three corners (ring bench by hand). Row random_jitter stays open, led by the devices after the
+       filter.
    * - MR-2
      - The estimate referred bias noise through vd alone, while the swing reference also sets the
        frequency.
      - high
      - Each bias node is referred through its own injected gain (vd and the load gate line), and the
        static sum is checked against the ring's own shift.
-     - Model bench row estimate_gain_check (5.26 % at tt, N = 24, open) and the groups printed against
-       their shares. The noisy-ring check (make target outside CI) is not in this design yet. The
-       swing reference is not yet filtered.
+     - Model bench row estimate_gain_check, with vtune stepped first and held current steps into vd
+       and vref (0.15 to 3.58 % at the three corners, by hand), and the groups printed against their
+       shares. The noisy-ring check (make target outside CI) is not in this design yet. The swing
+       reference is filtered by CVF (34 pF on vref), a 94 kHz pole, not yet two decades under the
+       loop bandwidth.
    * - MR-3
      - HBTs and lv switches pass their ratings in idle and power-up states (QTR at Vce 2.19 to 2.45 V,
        MEN1 to MEN3, MENR and MBD at 1.8 to 2.0 V with vcc before vdd, kq_qdiv QF1 to QF8 at 1.52 V,
@@ -441,7 +445,11 @@ schematic and run by hand.
      - The settling run's preset uses the nominal filter and pump.
      - medium
      - The corner's measured values.
-     - Not built yet.
+     - Loop bench: the settling run presets vtune and vc1 from the pump current and filter that the
+       model's block runs measure at its corner, and measures fb_driver's delay into kq_pfd at the
+       corner so that the detector sees the 0.3 ns step at every corner. Before, the step was 168 ps
+       at ff_cold and 447 ps at ss_hot, and the tail it excited drifted 2.13 ps over the hold at
+       ss_hot.
    * - MR-10
      - kq_ctrl decodes its lines to the analog from a binary state, so a state change can glitch en or
        overlap two preset lines.
@@ -456,9 +464,9 @@ schematic and run by hand.
      - high
      - Shares by group (ahead 0.7 ps, after 1.5 ps, swing reference 1.5 ps, stages 4 ps, pump and
        filter 1 ps), printed from .noise.
-     - Model bench, estimate groups printed against the shares. On the trial ring the group after the
-       filter read 2.75 to 4.86 ps and the swing reference and replica loop 3.29 to 4.69 ps, about three
-       times their shares.
+     - Model bench, estimate groups printed against the shares. With the filter the group after it
+       reads 4.09 to 6.64 ps and the swing reference and replica loop 2.09 to 4.48 ps at tt and ss_hot
+       (by hand). The degeneration of the tails and the mirror's output device is not raised yet.
    * - PR-7
      - The filter's memory breaks standby exit and the bypass opening.
      - high
@@ -466,8 +474,8 @@ schematic and run by hand.
        opened before the pump starts.
      - kq_ctrl's byp line, with the pump held off while it is closed, the logic bench's
        bypass_misses check with the planted ctrl_bypass_powerup_only in its unit tests, and the
-       Icarus line test. The bypass step row lives with the filter, which is not in this design
-       yet (trial: 0.0055 to 0.0184 %).
+       Icarus line test. Row bypass_step, a kq_ring bench that opens the switch at band 0
+       (0.00083, 0.0011 and 0.0029 % at tt, ss_hot and ff_cold, by hand).
    * - PR-8
      - An hv cascode gated at vcc leaves the lv switch under it over 1.5 V.
      - high
