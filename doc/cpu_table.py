@@ -32,29 +32,23 @@ def collect(root):
     """{(run, corner): minutes or None} for every bench run under root, where run names the
     configuration and the path down to the bench.
 
-    A bench run is the shallowest folder that holds a log: the folders a bench makes for its own
-    runs inside its corner's folder (the model bench's block runs, say) belong to it, and the
-    cpu_min that the bench prints at its corner already counts them."""
+    signoff keeps each bench run in a corner folder under spec/BENCH, for a fault under
+    faults/FAULT/run/spec/BENCH. Logs further down are a bench's own runs, which the cpu_min it
+    prints at its corner already counts, and logs higher up are signoff's own."""
     root = Path(root)
     if not root.is_dir():
         raise TableError(f"no signoff runs under {root}")
-    # signoff's own logs, above the benches' corner folders, are no bench run
-    folders = sorted({log.parent for name in LOGS for log in root.rglob(name)
-                      if len(log.parent.relative_to(root).parts) >= 3},
-                     key=lambda folder: len(folder.parts))
-    runs = []
-    for folder in folders:
-        if not any(run in folder.parents for run in runs):
-            runs.append(folder)
     found = {}
-    for folder in runs:
-        parts = folder.relative_to(root).parts
-        minutes = None
-        for name in LOGS:
-            if (folder / name).is_file():
-                value = read_cpu(folder / name)
-                minutes = value if value is not None else minutes
-        found["/".join(parts[:-1]), parts[-1]] = minutes
+    for name in LOGS:
+        for log in sorted(root.rglob(name)):
+            folder = log.parent
+            if folder.parent.parent.name != "spec":
+                continue
+            parts = folder.relative_to(root).parts
+            key = ("/".join(parts[:-1]), parts[-1])
+            minutes = read_cpu(log)
+            if found.get(key) is None:
+                found[key] = minutes
     if not found:
         raise TableError(f"no bench logs under {root}")
     return found

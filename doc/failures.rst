@@ -383,7 +383,7 @@ kq_pfd: reset NAND's stack node pushed to -0.29 V
    Symptom: in the stress bench's pump case at ff_cold the upper nMOS of the kit NAND (x5.xn0) saw 1.552 V from drain to source, though the NAND's supply and inputs stay within 1.26 V (1.30 V at the flip-flop outputs' peak). Cause: when the reset ends, both flip-flops clear together, both NAND inputs fall within a few ps, and the channel charge of both stacked nMOS is dumped into the node between them, which fell to -0.29 V while the output rose to vdd. Fix: a kit buffer x6 delays the upper input, so the lower device turns off first while the upper one still ties the node to the rising output. A dummy buffer x7 on qd keeps the flip-flop loads equal. The stack node now ends at +0.1 V and kq_pfd's worst device is a flip-flop pMOS at 1.476 V (ff_cold). The reset pulse at ss_hot grew from 491 to 559 ps, and charge_zero_offset at ss_hot moved from 16.99 to 14.84 ps (charge bench, schematic).
 
 CPU table: nested run folders read as runs
-   Symptom: in the clean-clone CI run of commit 55afd7f, doc/cpu_table.py printed some 200 rows, most of them "not printed", and no usable totals. Cause: it takes every folder under build/signoff for a bench run and every folder name below it for a corner, while the faults and the model bench keep further folders (runs/icarus, model/verilator_n24 and others) under each corner. Its tests held only flat run folders. Fix: a bench run is the shallowest folder holding a log, and the folders below it belong to it, since the bench's cpu_min counts their runs. The test cases hold a model bench with nested run folders.
+   Symptom: in the clean-clone CI run of commit 55afd7f, doc/cpu_table.py printed some 200 rows, most of them "not printed", and no usable totals. Cause: it takes every folder under build/signoff for a bench run and every folder name below it for a corner, while the faults and the model bench keep further folders (runs/icarus, model/verilator_n24 and others) under each corner. Its tests held only flat run folders. Fix: a bench run is a corner folder under spec/BENCH (for a fault under faults/FAULT/run/spec/BENCH), and the folders below it belong to it, since the bench's cpu_min counts their runs. A first fix took the shallowest folder holding a log, which in the clean-clone CI run of commit 5b7f87d made each fault's own run.log a run and hid its bench runs. The test cases hold a model bench with nested run folders and a fault in signoff's layout.
 
 loop bench: settling run lost its lock at ff_cold on numerical edge noise
    Symptom: in the clean-clone CI run of commit c83d26a, lock_every_corner read 0 at ff_cold. By hand on the same tree the settling run held within 10 ps but its fitted drift over the 32-cycle hold was -3.79 ps against 2 ps (static phase error 19.4 ps), and the offsets jumped by 2 to 3 ps from cycle to cycle between cycles 64 and 92, where the feedback's period alternated by up to 4 ps. Cause: the settling run took at most 200 ps a step, so the behavioural divider's edges got only four or five points and the pump's charge per cycle carried numerical errors of that size. The same deck at a 50 ps step holds with a drift of -0.95 ps and a static phase error of 18.9 ps, for 5.3 CPU-min against 4.8 (both runs by hand). Tighter tolerances (reltol 1e-4) ran about ten times slower and were stopped. Fix: a 50 ps step in the settling run.
@@ -416,3 +416,6 @@ kq_ring: power-down trial lost the replica amplifier's operating point
    Symptom: a trial power-down in the vcc domain (rhigh pull-up on pd, released by en, with hv nMOS clamps on vd, on the tail and replica emitters and on QV2's base and emitter) stopped the stress bench's power-up case at ff_cold with "timestep too small" in QC1 at 1.3 us while QC1 and QC2 were npn13G2v, and with QC1 and QC2 back to npn13G2 the band 0 clock case lost its operating point in QC1 (NaN in the self-heating limiter). Cause: with the replica clamped, its top node sits at vcc and QC1's collector a pMOS Vgs below it, so QC1 is saturated at the operating point. pMOS clamps that pulled the mirror node and the amplifier output to vcc let the case run, but on release the load gates started from the wrong rail, so band 15 at ff_cold put 2.63 V on QTR while it conducted, 2.33 V on kq_qdiv's QF1 to QF8 and 1.47 to 1.53 V on the ring's pairs (worst ratio 1.881, stress bench by hand on the trial, schematic). Fix: none yet. The trial is not in the design, and QC1 and QC2 stay npn13G2.
 loop bench: settling run still moving at its end at ss_hot
    Symptom: with the 50 ps step, the settling run at ss_hot held within 10 ps but drifted 2.13 ps over its 32-cycle hold, a smooth tail and not noise, so lock_every_corner read 0 (loop bench by hand). Its first offset was 446.9 ps for a 0.3 ns step (168.2 ps at ff_cold, 304.0 ps at tt). Cause: the run placed the divider's first edge by fb_driver's delay at tt (0.39 ns), while that delay is 0.529 ns at ss_hot and 0.262 ns at ff_cold, and the vtune and vc1 preset that leaves the filter zero's tail unexcited was worked out for a 0.3 ns step with the nominal pump and filter. The larger step excited the tail. Fix: the run measures fb_driver's delay into kq_pfd at its corner with a short deck, so the detector sees 0.3 ns at every corner, and the preset uses the corner's measured pump current and filter from the model's block runs. The loop bench then locks at every corner, with drift -0.08, 0.01 and 0.25 ps and static phase error 3.89, 0.72 and 17.94 ps at tt, ss_hot and ff_cold (by hand on the schematic, the ring without its tail filter).
+
+results generator: jitter figures that the estimate no longer prints
+   Symptom: the clean-clone CI run of commit 5b7f87d passed its unit tests and left every failed row of sign-off in the pending list, then stopped in make results with "the model runs print no rj_ring_stages_ps_n24 at any corner". Cause: doc/results.py still listed the estimate's earlier figures by source and ratio, while the estimate now prints its groups against their shares and one rj_ps_nN a ratio. Fix: the generator takes rj_ps_n24, rj_ps_n28, rj_ps_n32 and jitter_cpu_min. Run again by hand on that CI run's build folder, make results wrote the README and datasheet tables.

@@ -330,9 +330,8 @@ RUN_FIGURES = {
                 for name, tail in (("band", ""), ("code", ""), ("vtune", "_v"), ("kvco", "_low_mhz_v"),
                                    ("bandwidth", "_low_mhz"), ("peaking", "_low_db"), ("kvco", "_high_mhz_v"),
                                    ("bandwidth", "_high_mhz"), ("peaking", "_high_db"), ("lock_time", "_low_us"))]
-             + [f"rj_{source}ps_n{ratio}" for ratio in (24, 28, 32)
-                for source in ("ring_stages_", "ring_bias_", "bias_to_ring_", "pump_", "filter_", "")]
-             + ["run_minutes", "cpu_min"],
+             + [f"rj_ps_n{ratio}" for ratio in (24, 28, 32)]
+             + ["jitter_cpu_min", "run_minutes", "cpu_min"],
     "ring": ["run_minutes", "cpu_min", "curve_band", "step_mhz", "fine_range_steps", "kvco_max_mhz_v",
              "kvco_slope_ratio_min", "kvco_slope_ratio_max", "kvco_n24_mhz_v",
              "trim_code_n24", "kvco_n32_mhz_v", "trim_code_n32", "swing_mv", "duty_error_pct"],

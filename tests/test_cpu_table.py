@@ -13,7 +13,7 @@ def test_known_runs_and_totals():
     found = cpu_table.collect(CASES / "cpu_runs")
     assert found[("kilquad/spec/ring", "tt")] == pytest.approx(4.42)
     assert found[("kilquad/spec/ring", "ss_hot")] == pytest.approx(9.5)
-    assert found[("kilquad/faults/filter_r1_unit/model", "tt")] == pytest.approx(6.25)
+    assert found[("kilquad/faults/filter_r1_unit/run/spec/model", "tt")] == pytest.approx(6.25)
     assert found[("kilquad/spec/charge", "tt")] is None
     lines = cpu_table.table(found)
     assert lines[-3] == "| all printed | 9.5 | 13.2 | 22.7 |"
@@ -49,8 +49,16 @@ def test_a_bench_s_own_run_folders_belong_to_its_corner():
     assert len(found) == 5
 
 
+def test_a_fault_s_own_log_above_its_bench_runs_is_no_run():
+    # the fault's run.log prints no cpu_min, and the model bench's run below it does
+    found = cpu_table.collect(CASES / "cpu_runs")
+    assert ("kilquad/faults", "filter_r1_unit") not in found
+    assert found[("kilquad/faults/filter_r1_unit/run/spec/model", "tt")] == pytest.approx(6.25)
+
+
 def test_signoff_s_own_log_above_the_corners_is_no_run(tmp_path):
     (tmp_path / "kilquad" / "spec" / "ring" / "tt").mkdir(parents=True)
+    (tmp_path / "kilquad" / "spec" / "run.log").write_text("cpu_min = 4\n")
     (tmp_path / "kilquad" / "command.log").write_text("cpu_min = 9\n")
     (tmp_path / "kilquad" / "spec" / "ring" / "tt" / "command.log").write_text("cpu_min = 1.5\n")
     assert cpu_table.collect(tmp_path) == {("kilquad/spec/ring", "tt"): 1.5}
