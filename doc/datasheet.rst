@@ -313,7 +313,7 @@ The tables between the markers below are written by ``make results`` (doc/result
 and logs of one whole sign-off run, and name it. Each figure is from a schematic simulation.
 
 .. results:begin
-Written by doc/results.py (make results) from the clean-clone CI run of commit 677a9db (sign-off OPEN on every configuration; its results step stopped on a figure name that doc/results.py has since corrected): each configuration's spec/values.csv, the worst value of each row at each corner. A bold value misses its limit.
+Written by doc/results.py (make results) from the CI run of commit 5b7f87d: each configuration's spec/values.csv, the worst value of each row at each corner. A bold value misses its limit.
 
 Configuration kilquad:
 
@@ -329,23 +329,23 @@ Configuration kilquad:
      - status
    * - ring_bottom
      - at most 3.0 GHz
-     - 2.354
-     - 2.045
-     - 2.787
+     - 2.344
+     - 2.055
+     - 2.771
      - ring bench, schematic
      - met
    * - ring_top
      - at least 4.0 GHz
-     - 5.81
-     - 4.629
-     - 7.163
+     - 5.803
+     - 4.709
+     - 7.08
      - ring bench, schematic
      - met
    * - band_overlap
      - at least 0.3333
-     - 1.917
-     - 1.809
-     - 2.014
+     - 1.878
+     - 1.827
+     - 1.923
      - ring bench, schematic
      - met
    * - lock_typical
@@ -364,58 +364,58 @@ Configuration kilquad:
      - met
    * - static_phase_error
      - at most 40 ps
-     - 12.14
-     - 2.284
-     - 18.12
+     - 11.58
+     - 0.7
+     - 15.57
      - loop bench, settling run, schematic
      - met
    * - power
      - at most 75 mW
-     - 50.77
+     - 51.15
      -
      -
      - loop bench, transistor run, schematic
      - met
    * - model_agreement
      - at most 20 %
-     - 14.43
-     - **23.59**
-     - **35.45**
+     - 16.74
+     - 17.27
+     - **20.62**
      - loop bench, model against both runs, schematic
      - missed, listed open
    * - reference_spur
      - at most -35 dBc
-     - -70.94
-     - -74.5
-     - -69.77
-     - loop bench, transistor run, schematic
-     - met
+     - not measured
+     - not measured
+     - not measured
+     - loop bench, transistor run
+     - stretch, missed
    * - bandwidth
      - 3.0 to 5.0 MHz
-     - 3.701
-     - 3.722
-     - **2.489**
+     - 4.398
+     - 3.776
+     - **2.455**
      - model bench, model fitted to block runs, schematic
      - missed, listed open
    * - jitter_peaking
      - at most 1.5 dB
-     - 1.011
-     - 0.883
-     - **1.539**
+     - 0.982
+     - 0.879
+     - **1.518**
      - model bench, model fitted to block runs, schematic
      - missed, listed open
    * - random_jitter
      - at most 8.0 ps
-     - **25.53**
-     - **23.64**
-     - **22.86**
+     - **8.195**
+     - **8.849**
+     - 7.555
      - model bench, estimate from .noise and impulse sensitivity, schematic
      - missed, listed open
    * - lock_time
      - at most 20 us
-     - 17.13
-     - 17.13
-     - 18.46
+     - 17.24
+     - 17.24
+     - 18.59
      - model bench, model fitted to block runs, schematic
      - met
    * - iq_phase_error
@@ -525,49 +525,70 @@ Configuration kilquad:
      - missed, listed open
    * - kvco_floor
      - at least 260 MHz/V
-     - 428.3
-     - 359.9
-     - 418.3
+     - 418.1
+     - 367.2
+     - 382
      - ring bench, schematic
      - met
    * - retemp_reach
      - at least 0 V
-     - 0.3895
-     - 0.0352
-     - 0.1168
+     - 0.3573
+     - 0.3825
+     - 0.1018
      - ring bench, schematic
      - met
    * - drift_allowance
      - at least 0 V
-     - 0.2721
-     - 0.0352
-     - 0.0198
+     - 0.2517
+     - 0.2508
+     - 7.300e-03
      - ring bench, schematic
      - met
+   * - kvco_slope_min
+     - at least 0.8
+     - 0.8111
+     - 0.9184
+     - **0.61**
+     - ring bench, schematic
+     - missed, listed open
+   * - kvco_slope_max
+     - at most 1.25
+     - 1.16
+     - 1.11
+     - **1.305**
+     - ring bench, schematic
+     - missed, listed open
    * - band_step_uniformity
      - at most 10 %
-     - 0.9401
-     - 2.305
-     - 1.471
+     - 0.9208
+     - 2.24
+     - 1.421
      - band_dac bench, schematic
+     - met
+   * - bypass_step
+     - at most 0.1 %
+     - 8.274e-04
+     - 1.086e-03
+     - 2.889e-03
+     - bypass_step bench, schematic
      - met
    * - preset_step
      - at most 2 %
-     - 0.09218
-     - 1.125
-     - 0.3892
+     - 0.02881
+     - 0.8962
+     - 0.4114
      - vpreset bench, schematic
      - met
    * - div2_speed
      - at least 1
-     - 2.801
+     - 2.8
      - 2.8
      - 2.8
      - dividers bench, schematic
      - met
    * - cml2cmos_speed
      - at least 1
-     - 2.801
+     - 2.8
      - 2.8
      - 2.8
      - dividers bench, schematic
@@ -581,23 +602,37 @@ Configuration kilquad:
      - met
    * - charge_zero_offset
      - at most 22.5 ps
-     - 9.239
-     - 17.04
-     - 7.87
+     - 3.915
+     - 14.84
+     - 4.546
      - charge bench, schematic
+     - met
+   * - estimate_gain_check
+     - at most 5 %
+     - 3.02
+     - 3.1
+     - 3.58
+     - model bench, schematic
+     - met
+   * - bias_startup
+     - at most 1 %
+     - 0
+     - 1.115e-05
+     - 0
+     - bias_startup bench, schematic
      - met
    * - device_stress
      - at most 1
-     - **1.657**
-     - **1.563**
-     - **1.748**
+     - **1.82**
+     - **1.71**
+     - **1.872**
      - stress bench, schematic
      - missed, listed open
    * - trim_code_range
      - 16 to 63
-     - 17
-     - 23
-     - 17
+     - 18
+     - 22
+     - 18
      - loop bench, kq_ctrl in the model on its block runs, schematic
      - met
    * - loop_count
@@ -655,7 +690,7 @@ Configuration kilquad_qdiv:
      - qdiv_cell bench
      - missed, listed open
 
-Figures printed by the benches of the clean-clone CI run of commit 677a9db (sign-off OPEN on every configuration; its results step stopped on a figure name that doc/results.py has since corrected) (schematic), rows or not:
+Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows or not:
 
 .. list-table::
    :header-rows: 1
@@ -672,24 +707,24 @@ Figures printed by the benches of the clean-clone CI run of commit 677a9db (sign
      - 4
    * - loop
      - vtune_preset_v
-     - 1.056
-     - 1.358
-     - 1.215
+     - 1.083
+     - 1.219
+     - 1.3
    * - loop
      - code_n24
-     - 17
+     - 18
+     - 22
      - 23
-     - 21
    * - loop
      - code_n32
      - 22
      - 33
-     - 17
+     - 18
    * - loop
      - pump_code
      - 22
      - 33
-     - 17
+     - 18
    * - loop
      - settling_locked
      - 1
@@ -707,24 +742,24 @@ Figures printed by the benches of the clean-clone CI run of commit 677a9db (sign
      - 834
    * - loop
      - settle_ns
-     - 168
-     - 152
-     - 256
+     - 176
+     - 160
+     - 176
    * - loop
      - signed_phase_error_ps
-     - 12.14
-     - -2.284
-     - 18.12
+     - 11.58
+     - 0.7
+     - 15.57
    * - loop
      - drift_ps
-     - 0.055
-     - 0.972
-     - -1.41
+     - -0.606
+     - 0.048
+     - 0.079
    * - loop
      - walk_ps
-     - -0.34
-     - 0.303
-     - 0.032
+     - 0.044
+     - -4.000e-03
+     - -0.128
    * - loop
      - ring_cycles_min
      - 32
@@ -744,32 +779,37 @@ Figures printed by the benches of the clean-clone CI run of commit 677a9db (sign
      - fb_rise_ps
      - 47.9
      - 65.5
-     - 35.3
+     - 35.2
    * - loop
      - power_mw
-     - 50.77
-     - 45.63
-     - 56.81
+     - 51.15
+     - 46.2
+     - 57.13
    * - loop
      - spur_dbc
-     - -70.94
-     - -74.5
-     - -69.77
+     - -74.88
+     - not printed
+     - -70.65
    * - loop
      - model_error_settling_pct
-     - 7.85
-     - 5.53
-     - 15.19
+     - 3.32
+     - 3.52
+     - 2.69
    * - loop
      - model_error_transistors_pct
-     - 14.43
-     - 23.59
-     - 35.45
+     - 16.74
+     - 17.27
+     - 20.62
    * - loop
      - run_minutes
-     - 19.4
-     - 24.2
-     - 24.9
+     - 22.7
+     - 25.3
+     - 27.2
+   * - loop
+     - cpu_min
+     - 22.78
+     - 25.35
+     - 27.26
    * - model
      - r1_kohm
      - 13.99
@@ -787,23 +827,23 @@ Figures printed by the benches of the clean-clone CI run of commit 677a9db (sign
      - 0.8535
    * - model
      - pfd_reset_ps
-     - 341.2
-     - 477.5
-     - 245.9
+     - 375.9
+     - 531.1
+     - 272.6
    * - model
      - divider_delay_ps
-     - 795.4
-     - 1096
-     - 577.9
+     - 795.1
+     - 1095
+     - 577.4
    * - model
      - pump_offset_fc
-     - -0.157
-     - 0.48
-     - -0.82
+     - 0.013
+     - 0.202
+     - -0.702
    * - model
      - preset_tap_ohm
      - 1803
-     - 1990
+     - 1988
      - 1619
    * - model
      - band_n24
@@ -812,99 +852,99 @@ Figures printed by the benches of the clean-clone CI run of commit 677a9db (sign
      - 0
    * - model
      - code_n24
-     - 17
+     - 18
+     - 22
      - 23
-     - 21
    * - model
      - vtune_n24_v
-     - 1.187
-     - 1.318
-     - 1.202
+     - 1.22
+     - 1.26
+     - 1.283
    * - model
      - kvco_n24_low_mhz_v
-     - 521.3
-     - 402.9
-     - 282.7
+     - 513.6
+     - 409.9
+     - 252.1
    * - model
      - bandwidth_n24_low_mhz
-     - 3.701
-     - 3.895
-     - 2.489
+     - 3.887
+     - 3.809
+     - 2.455
    * - model
      - peaking_n24_low_db
-     - 1.011
+     - 0.982
      - 0.856
-     - 1.539
+     - 1.518
    * - model
      - kvco_n24_high_mhz_v
-     - 586.6
-     - 436.8
-     - 595
+     - 574.9
+     - 441.9
+     - 551.9
    * - model
      - bandwidth_n24_high_mhz
-     - 4.208
-     - 4.256
-     - 5.315
+     - 4.398
+     - 4.114
+     - 5.425
    * - model
      - peaking_n24_high_db
-     - 0.931
-     - 0.809
-     - 0.906
+     - 0.907
+     - 0.832
+     - 0.826
    * - model
      - lock_time_n24_low_us
-     - 17.13
-     - 17.13
-     - 18.46
+     - 17.24
+     - 17.24
+     - 18.59
    * - model
      - band_n28
      - 4
-     - 8
+     - 7
      - 2
    * - model
      - code_n28
      - 19
-     - 28
-     - 17
+     - 27
+     - 18
    * - model
      - vtune_n28_v
-     - 1.283
-     - 1.064
-     - 1.268
+     - 1.316
+     - 1.35
+     - 1.353
    * - model
      - kvco_n28_low_mhz_v
-     - 591.5
-     - 377.6
-     - 585
+     - 581.5
+     - 389.3
+     - 549.5
    * - model
      - bandwidth_n28_low_mhz
-     - 4.061
-     - 3.767
-     - 3.583
+     - 4
+     - 3.776
+     - 3.628
    * - model
      - peaking_n28_low_db
-     - 0.95
-     - 0.873
-     - 1.202
+     - 0.961
+     - 0.879
+     - 1.141
    * - model
      - kvco_n28_high_mhz_v
-     - 597.7
-     - 408.2
-     - 735
+     - 588.5
+     - 420.8
+     - 695.1
    * - model
      - bandwidth_n28_high_mhz
-     - 4.106
-     - 4.108
-     - 4.554
+     - 4.051
+     - 4.113
+     - 4.641
    * - model
      - peaking_n28_high_db
-     - 0.943
-     - 0.827
-     - 1.022
+     - 0.953
+     - 0.832
+     - 0.947
    * - model
      - lock_time_n28_low_us
-     - 17.13
-     - 17.13
-     - 17.13
+     - 17.24
+     - 17.24
+     - 17.24
    * - model
      - band_n32
      - 7
@@ -914,147 +954,87 @@ Figures printed by the benches of the clean-clone CI run of commit 677a9db (sign
      - code_n32
      - 22
      - 33
-     - 17
+     - 18
    * - model
      - vtune_n32_v
-     - 1.055
-     - 1.358
-     - 1.215
+     - 1.083
+     - 1.219
+     - 1.3
    * - model
      - kvco_n32_low_mhz_v
-     - 575.6
-     - 361.9
-     - 741.2
+     - 569.5
+     - 369.3
+     - 705.9
    * - model
      - bandwidth_n32_low_mhz
-     - 3.953
-     - 3.722
-     - 3.981
+     - 3.919
+     - 3.805
+     - 4.003
    * - model
      - peaking_n32_low_db
-     - 0.973
-     - 0.883
-     - 1.136
+     - 0.976
+     - 0.87
+     - 1.038
    * - model
      - kvco_n32_high_mhz_v
-     - 607.8
-     - 394.1
-     - 792.7
+     - 604.6
+     - 401.8
+     - 756.4
    * - model
      - bandwidth_n32_high_mhz
-     - 4.2
-     - 4.086
-     - 4.253
+     - 4.185
+     - 4.179
+     - 4.363
    * - model
      - peaking_n32_high_db
-     - 0.939
-     - 0.832
-     - 1.082
+     - 0.936
+     - 0.822
+     - 0.995
    * - model
      - lock_time_n32_low_us
-     - 17.13
-     - 17.13
-     - 17.13
-   * - model
-     - rj_ring_stages_ps_n24
-     - 4.929
-     - 5.103
-     - 4.408
-   * - model
-     - rj_ring_bias_ps_n24
-     - 11.7
-     - 10.66
-     - 7.881
-   * - model
-     - rj_bias_to_ring_ps_n24
-     - 22.15
-     - 20.47
-     - 14.19
-   * - model
-     - rj_pump_ps_n24
-     - 0.28
-     - 0.297
-     - 0.184
-   * - model
-     - rj_filter_ps_n24
-     - 0.334
-     - 0.303
-     - 0.23
+     - 17.24
+     - 17.24
+     - 17.24
    * - model
      - rj_ps_n24
-     - 25.53
-     - 23.64
-     - 16.82
-   * - model
-     - rj_ring_stages_ps_n28
-     - 4.755
-     - 4.823
-     - 3.954
-   * - model
-     - rj_ring_bias_ps_n28
-     - 10.89
-     - 9.254
-     - 10.13
-   * - model
-     - rj_bias_to_ring_ps_n28
-     - 21.14
-     - 18.74
-     - 18.84
-   * - model
-     - rj_pump_ps_n28
-     - 0.26
-     - 0.263
-     - 0.215
-   * - model
-     - rj_filter_ps_n28
-     - 0.301
-     - 0.248
-     - 0.285
+     - 8.195
+     - 8.849
+     - 6.21
    * - model
      - rj_ps_n28
-     - 24.26
-     - 21.46
-     - 21.76
-   * - model
-     - rj_ring_stages_ps_n32
-     - 3.667
-     - 4.26
-     - 3.822
-   * - model
-     - rj_ring_bias_ps_n32
-     - 9.936
-     - 7.976
-     - 10.4
-   * - model
-     - rj_bias_to_ring_ps_n32
-     - 20
-     - 16.57
-     - 19.99
-   * - model
-     - rj_pump_ps_n32
-     - 0.238
-     - 0.228
-     - 0.214
-   * - model
-     - rj_filter_ps_n32
-     - 0.264
-     - 0.208
-     - 0.284
+     - 7.79
+     - 7.509
+     - 7.555
    * - model
      - rj_ps_n32
-     - 22.63
-     - 18.88
-     - 22.86
+     - 6.86
+     - 6.433
+     - 7.454
+   * - model
+     - jitter_cpu_min
+     - 8.06
+     - 7.64
+     - 10.63
    * - model
      - run_minutes
-     - 6.6
-     - 11.7
-     - 8.1
+     - 13.8
+     - 16.5
+     - 17.1
+   * - model
+     - cpu_min
+     - 14.42
+     - 17.16
+     - 17.75
    * - ring
      - run_minutes
-     - 5.07
-     - 7.32
-     - 5.79
+     - 5.81
+     - 9.57
+     - 5.86
+   * - ring
+     - cpu_min
+     - 5.82
+     - 9.58
+     - 5.87
    * - ring
      - curve_band
      - 7
@@ -1062,104 +1042,119 @@ Figures printed by the benches of the clean-clone CI run of commit 677a9db (sign
      - 4
    * - ring
      - step_mhz
-     - 193.3
-     - 142.7
-     - 247.5
+     - 194
+     - 146.7
+     - 245.4
    * - ring
      - fine_range_steps
-     - 2.785
-     - 3.104
-     - 2.204
+     - 2.706
+     - 3.08
+     - 2.037
    * - ring
      - kvco_max_mhz_v
-     - 600.6
-     - 424.2
-     - 830
+     - 594.6
+     - 431.9
+     - 799.2
+   * - ring
+     - kvco_slope_ratio_min
+     - 0.8111
+     - 0.9184
+     - 0.61
+   * - ring
+     - kvco_slope_ratio_max
+     - 1.16
+     - 1.11
+     - 1.305
    * - ring
      - kvco_n24_mhz_v
-     - 555.6
-     - 420.6
-     - 454.5
+     - 545.9
+     - 428.4
+     - 416.6
    * - ring
      - trim_code_n24
-     - 17
+     - 18
+     - 22
      - 23
-     - 21
    * - ring
      - kvco_n32_mhz_v
-     - 593.2
-     - 380.9
-     - 773.3
+     - 587.4
+     - 388.7
+     - 736.8
    * - ring
      - trim_code_n32
      - 22
-     - 34
+     - 33
      - 17
    * - ring
      - swing_mv
-     - 419.1
-     - 400.1
-     - 467.1
+     - 422.8
+     - 402.8
+     - 474.3
    * - ring
      - duty_error_pct
-     - 0.049
-     - 0.039
-     - 0.062
+     - 0.048
+     - 0.037
+     - 0.064
    * - charge
      - zero_offset_worst_ps
-     - 9.239
-     - 17.04
-     - 7.87
+     - 3.915
+     - 14.84
+     - 4.546
    * - band_dac
      - step_ua
-     - 12.41
-     - 11.21
-     - 13.72
+     - 11.38
+     - 10.45
+     - 12.47
    * - band_dac
      - step_error_pct
-     - 0.9401
-     - 2.305
-     - 1.471
+     - 0.9208
+     - 2.24
+     - 1.421
    * - vpreset
      - dv_error_pct
-     - 0.09218
-     - 1.125
-     - 0.3892
+     - 0.02881
+     - 0.8962
+     - 0.4114
    * - vpreset
      - settle_ns
      - 277
-     - 337.4
+     - 337.2
      - 225
    * - dividers
      - f_top_ghz
-     - 5.805
-     - 4.636
-     - 7.141
+     - 5.777
+     - 4.661
+     - 7.048
    * - dividers
      - fmax_div2_ghz
-     - 8.942
-     - 7.139
-     - 11
+     - 8.898
+     - 7.178
+     - 10.85
    * - dividers
      - fmax_cml2cmos_ghz
-     - 4.471
-     - 3.57
-     - 5.499
+     - 4.449
+     - 3.589
+     - 5.427
    * - dividers
      - fmax_tspc_ghz
-     - 3.193
-     - 2.167
-     - 4.714
+     - 3.178
+     - 2.179
+     - 4.652
    * - stress
      - worst_ratio
-     - 1.657
-     - 1.563
-     - 1.748
+     - 1.82
+     - 1.71
+     - 1.872
    * - stress
      - devices_over
-     - 25
-     - 15
-     - 27
+     - 17
+     - 16
+     - 19
+   * - stress
+     - cpu_min
+     - 2.48
+     - 2.37
+     - 2.58
 
 .. results:end
 
