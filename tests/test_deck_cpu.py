@@ -4,16 +4,16 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import bypass_step_post  # noqa: E402
+import deck_cpu  # noqa: E402
 
 
 def test_minutes_from_the_time_line():
     text = "step_pct = 0.02\nTotal elapsed time (seconds) = 90.000 \n"
-    assert bypass_step_post.cpu_minutes(text) == pytest.approx(1.5)
+    assert deck_cpu.cpu_minutes(text) == pytest.approx(1.5)
 
 
 def test_cpu_line_is_read_too():
-    assert bypass_step_post.cpu_minutes("Total CPU time (seconds) = 30\n") == pytest.approx(0.5)
+    assert deck_cpu.cpu_minutes("Total CPU time (seconds) = 30\n") == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("text", ["", "Total elapsed time (seconds) = \n",
@@ -21,4 +21,4 @@ def test_cpu_line_is_read_too():
                                   "Total elapsed time (seconds) = -4\n"])
 def test_missing_or_garbled_time_fails(text):
     with pytest.raises(ValueError):
-        bypass_step_post.cpu_minutes(text)
+        deck_cpu.cpu_minutes(text)

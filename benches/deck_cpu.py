@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""CPU minutes of the bypass_step deck, from the time its ngspice run printed in run.log."""
+"""CPU minutes of a deck bench, from the time its ngspice run printed in run.log."""
 import os
 import re
 import sys
@@ -29,4 +29,4 @@ if __name__ == "__main__":
     try:
         main()
     except (OSError, ValueError) as error:
-        sys.exit(f"bypass_step_post: {error}")
+        sys.exit(f"deck_cpu: {error}")
