@@ -7,7 +7,7 @@ Kilquad ring impulse sensitivity: small charge kicks on the stage outputs in one
 * enable, ratio and band bits through kit buffers
 xbuf_en en vdd_drive vdd_drive 0 sg13g2_buf_1
 * The tail filter's bypass is held closed: rshunt's 14 nA at the filter node would drop
-* 4 mV on RF with it open. Opening it moves the ring by the bypass_step figure.
+* 15 mV on RF with it open. Opening it moves the ring by the bypass_step figure.
 xbuf_byp byp vdd_drive vdd_drive 0 sg13g2_buf_1
 xbuf_s0 s0 0 vdd_drive 0 sg13g2_buf_1
 xbuf_s1 s1 vdd_drive vdd_drive 0 sg13g2_buf_1

@@ -57,7 +57,7 @@ hfilter filt 0 vfilt_c 1
 rfilt filt 0 1 noisy=0
 
 * The default sparse solver, since KLU breaks .noise. rshunt is 10 Gohm because the ring's
-* tail filter is open here, and 14 nA through RF at 100 Mohm would move its node by 4 mV.
+* tail filter is open here, and 14 nA through RF at 100 Mohm would move its node by 15 mV.
 .options rshunt=1e10
 
 .control
