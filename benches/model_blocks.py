@@ -362,6 +362,24 @@ class Runner:
             raise BenchError(f"{deck}: ngspice exited with {done.returncode}; see {self.folder / log}.log")
         return output, failures(output)
 
+    def deck(self, name, source):
+        """A plain deck of benches/ whose header signoff would add, given here; the log's text."""
+        before = child_seconds()
+        try:
+            title, body = source.read_text().replace("$ROOT", str(BENCHES.parent)).split("\n", 1)
+            path = self.folder / f"{name}.sp"
+            path.write_text(title + "\n" + self.params([], "") + body)
+            done = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True, text=True)
+            output = done.stdout + done.stderr
+            (self.folder / f"{name}.log").write_text(output)
+            bad = failures(output)
+            if done.returncode != 0 or bad:
+                raise BenchError(f"{name}: ngspice exited with {done.returncode} "
+                                 f"({' | '.join(bad[:3])}); see {self.folder / name}.log")
+            return output
+        finally:
+            self.seconds[name] = self.seconds.get(name, 0.0) + child_seconds() - before
+
     def run(self, deck, name, lines, options=OPTIONS):
         """The deck with each solver setting in turn until one runs clean; the log's text."""
         before = child_seconds()
@@ -384,6 +402,28 @@ class Runner:
             raise BenchError(f"{name} failed with every solver setting: " + "; ".join(errors))
         finally:
             self.seconds[name] = self.seconds.get(name, 0.0) + child_seconds() - before
+
+
+def band_settle_figures(text):
+    """Each band's bypass time constant (s) and the open filter's corner (Hz) from the band
+    settling deck's printout."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and (words[0].startswith("bypass_tau_ns_b")
+                                                   or words[0].startswith("open_corner_khz_b")):
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                raise MeasureError(f"garbled band settling line: {line!r}") from None
+    try:
+        taus = [found[f"bypass_tau_ns_b{band}"] * 1e-9 for band in BANDS]
+        corner = min(found["open_corner_khz_b0"], found["open_corner_khz_b15"]) * 1e3
+    except KeyError as error:
+        raise MeasureError(f"band settling printed no {error.args[0]}") from None
+    if not all(0 < tau < 1e-3 for tau in taus) or not 0 < corner < 1e9:
+        raise MeasureError("band settling time constants or corner out of range")
+    return taus, corner
 
 
 def failures(text):
@@ -525,6 +565,15 @@ def measure_preset(runner):
     return [found[tap]["vtune"][0] for tap in PRESET_TAPS], tap_resistance(found)
 
 
+def measure_tail(runner):
+    """The tail filter's time constants, from the band_settle bench's own deck at this corner."""
+    output = runner.deck("band_settle", BENCHES / "band_settle.sp")
+    taus, corner = band_settle_figures(output)
+    runner.notes.append(f"tail filter: bypass time constant {min(taus) * 1e9:.1f} to {max(taus) * 1e9:.1f} ns "
+                        f"over the bands, open corner {corner / 1e3:.2f} kHz")
+    return taus, corner
+
+
 def measure(folder):
     """The model's parameter set at the corner, measured in folder."""
     folder = Path(folder)
@@ -539,6 +588,7 @@ def measure(folder):
     offset, reset = measure_charge(runner, vdd)
     r1, c1, c2 = measure_filter(runner)
     levels, tap_ohm = measure_preset(runner)
+    taus, corner = measure_tail(runner)
 
     runner.notes += [
         "ring: kq_ring in kq_clock with kq_qdiv, both kq_outbuf, kq_div2, kq_div2_load, kq_cml2cmos "
@@ -552,6 +602,8 @@ def measure(folder):
         "preset: kq_vpreset from kq_bias with kq_cp (off) on vtune and kq_filter left out; levels "
         "are vtune's, tap_ohm the largest vc1 resistance of the three taps",
         "bias loads of the blocks not in a deck: diode-connected npn13G2 with rppd degeneration",
+        "tail filter: the band_settle deck, kq_bias with kq_clock and its loads as the ring runs, the "
+        "ring's en low; time constants from the DAC's current to the filter node",
     ]
     for name, seconds in runner.seconds.items():
         runner.notes.append(f"cpu {name}: {seconds / 60:.2f} min")
@@ -565,6 +617,7 @@ def measure(folder):
                  "offset_c": offset},
         "filter": {"r1_ohm": r1, "c1_f": c1, "c2_f": c2},
         "preset": {"lo_v": levels[0], "mid_v": levels[1], "hi_v": levels[2], "tap_ohm": tap_ohm},
+        "tail": {"bypass_tau_s": taus, "corner_hz": corner},
         "notes": runner.notes,
     }
 

@@ -302,6 +302,23 @@ module kq_pll_model;
     lock_seen = (lock === 1'b1);
   end
 
+  // The search and the trim count 0.3 us after a band move, by which time the band current must be
+  // within UNSETTLED_FRACTION of its band. Half a count of the 512-cycle trim window is 0.1 %.
+  localparam real UNSETTLED_FRACTION = 1e-3;
+
+  always @(ctrl.seq.state)
+    if (loaded && !done && (ctrl.seq.state == ctrl.seq.SEARCH_COUNT || ctrl.seq.state == ctrl.seq.TRIM_COUNT))
+      begin : count_start
+        real left;
+        left = ring.tail_fraction($realtime);
+        if (left > UNSETTLED_FRACTION || left < -UNSETTLED_FRACTION) begin
+          failures++;
+          $fdisplay(trace, "A %0.6f band current %0.4f %% off its band as a count starts", $realtime, 100.0 * left);
+          $display("ASSERT %0.6f kq_pll_model: band current %0.4f %% off its band as a count starts",
+                   $realtime, 100.0 * left);
+        end
+      end
+
   // end of run: after the wanted number of locks and the hold, after an error stop and the hold,
   // or at the time limit
   always @(posedge lock) begin

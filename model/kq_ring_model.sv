@@ -2,12 +2,10 @@
 
 // Ring oscillator, real-number model with its output divided by DIVIDE. The band's frequency at mid
 // vtune passes the tail filter after the band DAC, a first-order low-pass shorted while byp is high,
-// while vtune's share of the curve takes the fine path and does not.
+// while vtune's share of the curve takes the fine path and does not. The filter's open corner and
+// each band's time constant with the bypass closed come from the band settling runs.
 module kq_ring_model #(
-    parameter int  DIVIDE = 4,
-    // 270 kohm and 34 pF
-    parameter real TAIL_CORNER_HZ = 17.34e3,
-    parameter real BYPASS_TAU_NS = 30.0
+    parameter int  DIVIDE = 4
 ) (
     input  logic       en,
     input  logic       byp,
@@ -41,7 +39,8 @@ module kq_ring_model #(
   real    tail_target = 0.0;
   real    tail_error = 0.0;
   real    tail_since_ns = 0.0;
-  real    tail_tau_ns = BYPASS_TAU_NS;
+  real    bypass_tau_ns[16];
+  real    tail_tau_ns;
   real    filter_tau_ns;
   logic   tail_moving = 1'b0;
 
@@ -121,9 +120,13 @@ module kq_ring_model #(
     fit_slopes();
     step_ns = kq_model_pkg::value("step_s") * 1e9;
     mid_v = kq_model_pkg::value("preset_mid");
-    if (TAIL_CORNER_HZ <= 0.0 || BYPASS_TAU_NS <= 0.0)
-      $fatal(1, "kq_ring_model: tail corner and bypass time constant must be positive");
-    filter_tau_ns = 1.0e9 / (2.0 * 3.14159265358979 * TAIL_CORNER_HZ);
+    filter_tau_ns = 1.0e9 / (2.0 * 3.14159265358979 * kq_model_pkg::value("tail_corner"));
+    if (!(filter_tau_ns > 0.0)) $fatal(1, "kq_ring_model: tail corner must be positive");
+    for (int b = 0; b < 16; b++) begin
+      bypass_tau_ns[b] = kq_model_pkg::value("tail_bypass_tau", b) * 1e9;
+      if (!(bypass_tau_ns[b] > 0.0)) $fatal(1, "kq_ring_model: band %0d bypass time constant not positive", b);
+    end
+    tail_tau_ns = bypass_tau_ns[0];
     override_slope = kq_model_pkg::value("kvco_override");
     loaded = 1'b1;
   end
@@ -165,12 +168,27 @@ module kq_ring_model #(
     target = (en === 1'b1 && !$isunknown(band)) ? curve(int'(band), mid_v) : 0.0;
     tail_error += tail_target - target;
     tail_target = target;
-    tail_tau_ns = (byp === 1'b0) ? filter_tau_ns : BYPASS_TAU_NS;
+    // a move settles at its new band's rate, the slowest band's while the band is unknown
+    if (byp === 1'b0) tail_tau_ns = filter_tau_ns;
+    else if ($isunknown(band)) tail_tau_ns = slowest_bypass();
+    else tail_tau_ns = bypass_tau_ns[int'(band)];
     tail_en     = en;
     tail_band   = band;
     tail_bypass = byp;
     tail_moving = tail_error > TAIL_REST_HZ || tail_error < -TAIL_REST_HZ;
   endtask
+
+  function real slowest_bypass();
+    real tau = bypass_tau_ns[0];
+    for (int b = 1; b < 16; b++) if (bypass_tau_ns[b] > tau) tau = bypass_tau_ns[b];
+    return tau;
+  endfunction
+
+  // Band current error still left, as a fraction of the ring's frequency at mid vtune
+  function real tail_fraction(real t_ns);
+    if (tail_target <= 0.0) return 0.0;
+    return tail_at(t_ns) / tail_target;
+  endfunction
 
   // A ring whose tail line is still low runs slow, never backwards.
   function real ring_frequency(int b, real v, real t_ns);

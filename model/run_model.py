@@ -98,6 +98,12 @@ def check_params(params):
                    params["preset"]["tap_ohm"]]
         if any(not math.isfinite(float(x)) for x in scalars):
             raise ModelError("a scalar parameter is not finite")
+        tail = params["tail"]
+        taus = [float(t) for t in tail["bypass_tau_s"]]
+        if len(taus) != 16 or any(not (0 < t < 1e-3) for t in taus):
+            raise ModelError("tail: bypass_tau_s must be 16 positive time constants, one a band")
+        if not 0 < float(tail["corner_hz"]) < 1e9:
+            raise ModelError("tail: corner_hz must be a positive frequency")
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"parameter set incomplete or garbled: {error!r}") from error
 
@@ -143,6 +149,9 @@ def write_run_file(path, params, settings):
     for name in ("lo", "mid", "hi"):
         put(f"preset_{name}", params["preset"][f"{name}_v"])
     put("preset_tap", params["preset"]["tap_ohm"])
+    put("tail_corner", params["tail"]["corner_hz"])
+    for b, tau in enumerate(params["tail"]["bypass_tau_s"]):
+        put("tail_bypass_tau", tau, b)
     for key, value in settings.items():
         put(key, value)
     Path(path).write_text("\n".join(lines) + "\n")

@@ -319,3 +319,41 @@ def test_failures_find_failed_measures():
     assert mb.failures("meas tran tlast when vd=0 rise=5 td=40p failed!\nall fine\n") != []
     assert mb.failures("Transient solution failed -\n") != []
     assert mb.failures("tfirst = 1e-10\n") == []
+
+
+# band settling printout
+
+def settle_text(taus_ns, corners_khz=(16.2, 16.1), skip=None):
+    lines = ["Doing analysis at TEMP = 25.000000", "move_remaining_pct_to_b8 = 0.004"]
+    for band, tau in enumerate(taus_ns):
+        lines.append(f"tail_ua_b{band} = {220 + 14 * band}")
+        if band != skip:
+            lines.append(f"bypass_tau_ns_b{band} = {tau}")
+    lines += [f"open_corner_khz_b0 = {corners_khz[0]}", f"open_corner_khz_b15 = {corners_khz[1]}",
+              "remaining_pct = 0.005"]
+    return "\n".join(lines) + "\n"
+
+
+def test_band_settle_figures_by_band_and_unit():
+    taus_ns = [20.0 + band for band in range(16)]
+    taus, corner = mb.band_settle_figures(settle_text(taus_ns))
+    assert taus[0] == pytest.approx(20e-9)
+    assert taus[15] == pytest.approx(35e-9)
+    assert corner == pytest.approx(16.1e3)
+
+
+def test_band_settle_corner_is_the_lower_in_either_order():
+    taus_ns = [20.0] * 16
+    assert mb.band_settle_figures(settle_text(taus_ns, (14.9, 15.3)))[1] == pytest.approx(14.9e3)
+    assert mb.band_settle_figures(settle_text(taus_ns, (15.3, 14.9)))[1] == pytest.approx(14.9e3)
+
+
+@pytest.mark.parametrize("text", [settle_text([20.0] * 16, skip=7),
+                                  settle_text([20.0] * 16).replace("bypass_tau_ns_b3 = 20.0",
+                                                                   "bypass_tau_ns_b3 = 2O.0"),
+                                  settle_text([20.0] * 16).replace("open_corner_khz_b15 = 16.1\n", ""),
+                                  settle_text([20.0] * 15 + [-5.0]),
+                                  ""])
+def test_band_settle_figures_refuse_a_missing_or_garbled_value(text):
+    with pytest.raises(MeasureError):
+        mb.band_settle_figures(text)

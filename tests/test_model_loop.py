@@ -82,6 +82,19 @@ def test_illegal_code_is_counted(icarus, params, tmp_path):
     assert any("code 10" in line for line in trace.asserts)
 
 
+@pytest.mark.parametrize("tau_ns, flagged", [(40, False), (80, True)])
+def test_unsettled_band_current_at_a_count_is_counted(icarus, params, tmp_path, tau_ns, flagged):
+    # The first count starts 40 cycles after band 0 moves to 8, which leaves about 0.28 of the
+    # step in the tail line: 9e-5 of the band with 40 ns, 5e-3 with 80 ns, against 1e-3.
+    lagging = copy.deepcopy(params)
+    lagging["tail"]["bypass_tau_s"] = [tau_ns * 1e-9] * 16
+    settings = run_model.settings_for(lagging, 32, stop_s=2.5e-6, stop_locks=0)
+    trace = run_model.run(icarus, tmp_path, lagging, settings)
+    unsettled = [line for line in trace.asserts if "as a count starts" in line]
+    assert bool(unsettled) == flagged, trace.asserts
+    assert (trace.failures >= 1) == flagged
+
+
 def test_model_fatal_fails_run(icarus, params, tmp_path):
     broken = copy.deepcopy(params)
     broken["filter"]["r1_ohm"] = -14e3
@@ -98,7 +111,8 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("change", ["five_points", "fifteen_bands", "pump_row", "no_filter",
-                                    "falling_vtune", "text_value"])
+                                    "falling_vtune", "text_value", "no_tail", "fifteen_taus",
+                                    "negative_corner"])
 def test_garbled_parameter_set_fails(params, change):
     broken = copy.deepcopy(params)
     if change == "five_points":
@@ -114,6 +128,12 @@ def test_garbled_parameter_set_fails(params, change):
         broken["ring"]["vtune_v"] = broken["ring"]["vtune_v"][::-1]
     elif change == "text_value":
         broken["preset"]["tap_ohm"] = "1.5k"
+    elif change == "no_tail":
+        del broken["tail"]
+    elif change == "fifteen_taus":
+        broken["tail"]["bypass_tau_s"] = broken["tail"]["bypass_tau_s"][:15]
+    elif change == "negative_corner":
+        broken["tail"]["corner_hz"] = -16e3
     with pytest.raises(ModelError):
         run_model.check_params(broken)
 
