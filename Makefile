@@ -79,7 +79,7 @@ $(BLOCK_RUNS): blocks/%: netlists $(SETUP)
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 # Slow and cold and fast and hot at low supply take the CI corners with another temperature and
 # supply; passives against transistors take corners of their own in crossings/.
-CROSSING_BENCHES := charge vpreset bias_block bias_startup band_dac dividers qdiv_block outbuf_block
+CROSSING_BENCHES := charge vpreset bias_block bias_startup band_dac band_settle dividers qdiv_block outbuf_block
 CROSSING_NAMES := slow_cold fast_hot_low fast_passives slow_passives
 CROSSING_slow_cold := $(CONFIG) --corner ss_hot --at temp=-40
 CROSSING_fast_hot_low := $(CONFIG) --corner ff_cold --at temp=125 --at vdd=1.14 --at vcc=2.375

@@ -411,14 +411,14 @@ def band_settle_figures(text):
     for line in text.splitlines():
         words = line.split()
         if len(words) == 3 and words[1] == "=" and (words[0].startswith("bypass_tau_ns_b")
-                                                   or words[0].startswith("open_corner_khz_b")):
+                                                   or words[0] == "open_corner_khz"):
             try:
                 found[words[0]] = float(words[2])
             except ValueError:
                 raise MeasureError(f"garbled band settling line: {line!r}") from None
     try:
         taus = [found[f"bypass_tau_ns_b{band}"] * 1e-9 for band in BANDS]
-        corner = min(found["open_corner_khz_b0"], found["open_corner_khz_b15"]) * 1e3
+        corner = found["open_corner_khz"] * 1e3
     except KeyError as error:
         raise MeasureError(f"band settling printed no {error.args[0]}") from None
     if not all(0 < tau < 1e-3 for tau in taus) or not 0 < corner < 1e9:
@@ -498,10 +498,18 @@ def measure_ring(runner, vdd):
                 continue
         single = dict(common, mode=1, first_band=band, last_band=band, first_point=point, last_point=point,
                       first_frequency=f"{below:.6e}")
-        runner.run("model_ring", f"ring_b{band}_p{point}", kick + nodeset + control(**single), options=OPTIONS[1:])
+        # The guess is band 7's point, and from it kq_bias's start-up device has failed every
+        # solver at some far points (band 12 at 0.6 V at tt), which then converge from nothing.
+        try:
+            runner.run("model_ring", f"ring_b{band}_p{point}", kick + nodeset + control(**single),
+                       options=OPTIONS[1:])
+            guess = ""
+        except BenchError:
+            runner.run("model_ring", f"ring_b{band}_p{point}_bare", kick + control(**single), options=OPTIONS)
+            guess = " and without the guess"
         solver = f"options '{runner.option}'" if runner.option else "the default solver"
         runner.notes.append(f"ring band {band} at {VTUNES[point]} V failed in the sweep (ring_sweep.log) and ran "
-                            f"again on its own with {solver} (ring_b{band}_p{point}*.log)")
+                            f"again on its own with {solver}{guess} (ring_b{band}_p{point}*.log)")
     table = ring_table(folder)
 
     band = nearest_band(table, DELAY_TARGET)

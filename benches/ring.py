@@ -293,9 +293,11 @@ def passed(folder, points, output, estimate, band_estimate):
 def run_sweep(folder, vdd, nodeset, settings=SOLVERS):
     """The sweep in one deck with the first solver setting. A point that fails runs again on its
     own with the next settings in turn, and the sweep goes on from the point after it, so that
-    every point keeps the estimate the unbroken chain gives it."""
+    every point keeps the estimate the unbroken chain gives it. A point that fails with every
+    setting from the guess goes through them once more without it."""
     points = sweep_points()
     done, tries, decks = 0, 0, 0
+    bare = False
     while done < len(points):
         chunk = points[done:done + 1] if tries else points[done:]
         estimate, band_estimate = chain_state(folder, points[:done])
@@ -304,10 +306,12 @@ def run_sweep(folder, vdd, nodeset, settings=SOLVERS):
         if tries:
             band, vt = chunk[0]
             print(f"# band {band} at {vt} V lost its point, so it runs again on its own with "
-                  f"'{settings[tries] or 'the default solver'}' ({name}.log)")
+                  f"'{settings[tries] or 'the default solver'}'{' and without the guess' if bare else ''} "
+                  f"({name}.log)")
         for band, vt in chunk:
             (folder / sweep_name(band, vt)).unlink(missing_ok=True)
-        text = deck("every band here", sweep_control(vdd, chunk, estimate, band_estimate), nodeset)
+        text = deck("every band here", sweep_control(vdd, chunk, estimate, band_estimate),
+                    None if bare else nodeset)
         (folder / f"{name}.sp").write_text(with_options(text, settings[tries]))
         done_run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
         (folder / f"{name}.log").write_text(done_run.stdout + done_run.stderr)
@@ -317,12 +321,14 @@ def run_sweep(folder, vdd, nodeset, settings=SOLVERS):
                              f"ran; see {folder / name}.log")
         done += count
         if count == len(chunk):
-            tries = 0
+            tries, bare = 0, False
         elif count:
-            tries = 1
+            tries, bare = 1, False
         else:
             tries += 1
-            if tries == len(settings):
+            if tries == len(settings) and nodeset and not bare:
+                tries, bare = 1, True
+            elif tries == len(settings):
                 band, vt = chunk[0]
                 raise BenchError(f"band {band} at {vt} V failed with every solver setting; "
                                  f"see {folder / name}.log")

@@ -337,7 +337,7 @@ RUN_FIGURES = {
              "trim_code_n24", "kvco_n32_mhz_v", "trim_code_n32", "swing_mv", "duty_error_pct"],
     "charge": ["zero_offset_worst_ps"],
     "band_dac": ["step_ua", "step_error_pct"],
-    "band_settle": ["bypass_tau_ns_b0", "bypass_tau_ns_b15", "open_corner_khz_b0", "remaining_pct"],
+    "band_settle": ["bypass_tau_ns_b0", "bypass_tau_ns_b15", "open_corner_khz", "remaining_pct"],
     "vpreset": ["dv_error_pct", "settle_ns"],
     "dividers": ["f_top_ghz", "fmax_div2_ghz", "fmax_cml2cmos_ghz", "fmax_tspc_ghz"],
     "stress": ["worst_ratio", "devices_over", "cpu_min"],

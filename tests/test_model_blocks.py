@@ -323,14 +323,13 @@ def test_failures_find_failed_measures():
 
 # band settling printout
 
-def settle_text(taus_ns, corners_khz=(16.2, 16.1), skip=None):
+def settle_text(taus_ns, corner_khz=16.1, skip=None):
     lines = ["Doing analysis at TEMP = 25.000000", "move_remaining_pct_to_b8 = 0.004"]
     for band, tau in enumerate(taus_ns):
         lines.append(f"tail_ua_b{band} = {220 + 14 * band}")
         if band != skip:
             lines.append(f"bypass_tau_ns_b{band} = {tau}")
-    lines += [f"open_corner_khz_b0 = {corners_khz[0]}", f"open_corner_khz_b15 = {corners_khz[1]}",
-              "remaining_pct = 0.005"]
+    lines += [f"open_corner_khz = {corner_khz}", "remaining_pct = 0.005"]
     return "\n".join(lines) + "\n"
 
 
@@ -342,16 +341,10 @@ def test_band_settle_figures_by_band_and_unit():
     assert corner == pytest.approx(16.1e3)
 
 
-def test_band_settle_corner_is_the_lower_in_either_order():
-    taus_ns = [20.0] * 16
-    assert mb.band_settle_figures(settle_text(taus_ns, (14.9, 15.3)))[1] == pytest.approx(14.9e3)
-    assert mb.band_settle_figures(settle_text(taus_ns, (15.3, 14.9)))[1] == pytest.approx(14.9e3)
-
-
 @pytest.mark.parametrize("text", [settle_text([20.0] * 16, skip=7),
                                   settle_text([20.0] * 16).replace("bypass_tau_ns_b3 = 20.0",
                                                                    "bypass_tau_ns_b3 = 2O.0"),
-                                  settle_text([20.0] * 16).replace("open_corner_khz_b15 = 16.1\n", ""),
+                                  settle_text([20.0] * 16).replace("open_corner_khz = 16.1\n", ""),
                                   settle_text([20.0] * 15 + [-5.0]),
                                   ""])
 def test_band_settle_figures_refuse_a_missing_or_garbled_value(text):
