@@ -419,3 +419,12 @@ loop bench: settling run still moving at its end at ss_hot
 
 results generator: jitter figures that the estimate no longer prints
    Symptom: the clean-clone CI run of commit 5b7f87d passed its unit tests and left every failed row of sign-off in the pending list, then stopped in make results with "the model runs print no rj_ring_stages_ps_n24 at any corner". Cause: doc/results.py still listed the estimate's earlier figures by source and ratio, while the estimate now prints its groups against their shares and one rj_ps_nN a ratio. Fix: the generator takes rj_ps_n24, rj_ps_n28, rj_ps_n32 and jitter_cpu_min. Run again by hand on that CI run's build folder, make results wrote the README and datasheet tables.
+
+kq_ring: band moves with the bypass closed settled over microseconds
+   Symptom: the band_settle bench (kq_bias with kq_clock and its loads, the ring's en low, band moves at the search's timing) left the tail current 16.6, 24.8 and 6.8 % off the new band 0.3 us after a move at tt, ss_hot and ff_cold, and its AC runs gave time constants of 0.32 to 1.41 us at tt, 0.69 to 8.69 us at ss_hot and 0.16 to 0.27 us at ff_cold from the DAC's current to the filter node. The model had used a fixed 30 ns. With each corner's measured time constants in the tt, ss_hot and ff_cold parameter sets, the logic bench failed 16 of its 22 cases (52 failed checks, by hand): at ss_hot N = 24 and 28 never locked, and N = 32 locked in band 15 with code 19 against bands 11 and 12 and codes 35 and 36. Cause: MFS (4u/0.45u) had its body on vcc while its source sits a mirror Vsg below, so the body effect left it barely on, worst at ss_hot's high bands; even fully on, CF's 34 pF against the mirror's 1.1 to 2.0 kohm was 40 to 70 ns. Fix: MFS is 12u in a well of its own on bs, CF is 8.5 pF and RF 1.08 Mohm, which keeps the corner at 15 to 20 kHz. Time constants are now 14 to 39 ns and band_settle reads 0.0052, 0.0086 and 0.0033 %. MFD, also on bs, was set to 5.1u on the bypass_step bench (0.0053, 0.017 and 0.026 %): at 16u/8u the opening step was 0.12 % at ss_hot, and at 8u/3.4u band_settle read 0.038 % at ss_hot. The model takes each band's time constant and the open corner from the band_settle deck at its corner, and counts a failure when a count starts with the band current over 0.1 % off (benches by hand on the schematic).
+
+kq_ring: ring curves moved once the bypass really shorted the filter
+   Symptom: with MFS on bs, the ring bench at ss_hot read ring_top 4.654 GHz against 4.709 before, and retemp_reach and drift_allowance 0.10 V against 0.38 and 0.25 V; at ff_cold the bands ran 0.03 to 0.05 % slower, enough to make band 3 a candidate for 3.5 GHz (its distances to the target differed by 54.61 MHz against the two counts' 54.69), and drift_allowance read -0.319 V, since band 3 reaches 3.5 GHz at 0.281 V at 125 C. Cause: the old MFS was barely on, so rshunt's 9.6 nA at the filter node dropped 8.7 mV across RF at ss_hot (bs 0.9680 V, vbf 0.9592 V, band 15 at 1.8 V), and MB2 carried 1.9 % more current than its mirror ratio gives. The old curves held that simulator offset; with MFS on, vbf sits 0.1 mV from bs. Fix: RSW 191.3 um in place of 191.4 um, which brings the ff_cold bands back by about 1.5 MHz. The ring bench then meets every row it met before at the three corners (drift_allowance 0.2549, 0.0998 and 0.0067 V at tt, ss_hot and ff_cold, by hand on the schematic). The ff_cold margin stays as thin as it was.
+
+ring and model benches: band 12 at 0.6 V failed from the guess at tt
+   Symptom: with the new MFS the ring bench and the model bench's ring sweep at tt stopped on band 12 at 0.6 V, whose operating point failed in kq_bias's XQ2 with every solver setting. Cause: the guess is band 7's operating point at 1.2 V, and from it direct Newton, gmin stepping and source stepping all failed; the same point converged without the guess, and the old ring converged from the same guess. Not traced further. Fix: a point that fails every setting from the guess runs once more through the settings without it, and the log says so. Both benches then ran through at tt.
