@@ -26,11 +26,14 @@ tail, and its load holds the swing near 350 mV, so the frequency follows the tot
 DAC then gives nearly equal band steps and a fine gain that hardly changes from band to band.
 
 The band current reaches the tails through a low-pass between the DAC's pMOS mirror and its output
-device (270 kohm of rhigh and 34 pF to vcc, 17 kHz), so the noise of kq_bias and the DAC is filtered far
-below the loop bandwidth. kq_ctrl's bypass line closes a switch across the resistor during power-up and
-band changes. The fine current skips the filter: it feeds a copy of the band DAC with the same switches,
-whose output joins the tails' base line, so the fine gain still scales with the band and the tuning path
-gains no slow pole. The swing reference has its own 34 pF to vcc.
+device (1.08 Mohm of rhigh and 8.5 pF to vcc, 17 kHz), so the noise of kq_bias and the DAC is filtered
+far below the loop bandwidth. kq_ctrl's bypass line closes a switch across the resistor during power-up
+and band changes. The switch sits in a well of its own on the mirror's gate line, so it has no body
+effect and stays well on at ss_hot's high bands, and with the small capacitor a band move settles with a
+time constant of 14 to 39 ns (band_settle bench by hand, schematic), far inside the 0.3 us that kq_ctrl
+waits before it counts. The fine current skips the filter: it feeds a copy of the band DAC with the same
+switches, whose output joins the tails' base line, so the fine gain still scales with the band and the
+tuning path gains no slow pole. The swing reference has its own 34 pF to vcc.
 
 Loop
 ----

@@ -86,6 +86,9 @@ below.
    * - band_dac
      - kq_ring (band DAC)
      - band_step_uniformity (at most 10 %)
+   * - band_settle
+     - kq_ring (band DAC, tail filter and bypass) in kq_clock with its loads, kq_bias
+     - band_settle (at most 0.1 %)
    * - dividers
      - kq_ring at band 15 and 1.8 V, kq_qdiv, kq_div2, kq_div2_load, kq_cml2cmos, kq_tspc_div,
        kq_outbuf, kq_bias
@@ -245,6 +248,11 @@ highest step, so it is a lower bound. Every figure is from the schematic.
      - slow_passives
      - swing 356 mV, duty 49.82 %
      - pass
+
+band_settle joined the run later and was run on its own at the four crossings on the ring with
+MFS in its own well (by hand, schematic). It read 0.0060 % at slow_cold, 0.0000 % at fast_hot_low,
+0.0051 % at fast_passives and 0.0041 % at slow_passives, with bypass time constants of at most 37 ns
+and open corners of 10.4 to 29.6 kHz, so it passes at every crossing.
 
 Cases left open
 ---------------

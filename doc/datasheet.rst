@@ -143,15 +143,16 @@ cycle with no tap on. The settling count of 40 cycles covers the output flop and
 so a new tap still gets 0.3 us before a window opens.
 
 The byp line closes the switch across the tail filter's resistor in kq_ring (about
-270 kohm and 34 pF after the band DAC, a 17 kHz corner). It is closed at reset, while en is low, for
+1.08 Mohm and 8.5 pF after the band DAC, a 17 kHz corner). It is closed at reset, while en is low, for
 64 cycles (0.5 us) after en rises or a start is written, and in every state but tracking, so the band
 search, the gain trim, the reach test and every restart move the band with the filter shorted. It
 opens together with the preset, and the pump starts one cycle after it opens and stops on the edge
 that closes it. In manual mode the pump therefore waits 64 cycles after the start, and a write to
 BAND closes byp on the same edge as the band moves and stops the pump until byp opens again, so lock
 can drop and be claimed again (it does in the Icarus line test). The ring model carries the filter
-node, with its corner as a parameter (17.3 kHz by default) and a 30 ns time constant while byp is
-closed.
+node. Its open corner and each band's time constant with byp closed come from the band_settle deck,
+which the model bench runs at its own corner. The model counts a failure when a search or trim count
+starts with the band current more than 0.1 % off its band.
 
 The logic bench fails a case whose band moves with byp open or whose pump starts with it closed. On
 a copy of the working tree with byp closed only at power-up (tests/faults/ctrl_bypass_powerup_only.patch),
@@ -246,7 +247,8 @@ both nodes through its tap resistance. Assertions count an illegal band or code,
 
 The model bench (benches/model.py) first measures the blocks at the corner with plain decks
 (benches/model_ring.sp, model_pump.sp, model_charge.sp, model_filter.sp, model_preset.sp), each of
-which includes a small parameter file that the script writes. The ring is every band at seven control
+which includes a small parameter file that the script writes, and the band_settle bench's own deck,
+to which it adds the corner's models and cells. The ring is every band at seven control
 voltages, 0.2 V apart, with kq_bias and the ring's real loads, each point from its own operating point.
 The script writes the parameter set as model_params.json in the run folder. kq_ctrl then calibrates
 the model from cold start at N = 24, 28 and 32. Once locked, the loop gets a 100 ps reference phase

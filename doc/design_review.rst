@@ -382,10 +382,11 @@ schematic and run by hand.
      - high
      - A low-pass on the mirror gate line after the band DAC with a bypass switch, the fine current
        joined after it through a copy of the DAC's switches.
-     - kq_ring's RF (270 kohm rhigh) and CF (34 pF to vcc) after the band DAC, the bypass MFS on byp,
-       and the fine current through a copy DAC into vd. The group ahead of the filter reads 0.43 to
-       0.51 ps at tt, and the estimate 6.86 to 8.20 ps at tt, 6.43 to 8.85 ps at ss_hot and 6.21 to
-       7.56 ps at ff_cold (model bench by hand, schematic). Every ring row met before stays met at the
+     - kq_ring's RF (1.08 Mohm rhigh) and CF (8.5 pF to vcc) after the band DAC, the bypass MFS on byp,
+       and the fine current through a copy DAC into vd. The group ahead of the filter reads 0.82 to
+       1.16 ps at ff_cold, and the estimate 6.16 to 7.49 ps there; with the filter at 270 kohm and
+       34 pF it read 0.43 to 0.51 ps at tt, and the estimate 6.86 to 8.20 ps at tt and 6.43 to
+       8.85 ps at ss_hot (model bench by hand, schematic). Every ring row met before stays met at the
        three corners (ring bench by hand). Row random_jitter stays open, led by the devices after the
        filter.
    * - MR-2
@@ -475,7 +476,12 @@ schematic and run by hand.
      - kq_ctrl's byp line, with the pump held off while it is closed, the logic bench's
        bypass_misses check with the planted ctrl_bypass_powerup_only in its unit tests, and the
        Icarus line test. Row bypass_step, a kq_ring bench that opens the switch at band 0
-       (0.00083, 0.0011 and 0.0029 % at tt, ss_hot and ff_cold, by hand).
+       (0.0053, 0.017 and 0.026 % at tt, ss_hot and ff_cold, by hand).
+   * - BS-1
+     - A closed bypass left counts 7 to 25 % off the band, 0.3 us after a move.
+     - high
+     - MFS 12u in a well on bs, CF 8.5 pF, RF 1.08 Mohm.
+     - Row band_settle, and the model's count-start assertion.
    * - PR-8
      - An hv cascode gated at vcc leaves the lv switch under it over 1.5 V.
      - high
@@ -499,5 +505,6 @@ schematic and run by hand.
 
 One further case came up while the filter was tried. ngspice's rshunt of 100 Mohm in the ring bench
 pulled about 60 nA out of the filter node through its 1 Mohm resistor, 51 mV at ff_cold, so the ring and
-loop benches (1 Gohm) saw band currents some 16 % apart. Any deck that holds the filter must use 10 Gohm,
-and the filter resistor was cut to 270 kohm.
+loop benches (1 Gohm) saw band currents some 16 % apart. The ring and model benches now hold the bypass
+closed, the jitter estimate's .noise deck uses 10 Gohm with the filter open, and the loop bench keeps
+1 Gohm with it open (about 1.3 mV on RF) and measures its own ring in that state.
