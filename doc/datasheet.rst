@@ -315,7 +315,7 @@ The tables between the markers below are written by ``make results`` (doc/result
 and logs of one whole sign-off run, and name it. Each figure is from a schematic simulation.
 
 .. results:begin
-Written by doc/results.py (make results) from the CI run of commit 5b7f87d: each configuration's spec/values.csv, the worst value of each row at each corner. A bold value misses its limit.
+Written by doc/results.py (make results) from the CI run of commit c519d60: each configuration's spec/values.csv, the worst value of each row at each corner. A bold value misses its limit.
 
 Configuration kilquad:
 
@@ -332,22 +332,22 @@ Configuration kilquad:
    * - ring_bottom
      - at most 3.0 GHz
      - 2.344
-     - 2.055
-     - 2.771
+     - 2.052
+     - 2.772
      - ring bench, schematic
      - met
    * - ring_top
      - at least 4.0 GHz
-     - 5.803
-     - 4.709
-     - 7.08
+     - 5.787
+     - 4.655
+     - 7.078
      - ring bench, schematic
      - met
    * - band_overlap
      - at least 0.3333
-     - 1.878
-     - 1.827
-     - 1.923
+     - 1.884
+     - 1.843
+     - 1.926
      - ring bench, schematic
      - met
    * - lock_typical
@@ -366,23 +366,23 @@ Configuration kilquad:
      - met
    * - static_phase_error
      - at most 40 ps
-     - 11.58
-     - 0.7
-     - 15.57
+     - 11.73
+     - 0.722
+     - 18.65
      - loop bench, settling run, schematic
      - met
    * - power
      - at most 75 mW
-     - 51.15
+     - 51.12
      -
      -
      - loop bench, transistor run, schematic
      - met
    * - model_agreement
      - at most 20 %
-     - 16.74
-     - 17.27
-     - **20.62**
+     - 15.8
+     - 17.99
+     - **20.5**
      - loop bench, model against both runs, schematic
      - missed, listed open
    * - reference_spur
@@ -394,23 +394,23 @@ Configuration kilquad:
      - stretch, missed
    * - bandwidth
      - 3.0 to 5.0 MHz
-     - 4.398
-     - 3.776
-     - **2.455**
+     - 4.401
+     - 4.358
+     - **2.461**
      - model bench, model fitted to block runs, schematic
      - missed, listed open
    * - jitter_peaking
      - at most 1.5 dB
      - 0.982
-     - 0.879
-     - **1.518**
+     - 0.874
+     - **1.516**
      - model bench, model fitted to block runs, schematic
      - missed, listed open
    * - random_jitter
      - at most 8.0 ps
-     - **8.195**
-     - **8.849**
-     - 7.555
+     - **8.203**
+     - **8.69**
+     - 7.705
      - model bench, estimate from .noise and impulse sensitivity, schematic
      - missed, listed open
    * - lock_time
@@ -527,37 +527,37 @@ Configuration kilquad:
      - missed, listed open
    * - kvco_floor
      - at least 260 MHz/V
-     - 418.1
-     - 367.2
-     - 382
+     - 418.2
+     - 371.7
+     - 383.1
      - ring bench, schematic
      - met
    * - retemp_reach
      - at least 0 V
-     - 0.3573
-     - 0.3825
-     - 0.1018
+     - 0.3677
+     - 0.0998
+     - 0.1031
      - ring bench, schematic
      - met
    * - drift_allowance
      - at least 0 V
-     - 0.2517
-     - 0.2508
-     - 7.300e-03
+     - 0.2549
+     - 0.0998
+     - 6.700e-03
      - ring bench, schematic
      - met
    * - kvco_slope_min
      - at least 0.8
-     - 0.8111
-     - 0.9184
-     - **0.61**
+     - 0.8107
+     - 0.9177
+     - **0.6114**
      - ring bench, schematic
      - missed, listed open
    * - kvco_slope_max
      - at most 1.25
      - 1.16
      - 1.11
-     - **1.305**
+     - **1.304**
      - ring bench, schematic
      - missed, listed open
    * - band_step_uniformity
@@ -569,10 +569,17 @@ Configuration kilquad:
      - met
    * - bypass_step
      - at most 0.1 %
-     - 8.274e-04
-     - 1.086e-03
-     - 2.889e-03
+     - 5.182e-03
+     - 0.0173
+     - 0.02579
      - bypass_step bench, schematic
+     - met
+   * - band_settle
+     - at most 0.1 %
+     - 5.234e-03
+     - 8.606e-03
+     - 3.330e-03
+     - band_settle bench, schematic
      - met
    * - preset_step
      - at most 2 %
@@ -611,9 +618,9 @@ Configuration kilquad:
      - met
    * - estimate_gain_check
      - at most 5 %
-     - 3.02
-     - 3.1
-     - 3.58
+     - 2.98
+     - 3.11
+     - 3.6
      - model bench, schematic
      - met
    * - bias_startup
@@ -625,16 +632,16 @@ Configuration kilquad:
      - met
    * - device_stress
      - at most 1
-     - **1.82**
-     - **1.71**
-     - **1.872**
+     - **1.717**
+     - **1.631**
+     - **1.793**
      - stress bench, schematic
      - missed, listed open
    * - trim_code_range
      - 16 to 63
      - 18
-     - 22
-     - 18
+     - 23
+     - 17
      - loop bench, kq_ctrl in the model on its block runs, schematic
      - met
    * - loop_count
@@ -692,7 +699,7 @@ Configuration kilquad_qdiv:
      - qdiv_cell bench
      - missed, listed open
 
-Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows or not:
+Figures printed by the benches of the CI run of commit c519d60 (schematic), rows or not:
 
 .. list-table::
    :header-rows: 1
@@ -709,24 +716,24 @@ Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows
      - 4
    * - loop
      - vtune_preset_v
-     - 1.083
-     - 1.219
-     - 1.3
+     - 1.091
+     - 1.307
+     - 1.298
    * - loop
      - code_n24
      - 18
-     - 22
+     - 23
      - 23
    * - loop
      - code_n32
      - 22
      - 33
-     - 18
+     - 17
    * - loop
      - pump_code
      - 22
      - 33
-     - 18
+     - 17
    * - loop
      - settling_locked
      - 1
@@ -745,23 +752,23 @@ Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows
    * - loop
      - settle_ns
      - 176
-     - 160
-     - 176
+     - 152
+     - 192
    * - loop
      - signed_phase_error_ps
-     - 11.58
-     - 0.7
-     - 15.57
+     - 11.73
+     - 0.722
+     - 18.65
    * - loop
      - drift_ps
-     - -0.606
-     - 0.048
-     - 0.079
+     - 0.148
+     - 0.044
+     - -0.427
    * - loop
      - walk_ps
-     - 0.044
-     - -4.000e-03
-     - -0.128
+     - 0.057
+     - -0.085
+     - 0.143
    * - loop
      - ring_cycles_min
      - 32
@@ -781,37 +788,37 @@ Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows
      - fb_rise_ps
      - 47.9
      - 65.5
-     - 35.2
+     - 35.1
    * - loop
      - power_mw
-     - 51.15
-     - 46.2
-     - 57.13
+     - 51.12
+     - 46.19
+     - 57.05
    * - loop
      - spur_dbc
-     - -74.88
+     - -76.33
      - not printed
-     - -70.65
+     - -70.86
    * - loop
      - model_error_settling_pct
-     - 3.32
-     - 3.52
-     - 2.69
+     - 3.19
+     - 4.48
+     - 3.53
    * - loop
      - model_error_transistors_pct
-     - 16.74
-     - 17.27
-     - 20.62
+     - 15.8
+     - 17.99
+     - 20.5
    * - loop
      - run_minutes
-     - 22.7
-     - 25.3
-     - 27.2
+     - 32.4
+     - 34.5
+     - 36.7
    * - loop
      - cpu_min
-     - 22.78
-     - 25.35
-     - 27.26
+     - 32.52
+     - 34.58
+     - 36.75
    * - model
      - r1_kohm
      - 13.99
@@ -836,7 +843,7 @@ Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows
      - divider_delay_ps
      - 795.1
      - 1095
-     - 577.4
+     - 577.8
    * - model
      - pump_offset_fc
      - 0.013
@@ -855,43 +862,43 @@ Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows
    * - model
      - code_n24
      - 18
-     - 22
+     - 23
      - 23
    * - model
      - vtune_n24_v
-     - 1.22
-     - 1.26
-     - 1.283
+     - 1.222
+     - 1.277
+     - 1.28
    * - model
      - kvco_n24_low_mhz_v
-     - 513.6
-     - 409.9
-     - 252.1
+     - 513.4
+     - 410.5
+     - 252.7
    * - model
      - bandwidth_n24_low_mhz
-     - 3.887
-     - 3.809
-     - 2.455
+     - 3.884
+     - 4.006
+     - 2.461
    * - model
      - peaking_n24_low_db
      - 0.982
-     - 0.856
-     - 1.518
+     - 0.831
+     - 1.516
    * - model
      - kvco_n24_high_mhz_v
-     - 574.9
-     - 441.9
-     - 551.9
+     - 575.2
+     - 442.9
+     - 552.6
    * - model
      - bandwidth_n24_high_mhz
-     - 4.398
-     - 4.114
-     - 5.425
+     - 4.401
+     - 4.358
+     - 5.436
    * - model
      - peaking_n24_high_db
      - 0.907
-     - 0.832
-     - 0.826
+     - 0.791
+     - 0.825
    * - model
      - lock_time_n24_low_us
      - 17.24
@@ -909,39 +916,39 @@ Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows
      - 18
    * - model
      - vtune_n28_v
-     - 1.316
-     - 1.35
-     - 1.353
+     - 1.32
+     - 1.385
+     - 1.351
    * - model
      - kvco_n28_low_mhz_v
-     - 581.5
-     - 389.3
-     - 549.5
+     - 581.6
+     - 392.3
+     - 550.4
    * - model
      - bandwidth_n28_low_mhz
-     - 4
-     - 3.776
-     - 3.628
+     - 4.002
+     - 3.811
+     - 3.637
    * - model
      - peaking_n28_low_db
      - 0.961
-     - 0.879
-     - 1.141
+     - 0.874
+     - 1.137
    * - model
      - kvco_n28_high_mhz_v
-     - 588.5
-     - 420.8
+     - 588.6
+     - 422.4
      - 695.1
    * - model
      - bandwidth_n28_high_mhz
-     - 4.051
-     - 4.113
-     - 4.641
+     - 4.053
+     - 4.131
+     - 4.634
    * - model
      - peaking_n28_high_db
      - 0.953
-     - 0.832
-     - 0.947
+     - 0.829
+     - 0.945
    * - model
      - lock_time_n28_low_us
      - 17.24
@@ -956,42 +963,42 @@ Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows
      - code_n32
      - 22
      - 33
-     - 18
+     - 17
    * - model
      - vtune_n32_v
-     - 1.083
-     - 1.219
-     - 1.3
+     - 1.091
+     - 1.307
+     - 1.298
    * - model
      - kvco_n32_low_mhz_v
-     - 569.5
-     - 369.3
-     - 705.9
+     - 571.8
+     - 372.4
+     - 706.2
    * - model
      - bandwidth_n32_low_mhz
-     - 3.919
-     - 3.805
-     - 4.003
+     - 3.938
+     - 3.845
+     - 3.827
    * - model
      - peaking_n32_low_db
-     - 0.976
-     - 0.87
-     - 1.038
+     - 0.973
+     - 0.865
+     - 1.084
    * - model
      - kvco_n32_high_mhz_v
-     - 604.6
-     - 401.8
-     - 756.4
+     - 604.5
+     - 402.6
+     - 756.5
    * - model
      - bandwidth_n32_high_mhz
-     - 4.185
-     - 4.179
-     - 4.363
+     - 4.186
+     - 4.191
+     - 4.081
    * - model
      - peaking_n32_high_db
      - 0.936
-     - 0.822
-     - 0.995
+     - 0.821
+     - 1.048
    * - model
      - lock_time_n32_low_us
      - 17.24
@@ -999,44 +1006,44 @@ Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows
      - 17.24
    * - model
      - rj_ps_n24
-     - 8.195
-     - 8.849
-     - 6.21
+     - 8.203
+     - 8.69
+     - 6.206
    * - model
      - rj_ps_n28
-     - 7.79
-     - 7.509
-     - 7.555
+     - 7.827
+     - 7.533
+     - 7.53
    * - model
      - rj_ps_n32
-     - 6.86
-     - 6.433
-     - 7.454
+     - 6.865
+     - 6.493
+     - 7.705
    * - model
      - jitter_cpu_min
-     - 8.06
-     - 7.64
-     - 10.63
+     - 9.44
+     - 10.17
+     - 12.71
    * - model
      - run_minutes
-     - 13.8
-     - 16.5
-     - 17.1
+     - 19.6
+     - 22.8
+     - 20.7
    * - model
      - cpu_min
-     - 14.42
-     - 17.16
-     - 17.75
+     - 20.35
+     - 23.59
+     - 21.54
    * - ring
      - run_minutes
-     - 5.81
-     - 9.57
-     - 5.86
+     - 13.84
+     - 9.71
+     - 14.35
    * - ring
      - cpu_min
-     - 5.82
-     - 9.58
-     - 5.87
+     - 13.86
+     - 9.72
+     - 14.37
    * - ring
      - curve_band
      - 7
@@ -1044,34 +1051,34 @@ Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows
      - 4
    * - ring
      - step_mhz
-     - 194
-     - 146.7
-     - 245.4
+     - 192.9
+     - 143.1
+     - 245.2
    * - ring
      - fine_range_steps
-     - 2.706
-     - 3.08
-     - 2.037
+     - 2.721
+     - 3.201
+     - 2.044
    * - ring
      - kvco_max_mhz_v
-     - 594.6
-     - 431.9
-     - 799.2
+     - 595.3
+     - 432.4
+     - 799.5
    * - ring
      - kvco_slope_ratio_min
-     - 0.8111
-     - 0.9184
-     - 0.61
+     - 0.8107
+     - 0.9177
+     - 0.6114
    * - ring
      - kvco_slope_ratio_max
      - 1.16
      - 1.11
-     - 1.305
+     - 1.304
    * - ring
      - kvco_n24_mhz_v
-     - 545.9
-     - 428.4
-     - 416.6
+     - 546.1
+     - 429.3
+     - 417.6
    * - ring
      - trim_code_n24
      - 18
@@ -1079,9 +1086,9 @@ Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows
      - 23
    * - ring
      - kvco_n32_mhz_v
-     - 587.4
-     - 388.7
-     - 736.8
+     - 588
+     - 392.1
+     - 737.2
    * - ring
      - trim_code_n32
      - 22
@@ -1089,13 +1096,13 @@ Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows
      - 17
    * - ring
      - swing_mv
-     - 422.8
-     - 402.8
-     - 474.3
+     - 422.7
+     - 402.5
+     - 474
    * - ring
      - duty_error_pct
-     - 0.048
-     - 0.037
+     - 0.049
+     - 0.036
      - 0.064
    * - charge
      - zero_offset_worst_ps
@@ -1112,6 +1119,26 @@ Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows
      - 0.9208
      - 2.24
      - 1.421
+   * - band_settle
+     - bypass_tau_ns_b0
+     - 23.22
+     - 35.1
+     - 15.88
+   * - band_settle
+     - bypass_tau_ns_b15
+     - 22.88
+     - 39.19
+     - 14.27
+   * - band_settle
+     - open_corner_khz
+     - 16.16
+     - 14.9
+     - 20.48
+   * - band_settle
+     - remaining_pct
+     - 5.234e-03
+     - 8.606e-03
+     - 3.330e-03
    * - vpreset
      - dv_error_pct
      - 0.02881
@@ -1125,38 +1152,38 @@ Figures printed by the benches of the CI run of commit 5b7f87d (schematic), rows
    * - dividers
      - f_top_ghz
      - 5.777
-     - 4.661
-     - 7.048
+     - 4.657
+     - 7.05
    * - dividers
      - fmax_div2_ghz
-     - 8.898
-     - 7.178
-     - 10.85
+     - 8.899
+     - 7.173
+     - 10.86
    * - dividers
      - fmax_cml2cmos_ghz
      - 4.449
-     - 3.589
-     - 5.427
+     - 3.586
+     - 5.429
    * - dividers
      - fmax_tspc_ghz
      - 3.178
-     - 2.179
-     - 4.652
+     - 2.177
+     - 4.653
    * - stress
      - worst_ratio
-     - 1.82
-     - 1.71
-     - 1.872
+     - 1.717
+     - 1.631
+     - 1.793
    * - stress
      - devices_over
      - 17
      - 16
-     - 19
+     - 18
    * - stress
      - cpu_min
-     - 2.48
-     - 2.37
-     - 2.58
+     - 3.81
+     - 3.24
+     - 4.03
 
 .. results:end
 

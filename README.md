@@ -28,26 +28,26 @@ yet, stand in `signoff/pending` with the reason, and CI prints that list. The da
 the benches print.
 
 <!-- results:begin -->
-Written by doc/results.py (make results) from the CI run of commit 5b7f87d: each configuration's spec/values.csv, the worst value of each row at each corner. A bold value misses its limit.
+Written by doc/results.py (make results) from the CI run of commit c519d60: each configuration's spec/values.csv, the worst value of each row at each corner. A bold value misses its limit.
 
-That CI run (.ci/run) took 47.1 minutes on 8 cores and 208.2 CPU-minutes in all.
+That CI run (.ci/run) took 67.5 minutes on 8 cores and 298.8 CPU-minutes in all.
 
 Configuration kilquad:
 
 | row | limit | tt | ss_hot | ff_cold | run | status |
 |---|---|---|---|---|---|---|
-| ring_bottom | at most 3.0 GHz | 2.344 | 2.055 | 2.771 | ring bench, schematic | met |
-| ring_top | at least 4.0 GHz | 5.803 | 4.709 | 7.08 | ring bench, schematic | met |
-| band_overlap | at least 0.3333 | 1.878 | 1.827 | 1.923 | ring bench, schematic | met |
+| ring_bottom | at most 3.0 GHz | 2.344 | 2.052 | 2.772 | ring bench, schematic | met |
+| ring_top | at least 4.0 GHz | 5.787 | 4.655 | 7.078 | ring bench, schematic | met |
+| band_overlap | at least 0.3333 | 1.884 | 1.843 | 1.926 | ring bench, schematic | met |
 | lock_typical | at least 1 | 1 |  |  | loop bench, settling run and transistor run, schematic | met |
 | lock_every_corner | at least 1 | 1 | 1 | 1 | loop bench, settling run and transistor run, schematic | met |
-| static_phase_error | at most 40 ps | 11.58 | 0.7 | 15.57 | loop bench, settling run, schematic | met |
-| power | at most 75 mW | 51.15 |  |  | loop bench, transistor run, schematic | met |
-| model_agreement | at most 20 % | 16.74 | 17.27 | **20.62** | loop bench, model against both runs, schematic | missed, listed open |
+| static_phase_error | at most 40 ps | 11.73 | 0.722 | 18.65 | loop bench, settling run, schematic | met |
+| power | at most 75 mW | 51.12 |  |  | loop bench, transistor run, schematic | met |
+| model_agreement | at most 20 % | 15.8 | 17.99 | **20.5** | loop bench, model against both runs, schematic | missed, listed open |
 | reference_spur | at most -35 dBc | not measured | not measured | not measured | loop bench, transistor run | stretch, missed |
-| bandwidth | 3.0 to 5.0 MHz | 4.398 | 3.776 | **2.455** | model bench, model fitted to block runs, schematic | missed, listed open |
-| jitter_peaking | at most 1.5 dB | 0.982 | 0.879 | **1.518** | model bench, model fitted to block runs, schematic | missed, listed open |
-| random_jitter | at most 8.0 ps | **8.195** | **8.849** | 7.555 | model bench, estimate from .noise and impulse sensitivity, schematic | missed, listed open |
+| bandwidth | 3.0 to 5.0 MHz | 4.401 | 4.358 | **2.461** | model bench, model fitted to block runs, schematic | missed, listed open |
+| jitter_peaking | at most 1.5 dB | 0.982 | 0.874 | **1.516** | model bench, model fitted to block runs, schematic | missed, listed open |
+| random_jitter | at most 8.0 ps | **8.203** | **8.69** | 7.705 | model bench, estimate from .noise and impulse sensitivity, schematic | missed, listed open |
 | lock_time | at most 20 us | 17.24 | 17.24 | 18.59 | model bench, model fitted to block runs, schematic | met |
 | iq_phase_error | at most 3.0 deg | not measured | not measured | not measured | qdiv bench | missed, listed open |
 | duty_i | 48.5 to 51.5 % | not measured | not measured | not measured | qdiv bench | missed, listed open |
@@ -64,22 +64,23 @@ Configuration kilquad:
 | hold_slow | at least 0 ns | not measured |  |  | flow bench | missed, listed open |
 | setup_fast | at least 0 ns | not measured |  |  | flow bench | missed, listed open |
 | hold_fast | at least 0 ns | not measured |  |  | flow bench | missed, listed open |
-| kvco_floor | at least 260 MHz/V | 418.1 | 367.2 | 382 | ring bench, schematic | met |
-| retemp_reach | at least 0 V | 0.3573 | 0.3825 | 0.1018 | ring bench, schematic | met |
-| drift_allowance | at least 0 V | 0.2517 | 0.2508 | 7.300e-03 | ring bench, schematic | met |
-| kvco_slope_min | at least 0.8 | 0.8111 | 0.9184 | **0.61** | ring bench, schematic | missed, listed open |
-| kvco_slope_max | at most 1.25 | 1.16 | 1.11 | **1.305** | ring bench, schematic | missed, listed open |
+| kvco_floor | at least 260 MHz/V | 418.2 | 371.7 | 383.1 | ring bench, schematic | met |
+| retemp_reach | at least 0 V | 0.3677 | 0.0998 | 0.1031 | ring bench, schematic | met |
+| drift_allowance | at least 0 V | 0.2549 | 0.0998 | 6.700e-03 | ring bench, schematic | met |
+| kvco_slope_min | at least 0.8 | 0.8107 | 0.9177 | **0.6114** | ring bench, schematic | missed, listed open |
+| kvco_slope_max | at most 1.25 | 1.16 | 1.11 | **1.304** | ring bench, schematic | missed, listed open |
 | band_step_uniformity | at most 10 % | 0.9208 | 2.24 | 1.421 | band_dac bench, schematic | met |
-| bypass_step | at most 0.1 % | 8.274e-04 | 1.086e-03 | 2.889e-03 | bypass_step bench, schematic | met |
+| bypass_step | at most 0.1 % | 5.182e-03 | 0.0173 | 0.02579 | bypass_step bench, schematic | met |
+| band_settle | at most 0.1 % | 5.234e-03 | 8.606e-03 | 3.330e-03 | band_settle bench, schematic | met |
 | preset_step | at most 2 % | 0.02881 | 0.8962 | 0.4114 | vpreset bench, schematic | met |
 | div2_speed | at least 1 | 2.8 | 2.8 | 2.8 | dividers bench, schematic | met |
 | cml2cmos_speed | at least 1 | 2.8 | 2.8 | 2.8 | dividers bench, schematic | met |
 | tspc_speed | at least 1 | 2 | 1.7 | 2.4 | dividers bench, schematic | met |
 | charge_zero_offset | at most 22.5 ps | 3.915 | 14.84 | 4.546 | charge bench, schematic | met |
-| estimate_gain_check | at most 5 % | 3.02 | 3.1 | 3.58 | model bench, schematic | met |
+| estimate_gain_check | at most 5 % | 2.98 | 3.11 | 3.6 | model bench, schematic | met |
 | bias_startup | at most 1 % | 0 | 1.115e-05 | 0 | bias_startup bench, schematic | met |
-| device_stress | at most 1 | **1.82** | **1.71** | **1.872** | stress bench, schematic | missed, listed open |
-| trim_code_range | 16 to 63 | 18 | 22 | 18 | loop bench, kq_ctrl in the model on its block runs, schematic | met |
+| device_stress | at most 1 | **1.717** | **1.631** | **1.793** | stress bench, schematic | missed, listed open |
+| trim_code_range | 16 to 63 | 18 | 23 | 17 | loop bench, kq_ctrl in the model on its block runs, schematic | met |
 | loop_count | at least 1 | 1 | 1 | 1 | loop bench, transistor run, schematic | met |
 | loop_correction | at least 1 | 1 | 1 | 1 | loop bench, transistor run, schematic | met |
 
