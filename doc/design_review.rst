@@ -383,10 +383,9 @@ schematic and run by hand.
      - A low-pass on the mirror gate line after the band DAC with a bypass switch, the fine current
        joined after it through a copy of the DAC's switches.
      - kq_ring's RF (1.08 Mohm rhigh) and CF (8.5 pF to vcc) after the band DAC, the bypass MFS on byp,
-       and the fine current through a copy DAC into vd. The group ahead of the filter reads 0.82 to
-       1.16 ps at ff_cold, and the estimate 6.16 to 7.49 ps there; with the filter at 270 kohm and
-       34 pF it read 0.43 to 0.51 ps at tt, and the estimate 6.86 to 8.20 ps at tt and 6.43 to
-       8.85 ps at ss_hot (model bench by hand, schematic). Every ring row met before stays met at the
+       and the fine current through a copy DAC into vd. In the clean-clone CI run of commit
+       c519d60 the group ahead of the filter reads 0.57 to 1.23 ps, and the estimate 6.87 to 8.20 ps
+       at tt, 6.49 to 8.69 ps at ss_hot and 6.21 to 7.71 ps at ff_cold (model bench, schematic). Every ring row met before stays met at the
        three corners (ring bench by hand). Row random_jitter stays open, led by the devices after the
        filter.
    * - MR-2
