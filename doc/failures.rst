@@ -428,3 +428,6 @@ kq_ring: ring curves moved once the bypass really shorted the filter
 
 ring and model benches: band 12 at 0.6 V failed from the guess at tt
    Symptom: with the new MFS the ring bench and the model bench's ring sweep at tt stopped on band 12 at 0.6 V, whose operating point failed in kq_bias's XQ2 with every solver setting. Cause: the guess is band 7's operating point at 1.2 V, and from it direct Newton, gmin stepping and source stepping all failed; the same point converged without the guess, and the old ring converged from the same guess. Not traced further. Fix: a point that fails every setting from the guess runs once more through the settings without it, and the log says so. Both benches then ran through at tt.
+
+band_settle: the first runs stopped in kq_bias
+   Symptom: with trap, the band move transient stopped with a time step too small in kq_bias's XQ1 or XQ2, at 0.5, 2.9 or 5.6 us depending on the step cap (tt); and at ss with -40 C the AC run with the bypass open at band 0 lost its operating point in the same devices, so the run printed no corner. Cause: not traced beyond these devices, the ones that bias_operating_points lists. Fix: gear integration for the transient, which ran all three corners and the four crossings, and the open corner taken at band 15 alone, where the closed runs end and the operating point converged at every corner and crossing (the corner reads within 0.01 % at bands 0 and 15 where both ran).
