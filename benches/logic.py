@@ -93,6 +93,12 @@ def build_cases():
             cases.append(Case(f"{name}_n{ratio}", name, ratio, 125e6,
                               bands=nearer_bands(params, ratio, 125e6), what=what))
 
+    # fast devices at 125 C, where band 0 at the lo preset sets the ring's bottom
+    for name, what in (("ff_hot_high", "fast devices at 125 C, supplies 5 % high"),
+                       ("ff_hot_low", "fast devices at 125 C, supplies 5 % low")):
+        params = load(name)
+        cases.append(Case(f"{name}_n24", name, 24, 125e6, bands=nearer_bands(params, 24, 125e6), what=what))
+
     # DR-1: targets above a band's mid at the Kvco floor
     floor = load("kvco_floor")
     mid = floor["preset"]["mid_v"]

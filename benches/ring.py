@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Ring bench: every band at five control voltages here, and the bands the search can pick at
-the other temperature and supply end.
+"""Ring bench: every band at five control voltages here, the bands the search can pick at the
+other temperature and supply end, and band 0 and band 15 at every end of those ranges.
 
 Each point needs its own operating point, because the fine V-to-I and the band DAC ring for
 more than 10 ns after a step. Gmin stepping costs 1000 to 2000 iterations a point, so a first
@@ -198,6 +198,14 @@ def drift_control(band, vt, estimate, other_vdd, other_vcc, other_temp):
     return control + point(f"drift_b{band}_v{vt:.1f}.txt", vt, estimate, DRIFT_STEP_CAP)
 
 
+def end_control(band, vt, estimate, end_vdd, end_vcc, end_temp):
+    """Band 0 or band 15 at an end of the temperature and supply ranges, from its own operating
+    point. `estimate` is the point's frequency here less a quarter."""
+    control = [f"save {SAVED}", "setplot const", "let flast = 0"]
+    control += other_end_options(end_temp) + supplies(end_vdd, end_vcc) + band_levels(band, end_vdd)
+    return control + point(ring_post.end_name(end_temp, end_vcc, band, vt), vt, estimate, DRIFT_STEP_CAP)
+
+
 def failure(line):
     low = line.lower()
     return ("aborted" in low or "solution failed" in low or ("meas" in low and "failed" in low)
@@ -364,6 +372,14 @@ def main():
             text = deck(f"band {band} at {vt} V at the other end", control, temp=other_temp)
             run(folder, f"ring_drift_b{band}_v{vt:.1f}", text, solvers(other_temp))
     seconds["drift"] = child_seconds() - start
+
+    start = child_seconds()
+    for end_temp, end_vdd, end_vcc in ring_post.range_ends(temp, vcc):
+        for band, vt in ring_post.RANGE_POINTS:
+            control = end_control(band, vt, 0.75 * runs[band, vt]["f"], end_vdd, end_vcc, end_temp)
+            text = deck(f"band {band} at {vt} V at {end_temp:.0f} C and vcc {end_vcc} V", control, temp=end_temp)
+            run(folder, f"ring_end_t{end_temp:.0f}_vcc{end_vcc:.3f}_b{band}", text, solvers(end_temp))
+    seconds["ends"] = child_seconds() - start
 
     ring_post.report(folder, temp, vcc, runs)
     for name, value in seconds.items():

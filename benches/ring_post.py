@@ -31,9 +31,24 @@ COLUMNS = 4                     # v(ckp), v(ckn), v(vcc), v(temp_probe)
 COLD_END = (-40.0, 2.625)
 HOT_END = (125.0, 2.375)
 
+# ends of the ranges, as (vdd, vcc) and temperature, where band 0 and band 15 bound the ring too
+SUPPLY_ENDS = ((1.14, 2.375), (1.26, 2.625))
+TEMP_ENDS = (-40.0, 125.0)
+RANGE_POINTS = ((0, 0.6), (15, 1.8))
+
 
 def other_end(temp_c):
     return COLD_END if temp_c > 75 else HOT_END
+
+
+def range_ends(temp_c, vcc):
+    """(temperature, vdd, vcc) of every end of the temperature and supply ranges but this corner's."""
+    return [(temp, end_vdd, end_vcc) for temp in TEMP_ENDS for end_vdd, end_vcc in SUPPLY_ENDS
+            if not (temp == temp_c and end_vcc == vcc)]
+
+
+def end_name(temp_c, vcc, band, vtune):
+    return f"end_t{temp_c:.0f}_vcc{vcc:.3f}_b{band}_v{vtune:.1f}.txt"
 
 
 def read_run(path, temp_c, vcc):
@@ -208,6 +223,21 @@ def drift(folder, mid, temp_c):
     return margins
 
 
+def range_end_figures(folder, temp_c, vcc):
+    """Band 0 at 0.6 V and band 15 at 1.8 V at each end of the ranges, by end."""
+    expected = {end_name(temp, end_vcc, band, vt)
+                for temp, _, end_vcc in range_ends(temp_c, vcc) for band, vt in RANGE_POINTS}
+    stray = sorted(path.name for path in folder.glob("end_*.txt") if path.name not in expected)
+    if stray:
+        raise MeasureError(f"runs of no range end here: {stray}")
+    found = {}
+    for end in range_ends(temp_c, vcc):
+        temp, _, end_vcc = end
+        found[end] = [read_run(folder / end_name(temp, end_vcc, band, vt), temp, end_vcc)["f"]
+                      for band, vt in RANGE_POINTS]
+    return found
+
+
 def report(folder, temp_c, vcc, runs=None):
     if runs is None:
         runs = sweep(folder, temp_c, vcc)
@@ -219,6 +249,10 @@ def report(folder, temp_c, vcc, runs=None):
     print(f"bottom_ghz = {fig['bottom'] / 1e9:.4f}")
     print(f"top_ghz = {fig['top'] / 1e9:.4f}")
     print(f"fmax_ghz = {fig['top'] / 1e9:.4f}")
+    for (temp, end_vdd, end_vcc), (bottom, top) in range_end_figures(folder, temp_c, vcc).items():
+        print(f"# {temp:.0f} C, vdd {end_vdd} V, vcc {end_vcc} V: band 0 at 0.6 V and band 15 at 1.8 V")
+        print(f"bottom_ghz = {bottom / 1e9:.4f}")
+        print(f"top_ghz = {top / 1e9:.4f}")
     for ratio in fig["overlaps"]:
         print(f"overlap_ratio = {ratio:.4f}")
     for band in BANDS:

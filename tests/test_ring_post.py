@@ -39,9 +39,10 @@ def ring_run(path, freq, temp_c=TEMP, vcc=VCC, duty=50.0, stop=None, points=32, 
     write_wrdata(path, t, [vcc - 0.25 + half, vcc - 0.25 - half, vcc, temp_c])
 
 
-def line_model(kvco=400e6, tc=-1e6, offset=0.0):
-    def model(band, vt, temp_c=TEMP):
-        return 2.4e9 + offset + 160e6 * band + kvco * (vt - 0.6) + tc * (temp_c - 25)
+def line_model(kvco=400e6, tc=-1e6, offset=0.0, supply=0.0):
+    """`supply` is Hz per volt of vcc above 2.5 V."""
+    def model(band, vt, temp_c=TEMP, vcc=VCC):
+        return 2.4e9 + offset + 160e6 * band + kvco * (vt - 0.6) + tc * (temp_c - 25) + supply * (vcc - 2.5)
     return model
 
 
@@ -58,6 +59,10 @@ def write_bench(folder, model, temp_c=TEMP, vcc=VCC, skip=()):
         for vt in ring_post.VTUNES_DRIFT:
             ring_run(folder / f"drift_b{band}_v{vt:.1f}.txt", model(band, vt, other_temp),
                      other_temp, other_vcc)
+    for end_temp, _, end_vcc in ring_post.range_ends(temp_c, vcc):
+        for band, vt in ring_post.RANGE_POINTS:
+            ring_run(folder / ring_post.end_name(end_temp, end_vcc, band, vt),
+                     model(band, vt, end_temp, end_vcc), end_temp, end_vcc)
 
 
 # one run
@@ -370,6 +375,55 @@ def test_drift_rejects_run_at_the_wrong_end(tmp_path):
         ring_post.drift(tmp_path, mid, TEMP)
 
 
+# ends of the ranges
+
+@pytest.mark.parametrize("temp, vcc, count", [(25.0, 2.5, 4), (125.0, 2.375, 3), (-40.0, 2.625, 3)])
+def test_range_ends_leave_out_the_corner(temp, vcc, count):
+    ends = ring_post.range_ends(temp, vcc)
+    assert len(ends) == count
+    assert (temp, 1.14 if vcc < 2.5 else 1.26, vcc) not in ends
+    assert (125.0, 1.26, 2.625) in ends or temp == 125.0 and vcc == 2.625
+
+
+def test_range_end_figures_by_hand(tmp_path):
+    # -1 MHz/K and 200 MHz/V of vcc: band 0 at 0.6 V reads 2.40 GHz at 25 C and 2.5 V
+    model = line_model(supply=200e6)
+    write_bench(tmp_path, model, temp_c=-40.0, vcc=2.625)
+    found = ring_post.range_end_figures(tmp_path, -40.0, 2.625)
+    assert found[125.0, 1.26, 2.625] == pytest.approx([2.325e9, 5.28e9 - 0.075e9], rel=1e-4)
+    assert found[125.0, 1.14, 2.375] == pytest.approx([2.275e9, 5.155e9], rel=1e-4)
+    assert found[-40.0, 1.14, 2.375] == pytest.approx([2.44e9, 5.32e9], rel=1e-4)
+
+
+def test_range_end_figures_reject_swapped_supply(tmp_path):
+    model = line_model()
+    write_bench(tmp_path, model, temp_c=-40.0, vcc=2.625)
+    ring_run(tmp_path / ring_post.end_name(125.0, 2.625, 0, 0.6), model(0, 0.6, 125.0), 125.0, 2.375)
+    with pytest.raises(MeasureError, match="vcc"):
+        ring_post.range_end_figures(tmp_path, -40.0, 2.625)
+
+
+def test_range_end_figures_reject_missing_or_stray_run(tmp_path):
+    write_bench(tmp_path, line_model(), temp_c=125.0, vcc=2.375)
+    shutil.copy(tmp_path / ring_post.end_name(-40.0, 2.625, 0, 0.6), tmp_path / ring_post.end_name(125.0, 2.375, 0, 0.6))
+    with pytest.raises(MeasureError, match="no range end"):
+        ring_post.range_end_figures(tmp_path, 125.0, 2.375)
+    (tmp_path / ring_post.end_name(125.0, 2.375, 0, 0.6)).unlink()
+    (tmp_path / ring_post.end_name(-40.0, 2.625, 15, 1.8)).unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        ring_post.range_end_figures(tmp_path, 125.0, 2.375)
+
+
+def test_end_control_runs_at_the_end():
+    control = ring.end_control(0, 0.6, 2.2e9, 1.26, 2.625, 125.0)
+    assert "alter vvcc dc = 2.625" in control and "alter vvdd dc = 1.26" in control
+    assert "option reltol = 1e-4" in control
+    assert any(line.startswith(f"wrdata {ring_post.end_name(125.0, 2.625, 0, 0.6)}") for line in control)
+    assert "alter vb3 dc = 0" in control
+    top = ring.end_control(15, 1.8, 4.0e9, 1.14, 2.375, -40.0)
+    assert "alter vb3 dc = 1.14" in top and "option reltol = 1e-4" not in top
+
+
 # whole bench
 
 def figures(text):
@@ -394,8 +448,9 @@ def test_main_figures(bench, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VCC", "2.5")
     ring_post.main(bench)
     found = figures(capsys.readouterr().out)
-    assert found["bottom_ghz"] == [2.42]
-    assert found["top_ghz"] == [5.3]
+    # the corner first, then -40 C and 125 C, each with vcc 2.375 and 2.625 V
+    assert found["bottom_ghz"] == [2.42, 2.485, 2.485, 2.32, 2.32]
+    assert found["top_ghz"] == [5.3, 5.365, 5.365, 5.2, 5.2]
     assert found["overlap_ratio"] == pytest.approx([2.0] * 15)
     assert found["band_ghz_b0"] == [2.66]
     assert found["band_ghz_b15"] == [5.06]
@@ -415,8 +470,8 @@ def test_main_figures(bench, monkeypatch, capsys):
 
 def test_main_names_the_weakest_band(tmp_path, capsys):
     # band 11 gains 250 MHz/V from 1.2 to 1.5 V and 400 MHz/V elsewhere
-    def model(band, vt, temp_c=TEMP):
-        f = line_model(offset=20e6)(band, vt, temp_c)
+    def model(band, vt, temp_c=TEMP, vcc=VCC):
+        f = line_model(offset=20e6)(band, vt, temp_c, vcc)
         return f - 45e6 if band == 11 and vt >= 1.5 else f
     write_bench(tmp_path, model)
     ring_post.report(tmp_path, TEMP, VCC)
