@@ -25,6 +25,15 @@ emitter-coupled npn13G2 stages has a 4-bit band DAC and a fine source driven by 
 tail, and its load holds the swing near 350 mV, so the frequency follows the total tail current. A linear
 DAC then gives nearly equal band steps and a fine gain that hardly changes from band to band.
 
+At fixed codes the swing reference falls by about a tenth from -40 to 125 C, which speeds every band up,
+while the stages' own delay grows, which weighs most at the high bands. The DAC's fixed 14 units therefore
+run on 10 emitters and each switched unit on two emitters a unit, so the fixed part runs at 2.8 times the
+units' density and its emitter resistor gets VT ln 2.8 less of the mirror's drop. The fixed part then stays
+within about 1 % from -40 to 125 C while the switched units rise by 14 % (.op runs of kq_bias with kq_ring
+at tt, by hand). On the ring bench at ff_cold (schematic, by hand) band 0 at 0.6 V reads 2.80 GHz at
+-40 C and 2.88 and 2.92 GHz at 125 C with the supplies low and high, so at the lo preset its count stays
+13 under the 512 of 3.0 GHz at N = 24, where the search needs two.
+
 The band current reaches the tails through a low-pass between the DAC's pMOS mirror and its output
 device (1.08 Mohm of rhigh and 8.5 pF to vcc, 17 kHz), so the noise of kq_bias and the DAC is filtered
 far below the loop bandwidth. kq_ctrl's bypass line closes a switch across the resistor during power-up

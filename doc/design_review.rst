@@ -481,6 +481,11 @@ schematic and run by hand.
      - high
      - MFS 12u in a well on bs, CF 8.5 pF, RF 1.08 Mohm.
      - Row band_settle, and the model's count-start assertion.
+   * - FH-1
+     - Fast devices at 125 C ran band 0 at 3.04 GHz, so N = 24 never locked.
+     - high
+     - Band DAC's fixed part at 2.8 times the switched units' density.
+     - ring_bottom and ring_top at every temperature and supply end, and the logic bench's ff_hot cases.
    * - PR-8
      - An hv cascode gated at vcc leaves the lv switch under it over 1.5 V.
      - high
