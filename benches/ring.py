@@ -206,6 +206,12 @@ def end_control(band, vt, estimate, end_vdd, end_vcc, end_temp):
     return control + point(ring_post.end_name(end_temp, end_vcc, band, vt), vt, estimate, DRIFT_STEP_CAP)
 
 
+def point_guess_control(band, vt, end_vdd, end_vcc, end_temp, target):
+    """Operating point of a band at an end of the ranges, every node printed."""
+    control = other_end_options(end_temp) + supplies(end_vdd, end_vcc) + band_levels(band, end_vdd)
+    return control + [f"alter vforce dc = {vt}", "op", f"print all > {target}"]
+
+
 def failure(line):
     low = line.lower()
     return ("aborted" in low or "solution failed" in low or ("meas" in low and "failed" in low)
@@ -259,6 +265,28 @@ def run(folder, name, text, settings=SOLVERS):
         except BenchError as error:
             last = error
     raise last
+
+
+def run_point(folder, name, title, control, end, settings):
+    """A one-point deck at an end of the ranges, end being (band, vtune, vdd, vcc, temperature). Where
+    every setting fails, the point runs through them once more from the operating point of its band
+    at the other end of the fine range, there."""
+    band, vt, end_vdd, end_vcc, end_temp = end
+    try:
+        run(folder, name, deck(title, control, temp=end_temp), settings)
+        return
+    except BenchError:
+        pass
+    low, high = ring_post.VTUNE_RANGE
+    other = high if vt == low else low
+    print(f"# {name}: lost its point with every setting, so it runs again from band {band}'s "
+          f"operating point at {other} V there ({name}_guess.log)")
+    found = folder / f"{name}_guess.txt"
+    guess = point_guess_control(band, other, end_vdd, end_vcc, end_temp, found.name)
+    run(folder, f"{name}_guess", deck(f"band {band} at {other} V, operating point", guess, temp=end_temp), settings)
+    nodeset = folder / f"{name}_guess.inc"
+    write_nodeset(found, nodeset)
+    run(folder, f"{name}_from_guess", deck(title, control, nodeset, temp=end_temp), settings)
 
 
 def sections(text):
@@ -369,16 +397,17 @@ def main():
     for band in bands:
         for vt in ring_post.VTUNES_DRIFT:
             control = drift_control(band, vt, 0.8 * lowest[band], other_vdd, other_vcc, other_temp)
-            text = deck(f"band {band} at {vt} V at the other end", control, temp=other_temp)
-            run(folder, f"ring_drift_b{band}_v{vt:.1f}", text, solvers(other_temp))
+            run_point(folder, f"ring_drift_b{band}_v{vt:.1f}", f"band {band} at {vt} V at the other end", control,
+                      (band, vt, other_vdd, other_vcc, other_temp), solvers(other_temp))
     seconds["drift"] = child_seconds() - start
 
     start = child_seconds()
     for end_temp, end_vdd, end_vcc in ring_post.range_ends(temp, vcc):
         for band, vt in ring_post.RANGE_POINTS:
             control = end_control(band, vt, 0.75 * runs[band, vt]["f"], end_vdd, end_vcc, end_temp)
-            text = deck(f"band {band} at {vt} V at {end_temp:.0f} C and vcc {end_vcc} V", control, temp=end_temp)
-            run(folder, f"ring_end_t{end_temp:.0f}_vcc{end_vcc:.3f}_b{band}", text, solvers(end_temp))
+            run_point(folder, f"ring_end_t{end_temp:.0f}_vcc{end_vcc:.3f}_b{band}",
+                      f"band {band} at {vt} V at {end_temp:.0f} C and vcc {end_vcc} V", control,
+                      (band, vt, end_vdd, end_vcc, end_temp), solvers(end_temp))
     seconds["ends"] = child_seconds() - start
 
     ring_post.report(folder, temp, vcc, runs)

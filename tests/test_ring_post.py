@@ -854,3 +854,48 @@ def test_slope_ratios_straight_line():
 def test_slope_ratios_refuses_bad_points(volts, freqs):
     with pytest.raises(MeasureError):
         ring_post.slope_ratios(volts, freqs)
+
+
+def test_point_guess_control_prints_every_node():
+    control = ring.point_guess_control(5, 0.6, 1.26, 2.625, -40.0, "guess.txt")
+    assert "alter vvcc dc = 2.625" in control and "alter vb0 dc = 1.26" in control
+    assert "alter vforce dc = 0.6" in control
+    assert control[-2:] == ["op", "print all > guess.txt"]
+    assert not any(line.startswith("save") for line in control)
+
+
+def test_run_point_falls_back_to_the_other_end_of_the_fine_range(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    decks = {}
+
+    def fake_run(folder, name, text, settings=ring.SOLVERS):
+        decks[name] = text
+        if name.endswith("_guess"):
+            lines = (CASES / "ring_guess_print.txt").read_text().splitlines()
+            lines += [f"xclock.xqdiv.net{k} = {1 + k / 1000:.6e}" for k in range(100)]
+            (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+        elif not name.endswith("_from_guess"):
+            raise ring.BenchError("lost its point")
+
+    monkeypatch.setattr(ring, "run", fake_run)
+    ring.run_point(tmp_path, "ring_drift_b5_v1.8", "band 5", ["tran 1p 1n"], (5, 1.8, 1.26, 2.625, -40.0),
+                   ring.SOLVERS)
+    assert list(decks) == ["ring_drift_b5_v1.8", "ring_drift_b5_v1.8_guess", "ring_drift_b5_v1.8_from_guess"]
+    assert "alter vforce dc = 0.6" in decks["ring_drift_b5_v1.8_guess"]
+    assert f".include {tmp_path / 'ring_drift_b5_v1.8_guess.inc'}" in decks["ring_drift_b5_v1.8_from_guess"]
+    assert ".temp -40.0" in decks["ring_drift_b5_v1.8_from_guess"]
+
+
+def test_run_point_fails_when_the_guess_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def fake_run(folder, name, text, settings=ring.SOLVERS):
+        raise ring.BenchError(f"{name} lost its point")
+
+    monkeypatch.setattr(ring, "run", fake_run)
+    with pytest.raises(ring.BenchError, match="_guess lost"):
+        ring.run_point(tmp_path, "ring_end_b0", "band 0", ["tran 1p 1n"], (0, 0.6, 1.14, 2.375, 125.0), ring.HOT_SOLVERS)
