@@ -30,9 +30,9 @@ while the stages' own delay grows, which weighs most at the high bands. The DAC'
 run on 10 emitters and each switched unit on two emitters a unit, so the fixed part runs at 2.8 times the
 units' density and its emitter resistor gets VT ln 2.8 less of the mirror's drop. The fixed part then stays
 within about 1 % from -40 to 125 C while the switched units rise by 14 % (.op runs of kq_bias with kq_ring
-at tt, by hand). On the ring bench at ff_cold (schematic, by hand) band 0 at 0.6 V reads 2.80 GHz at
--40 C and 2.88 and 2.92 GHz at 125 C with the supplies low and high, so at the lo preset its count stays
-13 under the 512 of 3.0 GHz at N = 24, where the search needs two.
+at tt, by hand). On the ring bench at ff_cold (schematic, clean-clone CI run of commit 43892e7) band 0
+at 0.6 V reads 2.80 GHz at -40 C and 2.90 and 2.95 GHz at 125 C with the supplies low and high, so at the
+lo preset its count stays 9 under the 512 of 3.0 GHz at N = 24, where the search needs two.
 
 The band current reaches the tails through a low-pass between the DAC's pMOS mirror and its output
 device (1.08 Mohm of rhigh and 8.5 pF to vcc, 17 kHz), so the noise of kq_bias and the DAC is filtered
@@ -57,17 +57,21 @@ The gain trim holds Icp x Kvco / N at 1.25 kA/(V s).
    * - parameter
      - value
    * - ring fine gain Kvco
-     - 300 to 350 MHz/V, never under 260 MHz/V in any band at any corner
+     - 368 to 796 MHz/V over every band's local gains and secant at tt, ss_hot and ff_cold, never under
+       260 MHz/V in any band at any corner
    * - usable control range
      - 0.6 to 1.8 V at every corner
    * - band step
-     - about 160 MHz, fine range of every band at least 1.5 steps
+     - 151 MHz at ss_hot, 193 MHz at tt and 238 MHz at ff_cold, fine range of every band at least 1.5 steps
    * - pump current
-     - code x 3.125 uA, 6-bit code, codes 23 to 49 in use
+     - code x 3.125 uA, 6-bit code, codes 17 to 33 in use (gain trim at N = 24 and 32)
    * - filter
      - R1 = 14 kohm rppd, C1 = 28 pF cap_cmim, C2 = C1/30
    * - settling range
      - 0.77 to 1.63 V after the band search
+
+The fine gain, band step and trim codes are those of the ring bench in the clean-clone CI run of commit
+43892e7 (schematic).
 
 Static phase error comes from pump mismatch during the reset pulse and from unequal UP and DN shifter
 edges. A 250 ps reset pulse with 5 % mismatch gives 13 ps, and 10 ps of edge difference leaves 17 ps of the
@@ -159,12 +163,17 @@ Changes after the second review
 
 A second reading of the plan found four cases, and the plan changes as follows.
 
-Ring drift at a fixed band. A band chosen at one temperature must still reach the target when the chip
-warms or cools in lock. The ring's share of PTAT and constant current is chosen so that its frequency at
-fixed codes and vtune drifts as little as possible, and the ring bench finds the 4.0 GHz band and vtune at
--40 C and at 125 C, swaps the temperatures, and holds the required vtune inside 0.6 to 1.8 V (row
-retemp_reach, at every corner's process and supply). When lock is lost in service, the logic restarts the
-band search.
+Ring drift at a fixed band. A band chosen at a corner should still reach the target after the chip has
+warmed or cooled in lock. The ring's share of PTAT and constant current, and the band DAC's fixed part at
+a higher density than its units, keep the frequency at fixed codes and vtune close over temperature. The
+ring bench takes every band the search can pick for 3.0, 3.5 or 4.0 GHz at each CI corner and runs it at
+the same process at the other temperature end, with the supplies at their other end (tt and ff_cold at
+125 C with both supplies 5 % low, ss_hot at -40 C with both 5 % high). The required vtune must stay
+inside 0.6 to 1.8 V (rows retemp_reach for 4.0 GHz and drift_allowance for all three targets). The rows
+do not cover a die that crosses the whole range in lock, from -40 to 125 C or back. At tt with the
+supplies high, band 0 at 0.6 V moves from 2.36 to 2.43 GHz and band 15 at 1.8 V from 5.91 to 5.66 GHz
+over that range (ring bench range ends, clean-clone CI run of commit 43892e7). Where such a move leaves
+the band out of reach, the loop loses lock and the logic searches again.
 
 Ring duty into I/Q. The master and slave switch on opposite ring edges, so the ring's duty error goes
 straight into I/Q phase. The I/Q mismatch bench is driven by kq_ring itself with its own mismatch, and the

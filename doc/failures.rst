@@ -433,7 +433,13 @@ band_settle: the first runs stopped in kq_bias
    Symptom: with trap, the band move transient stopped with a time step too small in kq_bias's XQ1 or XQ2, at 0.5, 2.9 or 5.6 us depending on the step cap (tt); and at ss with -40 C the AC run with the bypass open at band 0 lost its operating point in the same devices, so the run printed no corner. Cause: not traced beyond these devices, the ones that bias_operating_points lists. Fix: gear integration for the transient, which ran all three corners and the four crossings, and the open corner taken at band 15 alone, where the closed runs end and the operating point converged at every corner and crossing (the corner reads within 0.01 % at bands 0 and 15 where both ran).
 
 kq_ring: fast devices at 125 C ran band 0 above 3.0 GHz
-   Symptom: at ff with 125 C, band 0 at 0.6 V ran at 3.038 GHz with both supplies 5 % high and at 2.996 GHz with both 5 % low (runs of the ring bench's circuit with a 2 ps step, by hand), against a bottom of at most 3.0 GHz. On those curves the logic bench's N = 24 cases set band_err and never locked in either simulator, since the search needs band 0's count at the lo preset two under the target. The ring bench had run band 0 only at its three corners, where the fast devices are cold. Cause: at fixed codes the ring ran faster at 125 C than at -40 C at the low bands and slower at the high bands (tt: band 0 at 0.6 V 2.317 and 2.484 GHz, band 15 at 1.8 V 5.917 and 5.597 GHz). The swing reference falls by 9.5 % over that range and the band current rises by 5 %, so the stages' current over swing rises by 14 to 15 % at every band, while the stages' own delay grows and weighs most at the high bands. Fix: the band DAC's fixed 14 units on 10 emitters (RR0 3.19 um, entry below) and each switched unit on twice its emitters (RR1 to RR4 about 40 % longer), so the fixed part runs at 2.8 times the units' density and rises less with temperature than the units. At tt band 0 at 0.6 V now reads 2.344 and 2.390 GHz and band 15 at 1.8 V 5.881 and 5.635 GHz at -40 and 125 C (same runs). Trials on the same runs: the fixed part alone on 10 emitters left band 15 falling by 7.2 %, and a fixed part on 7 emitters with doubled units turned band 0 to falling by 4.8 % with band 15 falling by 6.4 %. The ring bench at ff_cold then read ring_bottom 2.922 GHz at worst over its ends, drift_allowance 0.202 V against 0.007 V before, and retemp_reach 0.214 V (by hand, schematic).
+   Symptom: at ff with 125 C, band 0 at 0.6 V ran at 3.038 GHz with both supplies 5 % high and at 2.996 GHz with both 5 % low (runs of the ring bench's circuit with a 2 ps step, by hand), against a bottom of at most 3.0 GHz. On those curves the logic bench's N = 24 cases set band_err and never locked in either simulator, since the search needs band 0's count at the lo preset two under the target. The ring bench had run band 0 only at its three corners, where the fast devices are cold. Cause: at fixed codes the ring ran faster at 125 C than at -40 C at the low bands and slower at the high bands (tt: band 0 at 0.6 V 2.317 and 2.484 GHz, band 15 at 1.8 V 5.917 and 5.597 GHz). The swing reference falls by 9.5 % over that range and the band current rises by 5 %, so the stages' current over swing rises by 14 to 15 % at every band, while the stages' own delay grows and weighs most at the high bands. Fix: the band DAC's fixed 14 units on 10 emitters (RR0 3.20 um, entries below) and each switched unit on twice its emitters (RR1 to RR4 about 40 % longer), so the fixed part runs at 2.8 times the units' density and rises less with temperature than the units. At tt band 0 at 0.6 V now reads 2.344 and 2.390 GHz and band 15 at 1.8 V 5.881 and 5.635 GHz at -40 and 125 C (same runs). Trials on the same runs: the fixed part alone on 10 emitters left band 15 falling by 7.2 %, and a fixed part on 7 emitters with doubled units turned band 0 to falling by 4.8 % with band 15 falling by 6.4 %. The ring bench at ff_cold then read ring_bottom 2.922 GHz at worst over its ends, drift_allowance 0.202 V against 0.007 V before, and retemp_reach 0.214 V (by hand, schematic).
 
 kq_ring: the band DAC's new fixed part left band 0's low end flatter at tt
    Symptom: with RR0 at 3.25 um the ring bench in the clean-clone CI run of commit a492ecd read kvco_slope_min 0.7991 at tt against 0.8, where it had read 0.8107; band 0's segment from 0.6 to 0.9 V set it. Cause: at 25 C that RR0 left the fixed part 0.5 % under its earlier current (180.8 against 181.6 uA into vd, .op runs), and band 0's curve, which flattens at low vtune, follows only its total tail current. Fix: RR0 3.19 um, which puts band 0 0.7 % above its earlier frequency at tt (study runs of the ring bench's circuit with a 2 ps step: ratio 0.8073 against 0.7923 at 3.25 um and 0.7998 on the earlier ring). That CI run was stopped once this showed, before its loop, model and stress benches ended.
+
+ring bench: a new drift candidate lost its operating point at ss with -40 C
+   Symptom: in the clean-clone CI run of commit 8827d1a the ring bench at ss_hot stopped, since band 5 at 1.8 V at -40 C with both supplies 5 % high, a candidate for 3.0 GHz after the band DAC change, lost its operating point in kq_bias's XQ2 with the default solver, KLU and the tighter tolerances alike. Cause: not traced beyond that device, one that bias_operating_points lists. The same band at 0.6 V converged there. Fix: a drift or range-end point that fails every setting runs through them once more from a .nodeset of its band's operating point at the other end of the fine range. On that run's files the point then converged with every setting (3.390 GHz). rshunt at 1 Gohm converged too, at 3.381 GHz, but changes the circuit, and gmin at 1e-10 or more gmin and source steps did not help.
+
+kq_ring: RR0 at 3.19 um lost kq_bias's operating point in two benches, and the loop probe stopped at tt
+   Symptom: in the clean-clone CI run of commit 43892e7 the dividers bench at tt and the bypass_step bench at ff_cold stopped with "timestep too small" at the operating point in kq_bias's XQ2, and the loop bench at tt stopped in the probe of the settled state at 22.08 ns in kq_sampler_in's QT2 with KLU and with the default solver. Every ring row was met in that run. Cause: not traced. Run again by hand on that run's decks with RR0 alone changed, dividers and bypass_step converged at 3.20, 3.22 and 3.25 um and failed at 3.19 um; the probe failed at all four lengths, since its band and vtune come from the run's own fit, and it ran through under gear integration (KLU and tighter tolerances or a 3 or 4 ps step did not help). Fix: RR0 3.20 um, and a loop bench deck that loses its transient with both solvers under trap runs once more under gear, saying so in the bench output.
