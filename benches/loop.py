@@ -67,7 +67,6 @@ CLOCK_PORTS = ("vtune b0 b1 b2 b3 en byp s0 s1 ib_ring ib_qdiv ib_div2 ib_load i
 PLL_PORTS = ("ref en byp b0 b1 b2 b3 code0 code1 code2 code3 code4 code5 lo mid hi s0 s1 "
              "outip outin outqp outqn vtune vdd vcc vss")
 KLU_OPTION = " klu"
-TRAP = "method=trap"
 
 
 class BenchError(Exception):
@@ -361,19 +360,7 @@ class Bench:
             if (self.folder / f"{name}.log").exists():
                 (self.folder / f"{name}.log").replace(self.folder / f"{name}_klu.log")
             print(f"# {name}: KLU lost this deck, so it runs again with the default solver ({name}_klu.log)")
-            plain = text.replace(KLU_OPTION, "")
-            try:
-                run_deck(self.folder, name, plain)
-            except BenchError as again:
-                # At tt the probe of the settled state lost its transient in a sampler HBT with both
-                # solvers under trap, and ran through under gear.
-                if "timestep too small" not in str(again).lower() or TRAP not in plain:
-                    raise
-                if (self.folder / f"{name}.log").exists():
-                    (self.folder / f"{name}.log").replace(self.folder / f"{name}_default.log")
-                print(f"# {name}: the default solver lost it too, so it runs again with gear integration "
-                      f"({name}_default.log)")
-                run_deck(self.folder, name, plain.replace(TRAP, "method=gear"))
+            run_deck(self.folder, name, text.replace(KLU_OPTION, ""))
         self.seconds[name] = self.seconds.get(name, 0.0) + child_seconds() - before
 
     def waves(self, name, lines, saves):

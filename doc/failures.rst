@@ -443,3 +443,6 @@ ring bench: a new drift candidate lost its operating point at ss with -40 C
 
 kq_ring: RR0 at 3.19 um lost kq_bias's operating point in two benches, and the loop probe stopped at tt
    Symptom: in the clean-clone CI run of commit 43892e7 the dividers bench at tt and the bypass_step bench at ff_cold stopped with "timestep too small" at the operating point in kq_bias's XQ2, and the loop bench at tt stopped in the probe of the settled state at 22.08 ns in kq_sampler_in's QT2 with KLU and with the default solver. Every ring row was met in that run. Cause: not traced. Run again by hand on that run's decks with RR0 alone changed, dividers and bypass_step converged at 3.20, 3.22 and 3.25 um and failed at 3.19 um; the probe failed at all four lengths, since its band and vtune come from the run's own fit, and it ran through under gear integration (KLU and tighter tolerances or a 3 or 4 ps step did not help). Fix: RR0 3.20 um, and a loop bench deck that loses its transient with both solvers under trap runs once more under gear, saying so in the bench output.
+
+loop bench: the gear fall-back moved the warm-up's reference period
+   Symptom: in the clean-clone CI run of commit 10cfa0c (RR0 3.20 um) the loop bench at tt ran warm_settled and probe_settled under gear after KLU and the default solver lost them under trap. warm_settled's period read 7998.28 ps against 7957.70 ps for the trap warm-up at the corrected vtune, so the vtune correction was 0.5 % off and the run on transistors alone walked 42 ps a cycle: count_right, correction_right and lock_typical read 0. At ff_cold the warm deck lost kq_bias's operating point in XQ2 under every setting, gear included, so the loop rows there gave no value. Every ring row, bypass_step and the dividers bench were met in that run. Cause: a deck run under gear is compared with decks run under trap, so the static offset of the integration method entered the correction. The operating point losses in XQ2 are those that bias_operating_points lists. Fix: none yet. The gear fall-back is taken out again, so a deck that both solvers lose stops the bench, as before.

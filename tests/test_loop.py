@@ -310,21 +310,7 @@ def test_other_failures_are_not_run_again(monkeypatch, tmp_path):
         loop.Bench(tmp_path, 1.2, 2.5).simulate("ring", ".options method=trap rshunt=1e9 klu\n")
 
 
-def test_both_solvers_failing_runs_again_with_gear(monkeypatch, tmp_path, capsys):
-    texts = []
-
-    def fake_run(folder, name, text):
-        texts.append(text)
-        if len(texts) < 3:
-            raise loop.BenchError("ring: ngspice failed (0): doAnalyses: TRAN:  Timestep too small")
-
-    monkeypatch.setattr(loop, "run_deck", fake_run)
-    loop.Bench(tmp_path, 1.2, 2.5).simulate("ring", ".options method=trap rshunt=1e9 klu\n")
-    assert texts[2] == ".options method=gear rshunt=1e9\n"
-    assert "gear integration" in capsys.readouterr().out
-
-
-def test_every_setting_failing_fails(monkeypatch, tmp_path):
+def test_both_solvers_failing_fails(monkeypatch, tmp_path):
     def fake_run(folder, name, text):
         raise loop.BenchError("ring: ngspice failed (0): doAnalyses: TRAN:  Timestep too small")
 
