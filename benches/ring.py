@@ -189,21 +189,26 @@ def chain_state(folder, points):
     return estimate, band_estimate
 
 
-def drift_control(band, vt, estimate, other_vdd, other_vcc, other_temp):
-    """One end of the fine range of a band at the other end, from its own operating point.
-    `estimate` is the band's frequency at 0.6 V here, less a fifth, which the other end can take
-    off; the window of the 1.8 V point is then longer than it needs."""
+def end_point_control(name, band, vt, estimate, end_vdd, end_vcc, end_temp):
+    """One point of a band at an end of the temperature and supply ranges, from its own operating
+    point, written to `name`."""
     control = [f"save {SAVED}", "setplot const", "let flast = 0"]
-    control += other_end_options(other_temp) + supplies(other_vdd, other_vcc) + band_levels(band, other_vdd)
-    return control + point(f"drift_b{band}_v{vt:.1f}.txt", vt, estimate, DRIFT_STEP_CAP)
+    control += other_end_options(end_temp) + supplies(end_vdd, end_vcc) + band_levels(band, end_vdd)
+    return control + point(name, vt, estimate, DRIFT_STEP_CAP)
+
+
+def drift_control(band, vt, estimate, other_vdd, other_vcc, other_temp):
+    """One end of the fine range of a band at the other end. `estimate` is the band's frequency at
+    0.6 V here, less a fifth, which the other end can take off; the window of the 1.8 V point is
+    then longer than it needs."""
+    return end_point_control(f"drift_b{band}_v{vt:.1f}.txt", band, vt, estimate, other_vdd, other_vcc, other_temp)
 
 
 def end_control(band, vt, estimate, end_vdd, end_vcc, end_temp):
-    """Band 0 or band 15 at an end of the temperature and supply ranges, from its own operating
-    point. `estimate` is the point's frequency here less a quarter."""
-    control = [f"save {SAVED}", "setplot const", "let flast = 0"]
-    control += other_end_options(end_temp) + supplies(end_vdd, end_vcc) + band_levels(band, end_vdd)
-    return control + point(ring_post.end_name(end_temp, end_vcc, band, vt), vt, estimate, DRIFT_STEP_CAP)
+    """Band 0 or band 15 at an end of the ranges. `estimate` is the point's frequency here less a
+    quarter."""
+    return end_point_control(ring_post.end_name(end_temp, end_vcc, band, vt), band, vt, estimate,
+                             end_vdd, end_vcc, end_temp)
 
 
 def point_guess_control(band, vt, end_vdd, end_vcc, end_temp, target):
