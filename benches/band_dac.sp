@@ -64,6 +64,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   op
   let total = @q.xring.xqr0.qnpn13g2[ic] + @q.xring.xqr1.qnpn13g2[ic] + @q.xring.xqr2.qnpn13g2[ic]
   let total = total + @q.xring.xqr3.qnpn13g2[ic] + @q.xring.xqr4.qnpn13g2[ic]
+  let total = total + @q.xring.xqr4b.qnpn13g2[ic]
   let const.band[c] = total
   let const.done[c] = 1
   setplot const

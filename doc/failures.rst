@@ -446,3 +446,6 @@ kq_ring: RR0 at 3.19 um lost kq_bias's operating point in two benches, and the l
 
 loop bench: the gear fall-back moved the warm-up's reference period
    Symptom: in the clean-clone CI run of commit 10cfa0c (RR0 3.20 um) the loop bench at tt ran warm_settled and probe_settled under gear after KLU and the default solver lost them under trap. warm_settled's period read 7998.28 ps against 7957.70 ps for the trap warm-up at the corrected vtune, so the vtune correction was 0.5 % off and the run on transistors alone walked 42 ps a cycle: count_right, correction_right and lock_typical read 0. At ff_cold the warm deck lost kq_bias's operating point in XQ2 under every setting, gear included, so the loop rows there gave no value. Every ring row, bypass_step and the dividers bench were met in that run. Cause: a deck run under gear is compared with decks run under trap, so the static offset of the integration method entered the correction. The operating point losses in XQ2 are those that bias_operating_points lists. Fix: none yet. The gear fall-back is taken out again, so a deck that both solvers lose stops the bench, as before.
+
+kq_ring: two band-DAC devices past the kit's emitter count
+   Symptom: in the clean-clone CI runs of commits 43892e7 and 10cfa0c decks lost their operating point in kq_bias's XQ2 (the loop bench's warm deck at ff_cold, dividers at tt, bypass_step at ff_cold) or their transient in kq_sampler_in's QT2 (the loop bench's probe_settled and warm_settled at tt, "the temperature limiting function received NaN"), with KLU and with the default solver, and the deck that failed moved with RR0's length. Cause: QR4 had Nx=16 and QK0 Nx=14, while the kit's npn13G2 takes Nx 1 to 10. The model card puts Csub = 23 fF - 1.5 fF x Nx from the substrate node to bn, which is -1 fF at Nx=16: a negative capacitor in the circuit. Run again by hand on the decks of the CI run of commit 10cfa0c with QR4 alone as two Nx=8 devices (m=2 on the kit's subcircuit in a copy of the netlist), probe_settled at tt ran through under trap with KLU where the unchanged netlist stopped at 22.04 ns, and the warm deck at ff_cold ran through where the unchanged netlist lost its operating point. Fix: QR4 and QR4B of Nx=8, and QK0 and QK0B of Nx=7, each pair on its one emitter resistor; the band DAC bench sums QR4B's current too. The losses listed before the band DAC change (XQ1 at ss with -40 C, band 12 at 0.6 V at tt) are not explained by this.
