@@ -22,12 +22,13 @@ xq p p e vss npn13G2 Nx=1
 xr e vss vss rppd w=1e-6 l=8e-6 b=0
 .ends
 
-* band bits through kit buffers
-.param bit0=0 bit1=0 bit2=0 bit3=0
-vb0 a0 0 {vdd*bit0}
-vb1 a1 0 {vdd*bit1}
-vb2 a2 0 {vdd*bit2}
-vb3 a3 0 {vdd*bit3}
+* band bits through kit buffers, from the code source's voltage: each bit at its code's level at
+* a whole code and linear between codes, so that a DC sweep of vcode moves the bits smoothly
+vcode code 0 0
+bb0 a0 0 v={vdd}*pwl(v(code), 0,0, 1,1, 2,0, 3,1, 4,0, 5,1, 6,0, 7,1, 8,0, 9,1, 10,0, 11,1, 12,0, 13,1, 14,0, 15,1)
+bb1 a1 0 v={vdd}*pwl(v(code), 0,0, 1,0, 2,1, 3,1, 4,0, 5,0, 6,1, 7,1, 8,0, 9,0, 10,1, 11,1, 12,0, 13,0, 14,1, 15,1)
+bb2 a2 0 v={vdd}*pwl(v(code), 0,0, 1,0, 2,0, 3,0, 4,1, 5,1, 6,1, 7,1, 8,0, 9,0, 10,0, 11,0, 12,1, 13,1, 14,1, 15,1)
+bb3 a3 0 v={vdd}*pwl(v(code), 0,0, 1,0, 2,0, 3,0, 4,0, 5,0, 6,0, 7,0, 8,1, 9,1, 10,1, 11,1, 12,1, 13,1, 14,1, 15,1)
 xbuf0 b0 a0 vdd_drive 0 sg13g2_buf_1
 xbuf1 b1 a1 vdd_drive 0 sg13g2_buf_1
 xbuf2 b2 a2 vdd_drive 0 sg13g2_buf_1
@@ -46,34 +47,35 @@ xqdiv ckp ckn ip in qp qn ib_qdiv vcc 0 kq_qdiv
 .control
 set num_threads=1
 
-* The band current is the sum of the DAC's collector currents into bs. A code
-* that fails its operating point leaves no value, and the check below stops the run.
-let band = vector(16)
-let done = vector(16) * 0
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let c = $code
-  let bit3v = floor(c/8)
-  let bit2v = floor((c - 8*bit3v)/4)
-  let bit1v = floor((c - 8*bit3v - 4*bit2v)/2)
-  let bit0v = c - 8*bit3v - 4*bit2v - 2*bit1v
-  alterparam bit0 = $&bit0v
-  alterparam bit1 = $&bit1v
-  alterparam bit2 = $&bit2v
-  alterparam bit3 = $&bit3v
-  reset
-  op
-  let total = @q.xring.xqr0.qnpn13g2[ic] + @q.xring.xqr1.qnpn13g2[ic] + @q.xring.xqr2.qnpn13g2[ic]
-  let total = total + @q.xring.xqr3.qnpn13g2[ic] + @q.xring.xqr4.qnpn13g2[ic]
-  let total = total + @q.xring.xqr4b.qnpn13g2[ic]
-  let const.band[c] = total
-  let const.done[c] = 1
-  setplot const
-  destroy all
-end
-
-if mean(done) < 1
-  echo band_dac: a code has no operating point
+* The band current is the sum of the DAC's collector currents into bs, at each whole code of a
+* DC sweep of the code from 0 to 15 in steps of 0.05, each point starting from the one before.
+* From scratch, code 1 at ff_cold lost kq_bias's operating point with every solver setting.
+* A sweep that stops short leaves fewer points, and the check below stops the run.
+let npoints = 0
+save @q.xring.xqr0.qnpn13g2[ic] @q.xring.xqr1.qnpn13g2[ic] @q.xring.xqr2.qnpn13g2[ic]
+save @q.xring.xqr3.qnpn13g2[ic] @q.xring.xqr4.qnpn13g2[ic] @q.xring.xqr4b.qnpn13g2[ic]
+save code a0 a1 a2 a3 vdd
+dc vcode 0 15 0.05
+let const.npoints = length(v(code))
+if const.npoints < 301
+  echo band_dac: the code sweep stopped after $&const.npoints of 301 points
   quit 1
+end
+let total = @q.xring.xqr0.qnpn13g2[ic] + @q.xring.xqr1.qnpn13g2[ic] + @q.xring.xqr2.qnpn13g2[ic]
+let total = total + @q.xring.xqr3.qnpn13g2[ic] + @q.xring.xqr4.qnpn13g2[ic]
+let total = total + @q.xring.xqr4b.qnpn13g2[ic]
+* each whole code's bits as driven, checked against the code
+let band = vector(16)
+let k = 0
+while k < 16
+  let n = 20*k
+  let bits = (a0[n] + 2*a1[n] + 4*a2[n] + 8*a3[n]) / vdd[n]
+  if abs(bits - k) > 0.01
+    echo band_dac: code $&k drove bits worth $&bits
+    quit 1
+  end
+  let band[k] = total[n]
+  let k = k + 1
 end
 
 * steps from code to code and their spread about the mean step

@@ -449,3 +449,9 @@ loop bench: the gear fall-back moved the warm-up's reference period
 
 kq_ring: two band-DAC devices past the kit's emitter count
    Symptom: in the clean-clone CI runs of commits 43892e7 and 10cfa0c decks lost their operating point in kq_bias's XQ2 (the loop bench's warm deck at ff_cold, dividers at tt, bypass_step at ff_cold) or their transient in kq_sampler_in's QT2 (the loop bench's probe_settled and warm_settled at tt, "the temperature limiting function received NaN"), with KLU and with the default solver, and the deck that failed moved with RR0's length. Cause: QR4 had Nx=16 and QK0 Nx=14, while the kit's npn13G2 takes Nx 1 to 10. The model card puts Csub = 23 fF - 1.5 fF x Nx from the substrate node to bn, which is -1 fF at Nx=16: a negative capacitor in the circuit. Run again by hand on the decks of the CI run of commit 10cfa0c with QR4 alone as two Nx=8 devices (m=2 on the kit's subcircuit in a copy of the netlist), probe_settled at tt ran through under trap with KLU where the unchanged netlist stopped at 22.04 ns, and the warm deck at ff_cold ran through where the unchanged netlist lost its operating point. Fix: QR4 and QR4B of Nx=8, and QK0 and QK0B of Nx=7, each pair on its one emitter resistor; the band DAC bench sums QR4B's current too. The losses listed before the band DAC change (XQ1 at ss with -40 C, band 12 at 0.6 V at tt) are not explained by this.
+
+band DAC bench: code 1 at ff_cold lost its operating point, and the bench printed a value anyway
+   Symptom: in the clean-clone CI run of commit e05494c the band DAC bench at ff_cold lost code 1's operating point in kq_bias's XQ2, and its log still gave step figures, with band_ua_b1 = -NAN: the deck marked a code done after its op whether or not the op converged. Cause: not traced. Run by hand on that run's deck, code 1 from scratch failed with KLU, rshunt, gmin at 1e-11, more iterations and more gmin and source steps, and with every kq_bias node set by .nodeset from code 0's operating point; with every node of the deck set so it converged. Fix: the bench takes the codes from one DC sweep of a code source from 0 to 15 in steps of 0.05, the bits linear between whole codes, so that each point starts from the one before; it checks that the sweep holds all 301 points and that each whole code drove its own bits. By hand on that run's netlist it ran through at tt, ss_hot and ff_cold, with the same step figures as the op runs at tt and ss_hot (11.4625 and 11.1089 uA) and band_ua_b1 192.402 uA at ff_cold.
+
+jitter estimate: the split band DAC devices fell in no budget group
+   Symptom: in the clean-clone CI run of commit e05494c the model bench stopped at every corner with "noise device q.xring.xqk0b.qnpn13g2: in 0 budget groups". Cause: the estimate's group patterns named the copy DAC's and the band DAC's devices by a letter and a digit, and QK0B and QR4B are new. Fix: the patterns take an optional B after the digit, with a unit test for both devices.

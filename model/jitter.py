@@ -79,10 +79,10 @@ VTUNE_STEP = 0.05
 # until it is placed here.
 BUDGET = {
     "stages": (4.0, {"xring": r"xq[ab]\d|xqt\d|xrt\d|xmen\d|xml[ab]\d|xrp[ab]\d|xcl[ab]\d|xck"}),
-    "ahead": (0.7, {"xbias": r".*", "xring": r"xqd\d|xrd|xqr\d|xrr\d|xmr\d|xmb1|xcb"
+    "ahead": (0.7, {"xbias": r".*", "xring": r"xqd\d|xrd|xqr\db?|xrr\d|xmr\d|xmb1|xcb"
                                          r"|xrf|xcf|xmf[sd]|xml[ijnmpq]"}),
     "after": (1.5, {"xring": r"xmb2|xqbd|xrbd|xmbd|xmvd|xmvc|xmv\d+|xrvp|xrvn|xrbn|xmvi|xrvi|xrvz|xcd|xcv|xcvz"
-                             r"|xqkd|xrkd|xqk\d|xrk\d|xmk\d|xmkc"}),
+                             r"|xqkd|xrkd|xqk\db?|xrk\d|xmk\d|xmkc"}),
     "swing": (1.5, {"xring": r"xrse|xrsw|xrx|xqs|xqv1|xqv2|xmvs|xqc2|xqc1|xrqs|xrv1|xrqv|xmc1|xmc2|xcvf"
                              r"|xrta|xqsfd|xqsf|xrsf|xmlr|xrpr|xrtc|xqtr|xrtr|xmenr|xcc|xcv1"}),
     "pump": (1.0, {"xcp": r".*", "xfilter": r".*"}),

@@ -434,6 +434,9 @@ def test_every_device_falls_in_one_group():
     assert jitter.device_group("n.xring.xmb2.nsg13_hv_pmos", ring) == "after"
     assert jitter.device_group("n.xring.xmb1.nsg13_hv_pmos", ring) == "ahead"
     assert jitter.device_group("r.xring.xrsw.rsh", ring) == "swing"
+    # the second device of a split band DAC unit and of the copy DAC's fixed part
+    assert jitter.device_group("q.xring.xqr4b.qnpn13g2", ring) == "ahead"
+    assert jitter.device_group("q.xring.xqk0b.qnpn13g2", ring) == "after"
     assert jitter.device_group("n.xbias.xm12.nsg13_hv_pmos", ring) == "ahead"
     assert jitter.device_group("n.xcp.xm1.nsg13_hv_nmos", ring) is None
     assert jitter.device_group("n.xbias_p.xm1.nsg13_hv_nmos", {"xbias_p": "xcp"}) == "pump"
