@@ -30,7 +30,7 @@ while the stages' own delay grows, which weighs most at the high bands. The DAC'
 run on 10 emitters and each switched unit on two emitters a unit, so the fixed part runs at 2.8 times the
 units' density and its emitter resistor gets VT ln 2.8 less of the mirror's drop. The fixed part then stays
 within about 1 % from -40 to 125 C while the switched units rise by 14 % (.op runs of kq_bias with kq_ring
-at tt, by hand). On the ring bench at ff_cold (schematic, clean-clone CI run of commit 10cfa0c) band 0
+at tt, by hand). On the ring bench at ff_cold (schematic, clean-clone CI run of commit e05494c) band 0
 at 0.6 V reads 2.80 GHz at -40 C and 2.90 and 2.94 GHz at 125 C with the supplies low and high, so at the
 lo preset its count stays 10 under the 512 of 3.0 GHz at N = 24, where the search needs two.
 
@@ -57,7 +57,7 @@ The gain trim holds Icp x Kvco / N at 1.25 kA/(V s).
    * - parameter
      - value
    * - ring fine gain Kvco
-     - 368 to 797 MHz/V over every band's local gains and secant at tt, ss_hot and ff_cold, never under
+     - 368 to 798 MHz/V over every band's local gains and secant at tt, ss_hot and ff_cold, never under
        260 MHz/V in any band at any corner
    * - usable control range
      - 0.6 to 1.8 V at every corner
@@ -71,7 +71,7 @@ The gain trim holds Icp x Kvco / N at 1.25 kA/(V s).
      - 0.77 to 1.63 V after the band search
 
 The fine gain, band step and trim codes are those of the ring bench in the clean-clone CI run of commit
-43892e7 (schematic).
+e05494c (schematic).
 
 Static phase error comes from pump mismatch during the reset pulse and from unequal UP and DN shifter
 edges. A 250 ps reset pulse with 5 % mismatch gives 13 ps, and 10 ps of edge difference leaves 17 ps of the
@@ -171,8 +171,8 @@ the same process at the other temperature end, with the supplies at their other 
 125 C with both supplies 5 % low, ss_hot at -40 C with both 5 % high). The required vtune must stay
 inside 0.6 to 1.8 V (rows retemp_reach for 4.0 GHz and drift_allowance for all three targets). The rows
 do not cover a die that crosses the whole range in lock, from -40 to 125 C or back. At tt with the
-supplies high, band 0 at 0.6 V moves from 2.36 to 2.43 GHz and band 15 at 1.8 V from 5.91 to 5.65 GHz
-over that range (ring bench range ends, clean-clone CI run of commit 10cfa0c). Where such a move leaves
+supplies high, band 0 at 0.6 V moves from 2.36 to 2.43 GHz and band 15 at 1.8 V from 5.90 to 5.65 GHz
+over that range (ring bench range ends, clean-clone CI run of commit e05494c). Where such a move leaves
 the band out of reach, the loop loses lock and the logic searches again.
 
 Ring duty into I/Q. The master and slave switch on opposite ring edges, so the ring's duty error goes
