@@ -48,17 +48,19 @@ xqdiv ckp ckn ip in qp qn ib_qdiv vcc 0 kq_qdiv
 set num_threads=1
 
 * The band current is the sum of the DAC's collector currents into bs, at each whole code of a
-* DC sweep of the code from 0 to 15 in steps of 0.05, each point starting from the one before.
+* DC sweep of the code from 0 to 15 in steps of 0.1, each point starting from the one before.
 * From scratch, code 1 at ff_cold lost kq_bias's operating point with every solver setting.
+* The step is a trial's choice: steps of 0.02 and 0.05 each lost a point in kq_bias's XQ2 at one
+* corner (the bench at ff_cold, the planted band-bit fault at tt), and 0.04 and 0.1 ran all six.
 * A sweep that stops short leaves fewer points, and the check below stops the run.
 let npoints = 0
 save @q.xring.xqr0.qnpn13g2[ic] @q.xring.xqr1.qnpn13g2[ic] @q.xring.xqr2.qnpn13g2[ic]
 save @q.xring.xqr3.qnpn13g2[ic] @q.xring.xqr4.qnpn13g2[ic] @q.xring.xqr4b.qnpn13g2[ic]
 save code a0 a1 a2 a3 vdd
-dc vcode 0 15 0.05
+dc vcode 0 15 0.1
 let const.npoints = length(v(code))
-if const.npoints < 301
-  echo band_dac: the code sweep stopped after $&const.npoints of 301 points
+if const.npoints < 151
+  echo band_dac: the code sweep stopped after $&const.npoints of 151 points
   quit 1
 end
 let total = @q.xring.xqr0.qnpn13g2[ic] + @q.xring.xqr1.qnpn13g2[ic] + @q.xring.xqr2.qnpn13g2[ic]
@@ -68,7 +70,7 @@ let total = total + @q.xring.xqr4b.qnpn13g2[ic]
 let band = vector(16)
 let k = 0
 while k < 16
-  let n = 20*k
+  let n = 10*k
   let bits = (a0[n] + 2*a1[n] + 4*a2[n] + 8*a3[n]) / vdd[n]
   if abs(bits - k) > 0.01
     echo band_dac: code $&k drove bits worth $&bits

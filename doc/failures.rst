@@ -455,3 +455,6 @@ band DAC bench: code 1 at ff_cold lost its operating point, and the bench printe
 
 jitter estimate: the split band DAC devices fell in no budget group
    Symptom: in the clean-clone CI run of commit e05494c the model bench stopped at every corner with "noise device q.xring.xqk0b.qnpn13g2: in 0 budget groups". Cause: the estimate's group patterns named the copy DAC's and the band DAC's devices by a letter and a digit, and QK0B and QR4B are new. Fix: the patterns take an optional B after the digit, with a unit test for both devices.
+
+band DAC bench: the code sweep in steps of 0.05 stopped at tt under the planted band-bit fault
+   Symptom: in the clean-clone CI run of commit b383da1 the sweep on the planted fault's netlist at tt stopped at code 12.55 in kq_bias's XQ2, so sign-off found no value there and the fault check failed. Cause: not traced; it is the operating point loss that bias_operating_points lists. Run by hand on that run's decks (bench and fault, tt, ss_hot and ff_cold), steps of 0.02 lost a point in the bench at ff_cold, steps of 0.05 in the fault at tt, and steps of 0.04 and 0.1 ran all six with the same figures. Fix: steps of 0.1. The choice rests on those trials alone.
