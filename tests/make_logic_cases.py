@@ -14,6 +14,9 @@ import json
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+from run_model import ModelError, check_params  # noqa: E402
+
 CASES = Path(__file__).resolve().parent / "cases"
 UNIT = 3.125e-6
 PUMP_CODES = (16, 32, 63)
@@ -22,7 +25,6 @@ UP_SLOPE = (1.01, 1.0, 0.98)
 DN_SLOPE = (0.98, 1.0, 1.01)
 PLANNED_FILTER = {"r1_ohm": 14000.0, "c1_f": 2.8e-11, "c2_f": 9.3e-13}
 PLANNED_TAP_OHM = 1500.0
-MEASURED = ("ring", "divider", "pfd", "preset", "tail")
 
 
 class CaseError(Exception):
@@ -31,25 +33,22 @@ class CaseError(Exception):
 
 def case_from(params, what, run):
     """The logic bench's parameter set from a model_params.json's contents."""
-    for key in MEASURED + ("pump", "fref_hz"):
-        if key not in params:
-            raise CaseError(f"the block runs hold no {key}")
+    try:
+        check_params(params)
+    except ModelError as error:
+        raise CaseError(f"the block runs: {error}") from None
     ring = params["ring"]
-    volts, table = ring.get("vtune_v"), ring.get("freq_hz")
-    if not volts or not table or len(table) != 16 or any(len(row) != len(volts) for row in table):
-        raise CaseError("the block runs' ring table is not 16 bands by its vtune points")
+    volts, table = ring["vtune_v"], ring["freq_hz"]
     for band, row in enumerate(table):
         if any(not b > a for a, b in zip(row, row[1:])):
             raise CaseError(f"band {band}: frequency does not rise with vtune")
-    if "offset_c" not in params["pump"]:
-        raise CaseError("the block runs hold no offset charge")
     preset = {key: float(params["preset"][key]) for key in ("lo_v", "mid_v", "hi_v")}
     preset["tap_ohm"] = PLANNED_TAP_OHM
     source = (f"case of our own, {what}: written by tests/make_logic_cases.py from the model bench's "
               f"block runs (schematic) in {run}; ring curves, divider delay, reset pulse, offset "
               f"charge, preset levels and tail filter as measured there; pump {UNIT * 1e6:.3f} uA a "
               f"code, loop filter and tap resistance as planned.")
-    return {
+    case = {
         "source": source,
         "fref_hz": float(params["fref_hz"]),
         "ring": {"vtune_v": [float(v) for v in volts], "freq_hz": [[float(f) for f in row] for row in table]},
@@ -64,6 +63,8 @@ def case_from(params, what, run):
         "tail": {"bypass_tau_s": [float(t) for t in params["tail"]["bypass_tau_s"]],
                  "corner_hz": float(params["tail"]["corner_hz"])},
     }
+    check_params(case)
+    return case
 
 
 def main(argv):

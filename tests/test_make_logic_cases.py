@@ -27,7 +27,7 @@ def test_measured_parts_kept_and_planned_parts_set():
     assert case["preset"]["lo_v"] == params["preset"]["lo_v"]
     assert case["pump"]["offset_c"] == -1.25e-15
     assert case["preset"]["tap_ohm"] == 1500.0
-    # code 32 at 1.2 V is 100 uA; up 1 % over at 0.6 V, down 1 % over at 1.8 V
+    # code 32 at 1.2 V is 100 uA; up 1 % over at 0.6 V and 2 % under at 1.8 V, down the mirror image
     assert case["pump"]["up_a"][1] == pytest.approx([101e-6, 100e-6, 98e-6])
     assert case["pump"]["dn_a"][1] == pytest.approx([98e-6, 100e-6, 101e-6])
     assert "the run X" in case["source"] and "notes" not in case
@@ -52,7 +52,7 @@ def test_missing_part_fails(key):
 def test_short_table_fails():
     params = block_runs()
     params["ring"]["freq_hz"] = params["ring"]["freq_hz"][:15]
-    with pytest.raises(gen.CaseError, match="16 bands"):
+    with pytest.raises(gen.CaseError, match="16 rows"):
         gen.case_from(params, "x", "y")
 
 
